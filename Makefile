@@ -2,18 +2,27 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = rr_dfxtp_tg_1
+CORNERS = tt_025C_1v80 ss_100C_1v60
+TYPICAL = tt_025C_1v80
+KIT_FLOP = sky130_fd_sc_hd__dfxtp_1
+KIT_DRIVER = sky130_fd_sc_hd__inv_1
 GENERATOR = $(wildcard resolve_row/layout/*.py) resolve_row/cdl.py resolve_row/rules.toml
+CHARACTERISER = $(wildcard resolve_row/char/*.py) resolve_row/cdl.py
+LIMITS = signoff/resolve_row.limits.toml
+CONFIG = signoff/resolve_row.toml
 
 export PDK_ROOT
 
-.PHONY: all rules mag views committed extract check clean
+.PHONY: all rules mag views extract char lib verilog docs update recharacterise check clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: committed
+all: views lib verilog docs
 
 rules:
 	$(PYTHON) -m resolve_row.template --out resolve_row/rules.toml
+
+# layout
 
 mag: $(CELLS:%=build/mag/%.mag)
 
@@ -29,17 +38,70 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag magic/views.tcl
 		$(MAGIC) magic/views.tcl > build/lef/$*.magic.log 2>&1 || (cat build/lef/$*.magic.log; exit 1)
 	@grep "^drc $*:" build/lef/$*.magic.log
 
-committed: views
-	@mkdir -p views/mag views/lef
+# the netlists that sign-off simulates, kit cells included
+
+extract: build/extracted/netlists.done
+
+build/extracted/netlists.done: $(CELLS:%=build/mag/%.mag) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FLOP) $(KIT_DRIVER)
+	@touch $@
+
+# characterisation: Liberty tables, and the reference bench for the cells and the kit's flip-flop
+
+char: $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+
+define corner_rules
+build/char/$(1)/%.json: build/extracted/netlists.done build/lef/%.lef $(CHARACTERISER) $(LIMITS)
+	$(PYTHON) -m resolve_row.char $$* --corner $(1) --netlist build/extracted/$$*.spice \
+		--schematic cells/$$*/$$*.cdl --lef build/lef/$$*.lef --run-dir build/char/$(1)/$$* --out $$@ --workers 2
+
+build/char/$(1)/%.reference.json: build/extracted/netlists.done $(CHARACTERISER) $(LIMITS)
+	$(PYTHON) -m resolve_row.char.reference $$* --corner $(1) --netlist build/extracted/$$*.spice \
+		--inverter build/extracted/$(KIT_DRIVER).spice --run-dir build/char/$(1)/$$*.reference --out $$@
+
+build/lib/resolve_row__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) resolve_row/liberty.py
+	$(PYTHON) -m resolve_row.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+lib: $(CORNERS:%=build/lib/resolve_row__%.lib)
+
+verilog: build/verilog/models.done
+
+build/verilog/models.done: build/lib/resolve_row__$(TYPICAL).lib resolve_row/verilog.py
+	$(PYTHON) -m resolve_row.verilog --lib $< --out-dir build/verilog
+	@touch $@
+
+# datasheet tables from the reference bench
+
+REFERENCES = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),build/char/$(corner)/$(cell).reference.json))
+
+docs: $(CELLS:%=build/doc/%.rst)
+
+build/doc/%.rst: $(REFERENCES) resolve_row/char/datasheet.py
+	@mkdir -p build/doc
+	$(PYTHON) -m resolve_row.char.datasheet --out $@ $(foreach corner,$(CORNERS),build/char/$(corner)/$*.reference.json build/char/$(corner)/$(KIT_FLOP).reference.json)
+
+# committed copies, held equal to the built ones by sign-off's rebuilt check
+update: all
+	@mkdir -p views/mag views/lef views/lib views/verilog
 	cp $(CELLS:%=build/mag/%.mag) views/mag/
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	cp $(CORNERS:%=build/lib/resolve_row__%.lib) views/lib/
+	cp $(CELLS:%=build/verilog/%.v) views/verilog/
+	cp $(CELLS:%=build/doc/%.rst) doc/
 
-extract: views
-	signoff extract signoff/resolve_row.toml $(CELLS)
+# one cell at one corner again, whatever make thinks is current
+recharacterise:
+	$(PYTHON) -m resolve_row.char $(CELL) --corner $(CORNER) --netlist build/extracted/$(CELL).spice \
+		--schematic cells/$(CELL)/$(CELL).cdl --lef build/lef/$(CELL).lef --run-dir build/char/$(CORNER)/$(CELL) \
+		--out build/char/$(CORNER)/$(CELL).json --workers 2
+	$(PYTHON) -m resolve_row.liberty --corner $(CORNER) --out build/lib/resolve_row__$(CORNER).lib \
+		$(CELLS:%=build/char/$(CORNER)/%.json)
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run signoff/resolve_row.toml || status=$$?; \
+	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
 clean:

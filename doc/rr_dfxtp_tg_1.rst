@@ -1,0 +1,258 @@
+rr_dfxtp_tg_1 against the kit flip-flop
+=======================================
+
+rr_dfxtp_tg_1 and sky130_fd_sc_hd__dfxtp_1 are compared on the bench of Design of Memory Elements for High-Speed Applications, section 3c. Both cells are simulated from their extracted netlists. CLK and D are each driven by a sky130_fd_sc_hd__inv_1, which an ideal ramp of 40 ps drives, so the inputs have real transition times. D also carries 3 inv_1 inputs, and Q carries 4, 8, 12, 16 or 32, whose outputs are left free. The load inverters on a node are simulated as one inv_1 whose input current is copied by a current-controlled source, which is exact because their free outputs follow the same waveform. The clock driver, the data driver, the cell and the load inverters each have a supply of their own, and the clock runs at a period of 4 ns at every corner.
+
+Clock power and data power are drawn from the supplies of the two drivers. A zero-volt source in series with the Q load measures the charge that flows into the load while Q rises. That charge times VDD is subtracted from the energy of the cell's supply, and the rest is reported as internal power, so internal power excludes the switching of the external load. Total power is the sum of clock, data and internal power.
+
+Setup and hold are the offsets between the 50 percent points of D and CLK at which clock-to-Q is pushed out by 10 percent, found by bisection against the rising edge of CLK for D rising and for D falling. The larger of the two is given. Clock-to-Q runs from 50 percent of CLK to 50 percent of Q and is the larger of Q rising and Q falling. PDP is total power times clock-to-Q. The timing searches run at the 4-inverter load.
+
+Patterns
+--------
+
+Each pattern is repeated end to end, and its energy is taken over one repetition. One clock edge ahead of that window sets the state, and two for a pattern without toggles, because Q may still be settling from the operating point. D takes its next bit a quarter period after each rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 70
+
+   * - pattern
+     - bits
+     - activity
+     - definition
+   * - alpha1
+     - ``10``
+     - 1
+     - ...0101..., D toggles every cycle
+   * - random
+     - ``11100010``
+     - 0.5
+     - 4-bit LFSR a(n+4) = a(n) xor a(n+1), seed 0111, first 8 output bits
+   * - ones
+     - ``1``
+     - 0
+     - D held high
+   * - zeros
+     - ``0``
+     - 0
+     - D held low
+
+Reference table
+---------------
+
+The table has the layout of Table 1 of Design of Memory Elements for High-Speed Applications, section 3c, at the 4-inverter load and the pseudo-random pattern (activity 0.5). Note that the product that Table 1 names EDP is the PDP here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - setup (ps)
+     - hold (ps)
+     - clock-to-Q (ps)
+     - data (uW)
+     - clock (uW)
+     - internal (uW)
+     - total (uW)
+     - PDP (fJ)
+   * - rr_dfxtp_tg_1
+     - tt_025C_1v80
+     - 139.3
+     - -48.9
+     - 415.2
+     - 2.21
+     - 3.04
+     - 14.08
+     - 19.33
+     - 8.03
+   * - rr_dfxtp_tg_1
+     - ss_100C_1v60
+     - 248.6
+     - -69.8
+     - 658.0
+     - 1.74
+     - 2.48
+     - 11.16
+     - 15.38
+     - 10.12
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt_025C_1v80
+     - 123.8
+     - -48.4
+     - 355.1
+     - 2.25
+     - 3.16
+     - 15.34
+     - 20.76
+     - 7.37
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss_100C_1v60
+     - 230.9
+     - -75.3
+     - 571.4
+     - 1.77
+     - 2.58
+     - 12.08
+     - 16.43
+     - 9.39
+
+Timing
+------
+
+Setup and hold are given for each direction of D at the 4-inverter load. The optimum setup is the offset of least D-to-Q delay, found by a golden-section search around the setup of the same direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - setup, D rising (ps)
+     - setup, D falling (ps)
+     - hold, D rising (ps)
+     - hold, D falling (ps)
+     - optimum setup, D rising (ps)
+     - optimum setup, D falling (ps)
+     - least D-to-Q, worse direction (ps)
+   * - rr_dfxtp_tg_1
+     - tt_025C_1v80
+     - 139.3
+     - 129.7
+     - -68.4
+     - -48.9
+     - 120.9
+     - 139.1
+     - 589.2
+   * - rr_dfxtp_tg_1
+     - ss_100C_1v60
+     - 241.7
+     - 248.6
+     - -128.6
+     - -69.8
+     - 223.3
+     - 266.6
+     - 963.2
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt_025C_1v80
+     - 98.1
+     - 123.8
+     - -61.8
+     - -48.4
+     - 107.5
+     - 133.3
+     - 486.7
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss_100C_1v60
+     - 188.5
+     - 230.9
+     - -121.9
+     - -75.3
+     - 197.9
+     - 240.4
+     - 837.8
+
+Power against pattern
+---------------------
+
+Total power in uW at the 4-inverter load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - alpha1 (activity 1)
+     - random (activity 0.5)
+     - ones (activity 0)
+     - zeros (activity 0)
+   * - rr_dfxtp_tg_1
+     - tt_025C_1v80
+     - 26.26
+     - 19.33
+     - 12.37
+     - 12.41
+   * - rr_dfxtp_tg_1
+     - ss_100C_1v60
+     - 20.84
+     - 15.38
+     - 9.90
+     - 9.93
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt_025C_1v80
+     - 27.78
+     - 20.76
+     - 13.73
+     - 13.72
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss_100C_1v60
+     - 21.91
+     - 16.43
+     - 10.95
+     - 10.94
+
+PDP against load
+----------------
+
+PDP in fJ with the pseudo-random pattern, against the count of inv_1 inputs on Q. Clock-to-Q at each load is given in ps in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - 4 loads
+     - 8 loads
+     - 12 loads
+     - 16 loads
+     - 32 loads
+   * - rr_dfxtp_tg_1
+     - tt_025C_1v80
+     - 8.03 (415.2)
+     - 9.91 (514.9)
+     - 11.96 (622.6)
+     - 14.17 (739.1)
+     - 23.43 (1225.5)
+   * - rr_dfxtp_tg_1
+     - ss_100C_1v60
+     - 10.12 (658.0)
+     - 12.00 (782.7)
+     - 13.93 (909.4)
+     - 15.88 (1037.5)
+     - 24.30 (1587.7)
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt_025C_1v80
+     - 7.37 (355.1)
+     - 8.90 (428.8)
+     - 10.49 (505.7)
+     - 12.20 (588.0)
+     - 19.72 (950.8)
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss_100C_1v60
+     - 9.39 (571.4)
+     - 10.93 (665.2)
+     - 12.50 (761.4)
+     - 14.10 (858.5)
+     - 20.72 (1262.3)
+
+Runs
+----
+
+The netlists come from ``make extract``. Each cell is then run at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json``, in one ngspice process, and this page is generated from those reports by resolve_row.char.datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - report
+   * - rr_dfxtp_tg_1
+     - tt_025C_1v80
+     - ``build/char/tt_025C_1v80/rr_dfxtp_tg_1.reference.json``
+   * - rr_dfxtp_tg_1
+     - ss_100C_1v60
+     - ``build/char/ss_100C_1v60/rr_dfxtp_tg_1.reference.json``
+   * - sky130_fd_sc_hd__dfxtp_1
+     - tt_025C_1v80
+     - ``build/char/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.reference.json``
+   * - sky130_fd_sc_hd__dfxtp_1
+     - ss_100C_1v60
+     - ``build/char/ss_100C_1v60/sky130_fd_sc_hd__dfxtp_1.reference.json``

@@ -1,0 +1,163 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from resolve_row import cdl
+from resolve_row.char import spice, timing
+from resolve_row.char.spice import SimulationError
+
+# the state of a one-stage flip-flop, as the kit names it
+FLIP_FLOP = {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK", "next_state": "D"}
+INPUT_MAX_TRANSITION = 1.5
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+def area(lef, cell):
+    path = Path(lef)
+    if not path.is_file():
+        raise SimulationError(f"LEF {path} not found")
+    text = path.read_text()
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.MULTILINE | re.DOTALL)
+    size = SIZE.search(match.group(1)) if match else None
+    if size is None:
+        raise SimulationError(f"{path} gives no SIZE for {cell}")
+    return round(float(size.group(1)) * float(size.group(2)), 4)
+
+
+def picojoules(values):
+    return [value * 1e-3 for value in values]
+
+
+def liberty_record(cell, corner, figures, cell_area):
+    delays, energy = figures["delays"], figures["energy"]
+    clock_rise = energy["clkr"]
+
+    # output energy beyond what the same clock edge costs with Q still
+    rise_power = [[(value - clock_rise[i]) * 1e-3 for value in row] for i, row in enumerate(delays["energy_rise"])]
+    fall_power = [[(value - clock_rise[i]) * 1e-3 for value in row] for i, row in enumerate(delays["energy_fall"])]
+
+    transitions = [value for key in ("rise_transition", "fall_transition") for row in delays[key] for value in row]
+    constraints = figures["constraints"]
+    widths = figures["widths"]
+    return {
+        "cell": cell.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "area": cell_area,
+        "pins": {
+            cell.clock: {
+                "direction": "input",
+                "clock": True,
+                **figures["capacitance"]["clock"],
+                "max_transition": INPUT_MAX_TRANSITION,
+                "internal_power": {
+                    "index_1": timing.SLEWS,
+                    "rise_power": picojoules(energy["clkr"]),
+                    "fall_power": picojoules(energy["clkf"]),
+                },
+            },
+            cell.data: {
+                "direction": "input",
+                "clock": False,
+                **figures["capacitance"]["data"],
+                "max_transition": INPUT_MAX_TRANSITION,
+                "internal_power": {
+                    "index_1": timing.SLEWS,
+                    "rise_power": picojoules(energy["dr"]),
+                    "fall_power": picojoules(energy["df"]),
+                },
+            },
+            cell.output: {
+                "direction": "output",
+                "function": FLIP_FLOP["state"],
+                "max_capacitance": timing.LOADS[-1],
+                "max_transition": max(transitions),
+            },
+        },
+        "ff": [FLIP_FLOP],
+        "arcs": [
+            {
+                "pin": cell.output,
+                "related_pin": cell.clock,
+                "timing_type": "rising_edge",
+                "timing_sense": "non_unate",
+                "index_1": timing.SLEWS,
+                "index_2": timing.LOADS,
+                "cell_rise": delays["cell_rise"],
+                "cell_fall": delays["cell_fall"],
+                "rise_transition": delays["rise_transition"],
+                "fall_transition": delays["fall_transition"],
+                "rise_power": rise_power,
+                "fall_power": fall_power,
+            }
+        ],
+        "constraints": [
+            {
+                "pin": cell.data,
+                "related_pin": cell.clock,
+                "timing_type": f"{kind}_rising",
+                "index_1": timing.CONSTRAINT_CLOCK_SLEWS,
+                "index_2": timing.CONSTRAINT_DATA_SLEWS,
+                "rise_constraint": constraints[f"{kind}_rise"],
+                "fall_constraint": constraints[f"{kind}_fall"],
+            }
+            for kind in ("setup", "hold")
+        ]
+        + [
+            {
+                "pin": cell.clock,
+                "related_pin": cell.clock,
+                "timing_type": "min_pulse_width",
+                "index_1": timing.PULSE_SLEWS,
+                "rise_constraint": widths["high"],
+                "fall_constraint": widths["low"],
+            }
+        ],
+        "leakage": figures["leakage"],
+        "cpu_seconds": round(figures["cpu_seconds"], 1),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m resolve_row.char")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--netlist", required=True, help="extracted netlist of the cell")
+    parser.add_argument("--schematic", required=True, help="CDL, for the port order")
+    parser.add_argument("--lef", required=True, help="LEF, for the area")
+    parser.add_argument("--run-dir", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--workers", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    try:
+        corner = spice.corner(args.corner)
+        netlist = Path(args.netlist).resolve()
+        if not netlist.is_file():
+            raise SimulationError(f"netlist {netlist} not found")
+        subcircuits = cdl.read(args.schematic)
+        if args.cell not in subcircuits:
+            raise SimulationError(f"{args.schematic} has no subcircuit {args.cell}")
+        ports = tuple(subcircuits[args.cell]["ports"])
+        cell = timing.Cell(args.cell, netlist, ports)
+        missing = [port for port in (cell.clock, cell.data, cell.output) if port not in ports]
+        if missing:
+            raise SimulationError(f"{args.cell} has no port {' '.join(missing)}")
+        cell_area = area(args.lef, args.cell)
+        figures = timing.characterise(cell, corner, args.run_dir, workers=args.workers)
+    except (SimulationError, OSError, ValueError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+
+    record = liberty_record(cell, corner, figures, cell_area)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1) + "\n")
+    runs = ", ".join(f"{name} {seconds:.1f}" for name, seconds in figures["cpu_seconds_by_run"].items())
+    print(f"char {args.cell} {corner.name}: {figures['cpu_seconds']:.1f} CPU s ({runs})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,7 +6,7 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
-| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn, passes drc, abutment, lvs, pex, lef, original and logic |
+| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 
 The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. Its pitch per budget column is within the 0.71 um that the two-stage cells need to save a site against the kit's chain. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet.
@@ -27,27 +27,46 @@ Every cell is generated. `resolve_row/template.py` reads the well, implant, thre
 
 rr_dfxtp_tg_1 keeps its gate contacts on three li1 levels: clkn at 0.93 um, the other gates at 1.27 um and clkp at 1.71 um. The two clocks run across the cell as li1 tracks on their own levels. The p and n contacts of each internal node are joined on met1. A clock device whose row partner has the other clock stands alone in its column, so the master and the slave each take one column more than the 12-column budget of the architecture.
 
+## Characterisation
+
+Every cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that `signoff extract` writes, with the kit's combined device models and the simulator options of sign-off. The Liberty tables come from straight input ramps at the cell's pins, with thresholds at 50 percent for delay and 20 and 80 percent for slew, which is also how `signoff`'s arcs check simulates them again.
+
+| figure | index | definition |
+|---|---|---|
+| CLK-to-Q delay and slew, rise and fall | 5 clock slews (0.01 to 1.5 ns) by 5 loads (0.5 to 128 fF) | 50 percent of CLK to 50 percent of Q, 20 to 80 percent of Q |
+| setup and hold, D rising and falling | 2 clock slews by 2 data slews (0.01 and 0.5 ns) | offset at which clock-to-Q is pushed out by 10 percent, searched against the rising edge of CLK |
+| minimum pulse width, high and low | 2 clock slews | narrowest CLK pulse that keeps clock-to-Q within the same push-out, or the narrowest that the ramps allow |
+| pin capacitance | | charge over swing at 50 ps slew |
+| internal energy | clock slew (and load for Q) | supply energy less leakage and the load's C V^2, and for Q less the energy of the same clock edge with Q still |
+| leakage | 8 states of CLK, D and Q | power from all sources at an operating point, gmin 1e-15 |
+
+Each search runs in one ngspice process with a bracket fixed around the rising edge of CLK, which must hold the boundary or the run fails, and stops after a fixed count of steps. The Verilog model in build/verilog takes its function from the Liberty ff groups and its specify delays and timing checks from the typical Liberty file.
+
+The cells and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run.
+
 ## Building
 
-The build needs Python 3.11 with the `klayout` module, Magic 8.3, Netgen, ngspice, the sky130A kit under `$PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`.
+The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Magic 8.3, Netgen, ngspice, the sky130A kit under `$PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell in build/ (rule table in use, .mag, GDS, LEF) and copies the committed views to views/mag and views/lef |
+| `make` | builds every view in build/: rule table in use, .mag, GDS, LEF, extracted netlists, characterisation, Liberty, Verilog and the datasheet tables |
 | `make check` | runs the tests (pytest), then `signoff run signoff/resolve_row.toml`, then prints signoff/pending |
+| `make update` | copies the built views to views/ and the datasheet to doc/, for a commit |
 | `make rules` | regenerates resolve_row/rules.toml from the kit |
-| `make extract` | writes build/extracted/CELL.spice with `signoff extract` |
+| `make extract` | writes build/extracted/CELL.spice with `signoff extract`, kit cells too |
 
-`signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `.ci/run` installs what it uses, runs `make` and `make check`, and prints the time of each step.
+`signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs `make` and `make check`, and prints the time of each step.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| cells/CELL/ | schematic (CDL), stick description, Verilog model |
-| resolve_row/ | rule table and its generator, CDL reader, stick compiler |
+| cells/CELL/ | schematic (CDL) and stick description |
+| resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers |
+| resolve_row/char/ | ngspice runner, searches, Liberty characterisation, reference bench and datasheet tables |
 | magic/views.tcl | GDS and LEF from the .mag |
-| views/ | committed views, equal to the ones just built |
+| views/ | committed views (mag, lef, lib, verilog), equal to the ones just built |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and cell descriptions |
-| tests/ | pytest tests; their own inputs are in tests/cases |
+| doc/ | design review table, cell descriptions and the datasheet of rr_dfxtp_tg_1 |
+| tests/ | pytest tests; their own inputs are in tests/cases, planted faults in tests/faults |
