@@ -10,14 +10,16 @@ GENERATOR = $(wildcard resolve_row/layout/*.py) resolve_row/cdl.py resolve_row/r
 CHARACTERISER = $(wildcard resolve_row/char/*.py) resolve_row/cdl.py
 LIMITS = signoff/resolve_row.limits.toml
 CONFIG = signoff/resolve_row.toml
+LIBERTY_RECORDS = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+CELL_REFERENCES = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.reference.json))
 
 export PDK_ROOT
 
-.PHONY: all rules mag views extract char lib verilog docs update recharacterise check clean
+.PHONY: all rules mag views extract char lib verilog docs cost update recharacterise check clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views lib verilog docs
+all: views lib verilog docs cost
 
 rules:
 	$(PYTHON) -m resolve_row.template --out resolve_row/rules.toml
@@ -48,7 +50,7 @@ build/extracted/netlists.done: $(CELLS:%=build/mag/%.mag) $(foreach cell,$(CELLS
 
 # characterisation: Liberty tables, and the reference bench for the cells and the kit's flip-flop
 
-char: $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+char: $(LIBERTY_RECORDS)
 
 define corner_rules
 build/char/$(1)/%.json: build/extracted/netlists.done build/lef/%.lef $(CHARACTERISER) $(LIMITS)
@@ -81,6 +83,11 @@ docs: $(CELLS:%=build/doc/%.rst)
 build/doc/%.rst: $(REFERENCES) resolve_row/char/datasheet.py
 	@mkdir -p build/doc
 	$(PYTHON) -m resolve_row.char.datasheet --out $@ $(foreach corner,$(CORNERS),build/char/$(corner)/$*.reference.json build/char/$(corner)/$(KIT_FLOP).reference.json)
+
+# CPU seconds of each cell and corner, printed for the budget
+
+cost: $(LIBERTY_RECORDS) $(CELL_REFERENCES)
+	@$(PYTHON) -m resolve_row.char.cost --liberty $(LIBERTY_RECORDS) --reference $(CELL_REFERENCES)
 
 # committed copies, held equal to the built ones by sign-off's rebuilt check
 update: all

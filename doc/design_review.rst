@@ -3,7 +3,7 @@ Design review
 
 The architecture of Resolve-Row was examined before design work began, and twelve faults were found, each with a failing case. Every fault changed the architecture. The table below keeps, for each one, the case that fails without the fix, the fix adopted, and what covers it on the current tree. A key such as ``resolve_row:spec:...`` or ``project:...`` is a row of ``signoff/pending``, which stands until the test or run that covers the fault exists and passes.
 
-The library is at its first step. rr_dfxtp_tg_1 is drawn by the stick compiler and passes drc, abutment, lvs, pex, lef, original and logic in ``signoff run signoff/resolve_row.toml`` (``make check``).
+rr_dfxtp_tg_1 is drawn by the stick compiler and characterised at tt_025C_1v80 and ss_100C_1v60. It passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff run signoff/resolve_row.toml`` (``make check``), and the faults check catches the planted wrong-edge characterisation.
 
 Architecture faults
 -------------------
@@ -21,7 +21,7 @@ Architecture faults
      - high
      - Each tau bench measured its own cell and the kit's dfxtp_1 by both methods, about 90 CPU minutes for 5 cells at 2 corners, so CI on 2 cores would run 80 to 100 minutes against a limit of 60.
      - The kit's tau is measured once per corner by ``make`` and read by every cell bench. A bisection runs in one ngspice process with a fixed step count. Characterisation and tau are held to 3 CPU minutes each per cell and corner, CI prints the time of each step, and a 2-core run (``taskset -c 0,1``) is timed before each release.
-     - ``project:ci_two_core_timing``
+     - The build prints the CPU seconds of every characterisation and reference bench run, and their sum for each cell and corner (``make``, resolve_row.char.cost). Each search runs in one ngspice process with a fixed step count (resolve_row/char/search.py, tests/test_char.py). The 2-core timing run is still open (``project:ci_two_core_timing``), and so is the tau bench (``project:kit_tau``).
    * - R2
      - high
      - Magic has no mask hint for nwell. A .mag that carried the n-well only as a hint would write GDS without it, so every pdiff would break diff/tap.8, VPB would have no shape and LVS would fail on every cell.
@@ -36,7 +36,7 @@ Architecture faults
      - medium
      - Q charged its load inverters from the cell's own VPWR. At alpha 1 with 4 loads (9.2 fF) this added 29.8 fJ per rising edge, so internal power read 1.25 times (4 loads) to 3 times (32 loads) the figure of Design of Memory Elements for High-Speed Applications, section 3c, and Liberty energy from it would fail the arcs check.
      - A zero-volt source in series with the Q load measures the energy delivered through Q, which is subtracted from the cell's supply energy before the rest is reported as internal.
-     - ``project:characterisation``
+     - tests/test_reference.py, the power split on an inverter driving a known capacitor, compared with C V^2 for each rising edge, and clock and data power compared with the pin capacitance times V^2 times the toggle rate. The Liberty energies are simulated again by signoff arcs (``make check``).
    * - R5
      - medium
      - Bisection of the data-to-clock offset brings only stage 1's master loop to balance, while tau_ps and the Liberty figure are the worse loop. The 10 percent agreement then compared different loops or left the shipped figure unchecked.
@@ -71,7 +71,7 @@ Architecture faults
      - medium
      - A fault build that runs ``signoff extract`` stops on a layout that no longer matches its schematic, and a failed build catches nothing. A wrong-edge patch whose bisection bracket follows the edge never straddles the boundary and stops the run. A fault without a build leaves the old views in the copy.
      - Each fault entry has a build that remakes only what its patch touches. Bisection brackets are fixed in absolute time around the rising edge of CLK, so a wrong-edge run gives wrong numbers and not an error. Every entry is confirmed on a copy before it lands.
-     - ``project:fault_sync2r_swap_d_reset``, ``project:fault_sync2_drop_stage_contact``, ``project:fault_char_wrong_edge``, ``project:fault_sync_wrong_edge``
+     - The [[fault]] char_wrong_edge (tests/faults/char_wrong_edge.patch, built by ``make recharacterise`` for rr_dfxtp_tg_1 at tt_025C_1v80) is caught by arcs in signoff faults. ``project:fault_sync2r_swap_d_reset``, ``project:fault_sync2_drop_stage_contact`` and ``project:fault_sync_wrong_edge`` are open.
    * - R12
      - medium
      - The combined models have no nfet_01v8 bin below W 0.42 um, so a W 0.36 nfet in a schematic stops ngspice with "could not find a valid modelname". Magic extracts such a device as special_nfet_01v8.

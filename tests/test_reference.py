@@ -332,7 +332,7 @@ def test_datasheet_is_deterministic(tmp_path):
     assert datasheet.main(["--out", str(second), *map(str, reversed(paths))]) == 0
     text = first.read_text()
     assert text == second.read_text()
-    assert "resolve_row.char.datasheet" in text and "make extract" in text
+    assert "resolve_row.char.datasheet" in text and "make docs" in text
     assert "Design of Memory Elements for High-Speed Applications, section 3c" in text
     assert text.index("rr_dfxtp_tg_1\n") < text.index(f"{datasheet.KIT}\n")
 

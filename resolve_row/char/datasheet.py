@@ -213,11 +213,15 @@ def render(reports, corner_order):
         "Runs",
         "----",
         "",
-        "The netlists come from ``make extract``. Each cell is then run at each corner by "
-        "``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice "
-        "--inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference "
-        "--out build/char/CORNER/CELL.reference.json``, in one ngspice process, and this page is generated "
-        "from those reports by resolve_row.char.datasheet.",
+        "The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs "
+        "each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist "
+        "build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir "
+        "build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, "
+        "and generates this page from those reports with resolve_row.char.datasheet. ``make update`` copies it "
+        "to doc/.",
+        "",
+        f"Note that ``signoff extract`` gives {CELL} its wiring resistance as well as its capacitance, while "
+        f"{KIT} carries capacitance only, so the comparison favours the kit's cell in delay.",
         "",
     ]
     rows = [[cell, corner, f"``build/char/{corner}/{cell}.reference.json``"] for cell, corner in order]

@@ -62,6 +62,8 @@ def result(values, name, where):
         raise SimulationError(f"{where}: search {name} printed no result")
     if straddle[-1] != 1:
         raise SimulationError(f"{where}: the bracket of {name} does not straddle the boundary")
+    if not math.isfinite(found[-1]):
+        raise SimulationError(f"{where}: search {name} found {found[-1]}")
     return found[-1]
 
 

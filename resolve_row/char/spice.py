@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -148,4 +149,8 @@ def require(values, names, where):
     missing = [name for name in names if name.lower() not in values]
     if missing:
         raise SimulationError(f"{where}: no value printed for {' '.join(missing)}")
-    return {name: values[name.lower()][-1] for name in names}
+    found = {name: values[name.lower()][-1] for name in names}
+    unusable = [name for name, value in found.items() if not math.isfinite(value)]
+    if unusable:
+        raise SimulationError(f"{where}: no finite value for {' '.join(unusable)}")
+    return found

@@ -14,10 +14,11 @@ CONSTRAINT_CLOCK_SLEWS = [0.01, 0.5]
 CONSTRAINT_DATA_SLEWS = [0.01, 0.5]
 PULSE_SLEWS = [0.01, 0.5]
 CAPACITANCE_SLEW = 0.05
+CONSTRAINT_LOAD = 0.001
 FAST = 0.01
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SEARCH_STEPS = 7
+SEARCH_STEPS = 6
 SETTLED = 0.1
 
 # slower corners get longer phases so that the slowest output still settles
@@ -72,6 +73,8 @@ class Deck:
         self.cell = cell
         self.corner = corner
         self.vdd = corner.vdd
+        if corner.process not in PHASE_SCALE:
+            raise SimulationError(f"no phase scale for process {corner.process}")
         self.scale = PHASE_SCALE[corner.process]
         self.title = title
         self.control = []
@@ -321,11 +324,11 @@ def constraint_bracket(kind, clock_slew, data_slew, scale):
     """Offsets of the data edge from the rising clock edge, in ns, fixed for each grid point."""
     span = ramp(clock_slew) / 2 + ramp(data_slew) / 2
     if kind == "setup":
-        return -(span / 2 + 0.1 * scale), span + 0.5 * scale
-    return -(span + 0.5 * scale), span / 2 + 0.1 * scale
+        return -(span / 2 + 0.1 * scale), span + 0.3 * scale
+    return -(span + 0.3 * scale), span / 2 + 0.1 * scale
 
 
-def constraint_deck(cell, corner, kind):
+def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
     """Setup or hold of the data pin against the rising clock edge, for D rising and falling."""
     deck = Deck(cell, corner, f"{kind} search")
     clock, data, out = cell.clock.lower(), cell.data.lower(), cell.output.lower()
@@ -354,12 +357,12 @@ def constraint_deck(cell, corner, kind):
                     early = clock_fall + ramp(FAST) / 2 + 0.05 + half
                     edge = early + data_full + 0.05 - low
                 reference = edge
-                stop = edge + clock_full / 2 + deck.scale * 0.6
+                stop = edge + clock_full / 2 + deck.scale * (0.5 + 25 * load)
 
                 clock_wave = Timeline(vdd, 0)
                 clock_wave.edge(first, FAST, 1).edge(clock_fall, FAST, 0).edge(edge, clock_slew, 1)
                 deck.control.append(clock_wave.alter(f"v{clock}"))
-                deck.control.append("alter cload = 1e-15")
+                deck.control.append(f"alter cload = {load * 1e-12:.6e}")
 
                 body = [
                     f"let t1 = {number(edge * 1e-9)} {'-' if kind == 'setup' else '+'} x - {number(half * 1e-9)}",

@@ -1,0 +1,1003 @@
+import json
+import math
+import os
+import re
+import shutil
+import statistics
+import sys
+from itertools import product
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# the package is imported from the work tree, without an install step
+sys.path.insert(0, str(ROOT))
+
+from resolve_row import cdl  # noqa: E402
+from resolve_row.char import __main__ as char  # noqa: E402
+from resolve_row.char import search, spice, timing  # noqa: E402
+from resolve_row.char.spice import SimulationError  # noqa: E402
+
+TT = "tt_025C_1v80"
+CELL_NAME = "rr_dfxtp_tg_1"
+SCHEMATIC = ROOT / "cells" / CELL_NAME / f"{CELL_NAME}.cdl"
+CELL_LEF = CASES / "char_cell.lef"
+CELL_AREA = 7.82 * 2.72
+HAIR = 1e-6
+
+
+def fake_ngspice(script, directory, monkeypatch):
+    directory.mkdir()
+    target = directory / "ngspice"
+    shutil.copyfile(CASES / script, target)
+    target.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{directory}{os.pathsep}{os.environ['PATH']}")
+
+
+def control_deck(lines):
+    """A deck that runs control lines beside a resistor, without models."""
+    return "\n".join(["* control lines", "R1 a 0 1k", "V1 a 0 1", ".control", *lines, "quit", ".endc", ".end"])
+
+
+def listed(values):
+    return {name.lower(): [value] for name, value in values.items()}
+
+
+def printed(values):
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return spice.corner(TT)
+
+
+@pytest.fixture(scope="module")
+def cell():
+    ports = tuple(cdl.read(SCHEMATIC)[CELL_NAME]["ports"])
+    return timing.Cell(CELL_NAME, SCHEMATIC, ports)
+
+
+# corners
+
+def test_corners_in_file_order(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(
+        '[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n\n'
+        '[[corner]]\nname = "ff_n40C_1v95"\nprocess = "ff"\nvdd = 1.95\ntemp = -40\n'
+    )
+
+    assert [entry.name for entry in spice.corners(limits)] == ["ss_100C_1v60", "ff_n40C_1v95"]
+    assert spice.corner("ff_n40C_1v95", limits) == spice.Corner("ff_n40C_1v95", "ff", 1.95, -40.0)
+
+
+def test_every_corner_has_a_phase_scale():
+    assert [entry.process for entry in spice.corners() if entry.process not in timing.PHASE_SCALE] == []
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not found"):
+        spice.corners(tmp_path / "missing.toml")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(SimulationError, match="corner nokit_025C_1v80 is not in"):
+        spice.corner("nokit_025C_1v80")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\n', "a corner lacks 'temp'"),
+        ('kind = "cells"\n', "names no corner"),
+    ],
+    ids=["no temperature", "no corner"],
+)
+def test_incomplete_limits_fail(tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        spice.corners(limits)
+
+
+def test_garbled_supply_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = "1v8"\ntemp = 25\n')
+    with pytest.raises(ValueError):
+        spice.corners(limits)
+
+
+def test_header_needs_the_model_library(tmp_path, monkeypatch, corner):
+    monkeypatch.setattr(spice, "MODEL_LIBRARY", tmp_path / "nokit.lib.spice")
+    with pytest.raises(SimulationError, match="model library .* not found"):
+        spice.header(corner)
+
+
+def test_header_loads_the_kit(tmp_path):
+    hot = max(spice.corners(), key=lambda entry: entry.temp)
+    deck = "\n".join(
+        [
+            "* header at the hottest corner",
+            *spice.header(hot),
+            "V1 a 0 {vdd}",
+            "R1 a 0 1k",
+            ".control",
+            "op",
+            "let supply = v(a)",
+            "print supply",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+    )
+    values, _ = spice.run(deck, tmp_path, "header")
+
+    assert spice.require(values, ["supply"], "header")["supply"] == pytest.approx(hot.vdd)
+    assert f"TEMP = {hot.temp:.6f}" in (tmp_path / "header.log").read_text()
+
+
+# printed values
+
+def test_parse_keeps_every_value_in_order():
+    output = "Circuit: * deck\nD0_WH0 = 1.5e-10\nNo. of Data Rows : 511\nd0_wh0 = -1\nv(q) = 1.8\n"
+    assert spice.parse(output) == {"d0_wh0": [1.5e-10, -1.0]}
+
+
+def test_garbled_value_line_fails():
+    with pytest.raises(SimulationError, match="unparsed value line: d0_wh0 = 1.0.0e-10"):
+        spice.parse("d0_wh0 = 1.0.0e-10\n")
+
+
+def test_require_takes_the_last_value():
+    assert spice.require({"leak0": [3.0, 2.0]}, ["LEAK0"], "leakage") == {"LEAK0": 2.0}
+
+
+def test_require_names_what_is_missing():
+    with pytest.raises(SimulationError, match="leakage: no value printed for leak1 qlevel1"):
+        spice.require({"leak0": [1.0]}, ["leak0", "leak1", "qlevel1"], "leakage")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_require_refuses_a_value_that_is_not_finite(value):
+    with pytest.raises(SimulationError, match="no finite value for ck_r0_0"):
+        spice.require({"ck_r0_0": [value]}, ["ck_r0_0"], "delays")
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_result_refuses_a_boundary_that_is_not_finite(value):
+    with pytest.raises(SimulationError, match="search sr00 found"):
+        search.result({"sr00_straddle": [1.0], "sr00": [value]}, "sr00", "setup")
+
+
+def test_unknown_process_fails():
+    cell = timing.Cell(CELL_NAME, CELL_LEF, ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"))
+    corner = spice.Corner("nokit_025C_1v80", "nokit", 1.8, 25.0)
+    with pytest.raises(SimulationError, match="no phase scale for process nokit"):
+        timing.Deck(cell, corner, "delay")
+
+
+# the ngspice runner
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        spice.run(control_deck([]), tmp_path / "run")
+
+
+@pytest.mark.parametrize(
+    "script, message",
+    [
+        ("char_erring_ngspice.sh", "Error: no such vector d0_wl0"),
+        ("char_unfinished_ngspice.sh", "did not finish"),
+        ("char_garbled_ngspice.sh", "unparsed value line"),
+        ("char_crashing_ngspice.sh", "exited with 3"),
+    ],
+)
+def test_failing_ngspice_fails(tmp_path, monkeypatch, script, message):
+    fake_ngspice(script, tmp_path / "bin", monkeypatch)
+    with pytest.raises(SimulationError, match=message):
+        spice.run(control_deck([]), tmp_path / "run", "deck")
+    assert (tmp_path / "run" / "deck.log").is_file()
+
+
+MISSED_MEASURE = [
+    "* output that never reaches the level",
+    "R1 a b 1k",
+    "C1 b 0 1p",
+    "V1 a 0 pwl(0 0 0.1n 1)",
+    ".control",
+    "tran 10p 3n",
+    "let dlyv = -1",
+    "meas tran dlyv when v(b)=2 rise=1",
+    "print dlyv",
+    "meas tran vend find v(b) at=2n",
+    "print vend",
+    "quit",
+    ".endc",
+    ".end",
+]
+
+
+def test_expected_miss_is_allowed(tmp_path):
+    values, cpu = spice.run("\n".join(MISSED_MEASURE), tmp_path, "miss", may_fail=("dlyv",))
+
+    assert values["dlyv"] == [-1.0]
+    assert 1 - math.exp(-1) < values["vend"][0] < 1
+    assert cpu >= 0
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("may_fail", [(), ("qend",), ("dly",)], ids=["none", "other", "prefix"])
+def test_unexpected_miss_fails(tmp_path, may_fail):
+    with pytest.raises(SimulationError, match="measure +dlyv +when"):
+        spice.run("\n".join(MISSED_MEASURE), tmp_path, "miss", may_fail=may_fail)
+
+
+# searches in the control language
+
+THRESHOLD = 0.7e-9
+BISECTION_STEPS = 12
+
+
+def passes_above(threshold):
+    return [f"let okv = x ge {threshold!r}", 'set ok = "$&okv"']
+
+
+# a delay that grows without bound as x falls to 0.3 ns, with a miss below it
+HIGH = 2.3e-9
+REFERENCE = 1e-10 + 2e-21 / (HIGH - 0.3e-9)
+PUSHED_OUT = 0.3e-9 + 2e-21 / (search.PUSH_OUT * REFERENCE - 1e-10)
+PUSH_OUT_STEPS = 16
+PUSH_OUT_TOLERANCE = 1e-15
+
+
+def hyperbolic_trial(name):
+    return [
+        "if x gt 0.3e-9",
+        "let dlyv = 1e-10 + 2e-21 / (x - 0.3e-9)",
+        "else",
+        "let dlyv = -1",
+        "end",
+        "if dlyv lt 0",
+        f"let scorev = {search.MISSED!r}",
+        "else",
+        f"if d0_{name} gt 0",
+        f"let scorev = dlyv - {search.PUSH_OUT!r} * d0_{name}",
+        "else",
+        "let scorev = -1",
+        "end",
+        "end",
+        'set dly = "$&dlyv"',
+        'set score = "$&scorev"',
+    ]
+
+
+BISECTIONS = {
+    "bwide": (0.1e-9, 2.0e-9),
+    "bnear": (THRESHOLD * (1 - HAIR), 2.0e-9),
+    "bpast": (THRESHOLD * (1 + HAIR), 2.0e-9),
+    "bhigh": (0.1e-9, THRESHOLD * (1 - HAIR)),
+}
+PUSH_OUTS = {
+    "pmiss": 0.1e-9,
+    "pslow": 0.31e-9,
+    "pnear": PUSHED_OUT * (1 - HAIR),
+    "ppast": PUSHED_OUT * (1 + HAIR),
+}
+
+
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory):
+    lines = []
+    for name, (low, high) in BISECTIONS.items():
+        lines += search.bisection(name, passes_above(THRESHOLD), low, high, BISECTION_STEPS)
+    for name, low in PUSH_OUTS.items():
+        lines += search.push_out(name, hyperbolic_trial(name), low, HIGH, PUSH_OUT_STEPS)
+    values, _ = spice.run(control_deck(lines), tmp_path_factory.mktemp("searches"), "searches")
+    return values
+
+
+@pytest.mark.parametrize("name", ["bwide", "bnear"])
+def test_bisection_finds_the_least_passing_x(searched, name):
+    low, high = BISECTIONS[name]
+    found = search.result(searched, name, "bisection")
+
+    # the printed value carries ten digits
+    assert THRESHOLD * (1 - 1e-9) <= found <= THRESHOLD + (high - low) / 2**BISECTION_STEPS
+
+
+@pytest.mark.parametrize("name", ["bpast", "bhigh"])
+def test_bisection_outside_its_bracket_fails(searched, name):
+    assert searched[f"{name}_straddle"] == [0.0]
+    with pytest.raises(SimulationError, match=f"the bracket of {name} does not straddle"):
+        search.result(searched, name, "bisection")
+
+
+@pytest.mark.parametrize("name", ["pmiss", "pslow", "pnear"])
+def test_push_out_finds_the_exact_boundary(searched, name):
+    assert searched[f"d0_{name}"] == [pytest.approx(REFERENCE, rel=1e-6)]
+    assert searched[f"pass_lo_{name}"] == [0.0]
+    assert search.result(searched, name, "push-out") == pytest.approx(PUSHED_OUT, abs=PUSH_OUT_TOLERANCE)
+
+
+def test_push_out_low_end_inside_the_limit_fails(searched):
+    assert searched["pass_lo_ppast"] == [1.0]
+    with pytest.raises(SimulationError, match="the bracket of ppast does not straddle"):
+        search.result(searched, "ppast", "push-out")
+
+
+# an RC on 1 pF whose resistance falls as x grows, scored by the characteriser's own trial
+RC_HIGH = 2.2e-9
+RC_EDGE, RC_RAMP, RC_STOP = 0.1, 0.001, 1.55
+
+
+def resistance(x):
+    return 100 + 2e-8 / (x - 0.2e-9)
+
+
+def rc_trial(name):
+    return [
+        "let rv = 100 + 2e-8 / (x - 0.2e-9)",
+        "alter r1 = $&rv",
+        f"tran 1p {RC_STOP + 0.05}n 0 1p",
+        *timing.trial_score(name, 1, RC_EDGE / 2, RC_EDGE + RC_RAMP / 2, RC_STOP, "b", 1.0, "rise"),
+    ]
+
+
+@pytest.fixture(scope="module")
+def rc_searched(tmp_path_factory):
+    lines = []
+
+    # below about 0.21 ns the output never reaches half the supply, so that trial's measure fails
+    for name, low in (("rmiss", 0.205e-9), ("rslow", 0.25e-9)):
+        lines += search.push_out(name, rc_trial(name), low, RC_HIGH, PUSH_OUT_STEPS)
+    deck = [
+        "* push-out of an RC delay",
+        "R1 a b 100",
+        "C1 b 0 1p",
+        f"V1 a 0 pwl(0 0 {RC_EDGE}n 0 {RC_EDGE + RC_RAMP}n 1)",
+        ".control",
+        *lines,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run_dir = tmp_path_factory.mktemp("rc")
+    values, _ = spice.run("\n".join(deck), run_dir, "rc", may_fail=("dlyv",))
+    return values, (run_dir / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("name", ["rmiss", "rslow"])
+def test_push_out_of_an_rc_delay(rc_searched, name):
+    values, log = rc_searched
+    found = search.result(values, name, "rc")
+
+    assert re.search(r"measure\s+dlyv\s+when\(WHEN\) : out of interval", log)
+    assert values[f"d0_{name}"] == [pytest.approx(resistance(RC_HIGH) * 1e-12 * math.log(2), rel=1e-3)]
+    assert resistance(found) / resistance(RC_HIGH) == pytest.approx(search.PUSH_OUT, rel=1e-3)
+
+
+def test_unprinted_search_fails():
+    with pytest.raises(SimulationError, match="search wh0 printed no result"):
+        search.result({"wh0": [1e-10]}, "wh0", "pulse")
+
+
+@pytest.mark.parametrize("finder", [search.bisection, search.push_out], ids=["bisection", "push_out"])
+@pytest.mark.parametrize(
+    "low, high, steps",
+    [(1e-9, 1e-9, 8), (2e-9, 1e-9, 8), (math.nan, 1e-9, 8), (0.0, math.inf, 8), (0.0, 1e-9, 0)],
+    ids=["equal", "reversed", "nan", "infinite", "no steps"],
+)
+def test_empty_bracket_fails(finder, low, high, steps):
+    with pytest.raises(ValueError):
+        finder("sr00", ["set ok = 1", "set dly = 1", "set score = 1"], low, high, steps)
+
+
+# brackets and waveforms
+
+@pytest.mark.parametrize("scale", sorted(timing.PHASE_SCALE.values()))
+def test_brackets_are_not_empty(scale):
+    for kind in ("setup", "hold"):
+        for clock_slew, data_slew in product(timing.CONSTRAINT_CLOCK_SLEWS, timing.CONSTRAINT_DATA_SLEWS):
+            low, high = timing.constraint_bracket(kind, clock_slew, data_slew, scale)
+            assert low < 0 < high, f"{kind} at {clock_slew}, {data_slew} ns"
+    for slew in timing.PULSE_SLEWS:
+        low, high = timing.pulse_bracket(slew, scale)
+        assert timing.ramp(slew) < low < high
+
+
+def test_timeline_places_edges_at_their_midpoints():
+    slew = timing.SLEWS[1]
+    half = timing.ramp(slew) / 2
+    wave = timing.Timeline(1.8, 0).edge(1.0, slew, 1).edge(2.0, slew, 0)
+
+    assert wave.points == [
+        (0.0, 0.0),
+        (1.0 - half, 0.0),
+        (1.0 + half, 1.8),
+        (2.0 - half, 1.8),
+        (2.0 + half, 0.0),
+    ]
+    text = wave.alter("vclk")
+    assert text.startswith("alter @vclk[pwl] = [ 0.000000e+00 0 ")
+    assert text.endswith(f"{timing.number((2.0 + half) * 1e-9)} 0 1000 0 ]")
+
+
+def test_timeline_edges_just_clear_of_each_other():
+    slew = timing.SLEWS[2]
+    half = timing.ramp(slew) / 2
+    wave = timing.Timeline(1.8, 0).edge(half * (1 + HAIR), slew, 1)
+    wave.edge(wave.points[-1][0] + half * (1 + HAIR), slew, 0)
+
+    assert len(wave.points) == 5
+
+
+def test_overlapping_edges_fail():
+    slew = timing.SLEWS[2]
+    half = timing.ramp(slew) / 2
+    with pytest.raises(ValueError, match="overlaps"):
+        timing.Timeline(1.8, 0).edge(half * (1 - HAIR), slew, 1)
+    wave = timing.Timeline(1.8, 0).edge(1.0, slew, 1)
+    with pytest.raises(ValueError, match="overlaps"):
+        wave.edge(wave.points[-1][0] + half * (1 - HAIR), slew, 0)
+
+
+def test_edge_must_change_the_level():
+    with pytest.raises(ValueError, match="must change the level"):
+        timing.Timeline(1.8, 1).edge(1.0, timing.SLEWS[0], 1)
+
+
+# delay tables
+
+def delay(sense, i, j):
+    return (0.1 if sense == "r" else 0.2) + 0.01 * i + 0.001 * j
+
+
+def transition(sense, i, j):
+    return (0.05 if sense == "r" else 0.06) + 0.01 * i + 0.001 * j
+
+
+def output_energy(sense, i):
+    return (20.0 if sense == "r" else 10.0) + i
+
+
+def delay_values(vdd):
+    values = {}
+    for i, j in product(range(len(timing.SLEWS)), range(len(timing.LOADS))):
+        for sense, before, after in (("r", 0.0, vdd), ("f", vdd, 0.0)):
+            tag = f"{sense}{i}_{j}"
+            values[f"ck_{tag}"] = 1e-9
+            values[f"q_{tag}"] = 1e-9 + delay(sense, i, j) * 1e-9
+            values[f"q20_{tag}"] = 1.05e-9
+            values[f"q80_{tag}"] = 1.05e-9 + transition(sense, i, j) * 1e-9
+            values[f"e_{tag}"] = output_energy(sense, i)
+            values[f"qs_{tag}"] = after
+            values[f"q0_{tag}"] = before
+    return values
+
+
+def test_read_delays(corner):
+    tables = timing.read_delays(listed(delay_values(corner.vdd)), corner, "delays")
+
+    last_slew, last_load = len(timing.SLEWS) - 1, len(timing.LOADS) - 1
+    assert tables["cell_rise"][1][3] == pytest.approx(delay("r", 1, 3))
+    assert tables["cell_fall"][last_slew][0] == pytest.approx(delay("f", last_slew, 0))
+    assert tables["rise_transition"][2][4] == pytest.approx(transition("r", 2, 4))
+    assert tables["fall_transition"][0][last_load] == pytest.approx(transition("f", 0, last_load))
+
+    # a rising output also charges its load from the supply
+    load_energy = timing.LOADS[2] * 1e-12 * corner.vdd**2 * 1e15
+    assert tables["energy_rise"][3][2] == pytest.approx(output_energy("r", 3) - load_energy)
+    assert tables["energy_fall"][3][2] == pytest.approx(output_energy("f", 3))
+
+
+@pytest.mark.parametrize("sense, direction", [("r", "rise"), ("f", "fall")])
+@pytest.mark.parametrize("prefix", ["ck", "q", "q20", "q80"])
+def test_output_that_never_crossed_fails(corner, sense, direction, prefix):
+    values = delay_values(corner.vdd)
+    values[f"{prefix}_{sense}2_3"] = -1
+    with pytest.raises(SimulationError, match=f"Q did not {direction} at slew {timing.SLEWS[2]} ns"):
+        timing.read_delays(listed(values), corner, "delays")
+
+
+@pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
+@pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
+@pytest.mark.parametrize("sense", ["r", "f"])
+@pytest.mark.parametrize("prefix", ["qs", "q0"])
+def test_output_settled_within_its_limit(corner, prefix, sense, side, outside):
+    values = delay_values(corner.vdd)
+    name = f"{prefix}_{sense}4_1"
+    margin = timing.SETTLED * corner.vdd * (1 + HAIR if outside else 1 - HAIR)
+    values[name] += side * margin
+
+    if outside:
+        with pytest.raises(SimulationError, match="Q was not settled"):
+            timing.read_delays(listed(values), corner, "delays")
+    else:
+        timing.read_delays(listed(values), corner, "delays")
+
+
+def test_missing_delay_value_fails(corner):
+    values = delay_values(corner.vdd)
+    del values["q80_f0_0"]
+    with pytest.raises(SimulationError, match="no value printed for q80_f0_0"):
+        timing.read_delays(listed(values), corner, "delays")
+
+
+# input pins
+
+PIN_ENERGY = {"clkr": 5.0, "clkf": 4.0, "dr": 3.0, "df": 2.0}
+PIN_CHARGE = {"clkr": 2.0, "clkf": -1.0, "dr": 1.5, "df": -0.5}
+
+
+def pin_values(vdd):
+    values = {}
+    for i in range(len(timing.SLEWS) + 1):
+        values[f"qq{i}"] = 0.0
+        for key in PIN_ENERGY:
+            values[f"e_{key}{i}"] = PIN_ENERGY[key] + i
+            values[f"c_{key}{i}"] = PIN_CHARGE[key] * vdd
+    return values
+
+
+@pytest.fixture(scope="module")
+def pin_windows(cell, corner):
+    """Seconds of each energy window of the pin deck, read from its measures."""
+    windows = {}
+    for line in timing.pin_deck(cell, corner).control:
+        match = re.match(r"meas tran e_([a-z]+)(\d+)_pwr integ i\(vvpwr\) from=(\S+) to=(\S+)$", line)
+        if match:
+            windows[match.group(1), int(match.group(2))] = float(match.group(4)) - float(match.group(3))
+    return windows
+
+
+def pin_energy(key, windows, leakage):
+    return [PIN_ENERGY[key] + i - leakage * windows[key, i] * 1e15 for i in range(len(timing.SLEWS))]
+
+
+def test_read_pins(corner, pin_windows):
+    leakage = 50e-9
+    energy, capacitance = timing.read_pins(listed(pin_values(corner.vdd)), corner, "pins", leakage)
+
+    for key in PIN_ENERGY:
+        assert energy[key] == pytest.approx(pin_energy(key, pin_windows, leakage))
+    assert capacitance["clock"] == pytest.approx(
+        {"rise_capacitance": 2e-3, "fall_capacitance": 1e-3, "capacitance": 1.5e-3}
+    )
+    assert capacitance["data"] == pytest.approx(
+        {"rise_capacitance": 1.5e-3, "fall_capacitance": 0.5e-3, "capacitance": 1e-3}
+    )
+
+
+@pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
+def test_output_still_during_pin_runs(corner, outside):
+    values = pin_values(corner.vdd)
+    values["qq3"] = timing.SETTLED * corner.vdd * (1 + HAIR if outside else 1 - HAIR)
+
+    if outside:
+        with pytest.raises(SimulationError, match="the output moved"):
+            timing.read_pins(listed(values), corner, "pins", 0.0)
+    else:
+        timing.read_pins(listed(values), corner, "pins", 0.0)
+
+
+@pytest.mark.parametrize(
+    "key, pin",
+    [("clkr", "clock"), ("clkf", "clock"), ("dr", "data"), ("df", "data")],
+)
+def test_pin_without_charge_fails(corner, key, pin):
+    values = pin_values(corner.vdd)
+    values[f"c_{key}{len(timing.SLEWS)}"] = 0.0
+    with pytest.raises(SimulationError, match=f"the {pin} pin took no charge"):
+        timing.read_pins(listed(values), corner, "pins", 0.0)
+
+
+# setup, hold and pulse width
+
+def constraint_offset(name):
+    kind, direction, i, j = name[0], name[1], int(name[2]), int(name[3])
+    offset = 0.05 + 0.02 * i - 0.01 * j + (0.003 if direction == "r" else 0.0)
+    return offset if kind == "s" else -offset
+
+
+@pytest.fixture(scope="module")
+def constraint_searches(cell, corner):
+    searches = []
+    for kind in ("setup", "hold"):
+        searches += timing.constraint_deck(cell, corner, kind)[1]
+    return searches
+
+
+def constraint_values(searches):
+    values = {}
+    for name, *_ in searches:
+        values[f"d0_{name}"] = 1e-10
+        values[f"{name}_straddle"] = 1.0
+        values[name] = constraint_offset(name) * 1e-9
+    return values
+
+
+def test_read_constraints(constraint_searches):
+    tables = timing.read_constraints(listed(constraint_values(constraint_searches)), constraint_searches, "constraints")
+
+    assert sorted(tables) == ["hold_fall", "hold_rise", "setup_fall", "setup_rise"]
+    for name, kind, direction, i, j, shift in constraint_searches:
+        assert tables[f"{kind}_{direction}"][i][j] == pytest.approx(constraint_offset(name) + shift)
+
+
+@pytest.mark.parametrize("reference, fails", [(0.0, True), (1e-15, False)], ids=["zero", "positive"])
+def test_constraint_needs_a_reference_delay(constraint_searches, reference, fails):
+    values = constraint_values(constraint_searches)
+    name = constraint_searches[-1][0]
+    values[f"d0_{name}"] = reference
+
+    if fails:
+        with pytest.raises(SimulationError, match=f"no reference clock-to-output delay for {name}"):
+            timing.read_constraints(listed(values), constraint_searches, "constraints")
+    else:
+        timing.read_constraints(listed(values), constraint_searches, "constraints")
+
+
+def test_constraint_without_straddle_fails(constraint_searches):
+    values = constraint_values(constraint_searches)
+    name = constraint_searches[1][0]
+    values[f"{name}_straddle"] = 0.0
+    with pytest.raises(SimulationError, match=f"the bracket of {name} does not straddle"):
+        timing.read_constraints(listed(values), constraint_searches, "constraints")
+
+
+WIDTHS = {"high": [0.21, 0.62], "low": [0.33, 0.47]}
+
+
+@pytest.fixture(scope="module")
+def pulse_searches(cell, corner):
+    return timing.pulse_deck(cell, corner)[1]
+
+
+def pulse_values(searches, widths, narrowest=()):
+    values = {}
+    for name, level, i in searches:
+        values[f"d0_{name}"] = 1e-10
+        values[f"pass_lo_{name}"] = 1.0 if name in narrowest else 0.0
+        values[f"{name}_straddle"] = 0.0 if name in narrowest else 1.0
+        values[name] = widths[level][i] * 1e-9
+    return values
+
+
+@pytest.mark.parametrize(
+    "widths",
+    [WIDTHS, {"high": WIDTHS["low"], "low": WIDTHS["high"]}],
+    ids=["high narrower", "low narrower"],
+)
+def test_read_pulses(pulse_searches, widths):
+    found = timing.read_pulses(listed(pulse_values(pulse_searches, widths)), pulse_searches, "pulses")
+
+    for level in widths:
+        assert found[level] == pytest.approx(widths[level])
+
+
+def test_narrowest_pulse_that_passes(pulse_searches):
+    narrowest = [name for name, level, i in pulse_searches if (level, i) == ("low", 1)]
+    found = timing.read_pulses(listed(pulse_values(pulse_searches, WIDTHS, narrowest)), pulse_searches, "pulses")
+
+    assert found["high"] == pytest.approx(WIDTHS["high"])
+    assert found["low"] == pytest.approx([WIDTHS["low"][0], timing.pulse_bracket(timing.PULSE_SLEWS[1], 1.0)[0]])
+
+
+@pytest.mark.parametrize("reference, fails", [(0.0, True), (1e-15, False)], ids=["zero", "positive"])
+def test_pulse_needs_a_reference_delay(pulse_searches, reference, fails):
+    values = pulse_values(pulse_searches, WIDTHS)
+    name = pulse_searches[-1][0]
+    values[f"d0_{name}"] = reference
+
+    if fails:
+        with pytest.raises(SimulationError, match="no reference delay for the"):
+            timing.read_pulses(listed(values), pulse_searches, "pulses")
+    else:
+        timing.read_pulses(listed(values), pulse_searches, "pulses")
+
+
+def test_pulse_without_straddle_fails(pulse_searches):
+    values = pulse_values(pulse_searches, WIDTHS)
+    name = pulse_searches[0][0]
+    values[f"{name}_straddle"] = 0.0
+    with pytest.raises(SimulationError, match=f"the bracket of {name} does not straddle"):
+        timing.read_pulses(listed(values), pulse_searches, "pulses")
+
+
+# leakage
+
+def leakage_values(vdd, leakage):
+    values = {}
+    for k, (clock, data, out) in enumerate(timing.STATES):
+        values[f"leak{k}"] = leakage[k]
+        values[f"qlevel{k}"] = out * vdd
+    return values
+
+
+def test_read_leakage(cell, corner):
+    leakage = [10.0 + k for k in range(len(timing.STATES))]
+    entries = timing.read_leakage(listed(leakage_values(corner.vdd, leakage)), cell, corner, "leakage")
+
+    assert [entry["value"] for entry in entries] == leakage
+    assert len({entry["when"] for entry in entries}) == len(timing.STATES)
+    for entry, (clock, data, out) in zip(entries, timing.STATES):
+        pins = (cell.clock, cell.data, cell.output)
+        expected = [("" if level else "!") + port for port, level in zip(pins, (clock, data, out))]
+        assert entry["when"] == "&".join(expected)
+
+
+@pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
+@pytest.mark.parametrize("level", [0, 1])
+def test_leakage_state_holds_q(cell, corner, level, outside):
+    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
+    k = next(k for k, (clock, data, out) in enumerate(timing.STATES) if out == level)
+    margin = timing.SETTLED * corner.vdd * (1 + HAIR if outside else 1 - HAIR)
+    values[f"qlevel{k}"] += margin if level == 0 else -margin
+
+    if outside:
+        with pytest.raises(SimulationError, match=f"state {k} did not hold Q at {level}"):
+            timing.read_leakage(listed(values), cell, corner, "leakage")
+    else:
+        timing.read_leakage(listed(values), cell, corner, "leakage")
+
+
+@pytest.mark.parametrize("leak", [0.0, -1.0, math.nan, math.inf])
+def test_leakage_must_be_positive_and_finite(cell, corner, leak):
+    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
+    values["leak5"] = leak
+    with pytest.raises(SimulationError, match="leakage of state 5 is|no finite value for leak5"):
+        timing.read_leakage(listed(values), cell, corner, "leakage")
+
+
+def test_least_leakage_is_accepted(cell, corner):
+    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
+    values["leak5"] = 1e-12
+    assert timing.read_leakage(listed(values), cell, corner, "leakage")[5]["value"] == 1e-12
+
+
+def write_states(folder, source="char_state.nodes"):
+    folder.mkdir(parents=True, exist_ok=True)
+    for k in range(len(timing.STATES)):
+        shutil.copyfile(CASES / source, folder / f"state{k}.nodes")
+
+
+def test_leakage_deck_starts_from_the_written_states(tmp_path, cell, corner):
+    write_states(tmp_path)
+    deck = timing.leakage_deck(cell, corner, tmp_path).splitlines()
+
+    last = len(timing.STATES) - 1
+    assert deck[0] == f"* leakage of {CELL_NAME} at {corner.name}"
+    assert ".nodeset v(xs0.m1)=1.79" in deck
+    assert f".nodeset v(xs{last}.s1)=0.004" in deck
+    assert f".nodeset v(q{last})=1.8" in deck
+    assert not [line for line in deck if line.startswith(".nodeset v(clk") or line.startswith(".nodeset v(d")]
+    assert f"print leak{last}" in deck
+    assert f"print qlevel{last}" in deck
+
+
+def test_leakage_deck_without_node_voltages_fails(tmp_path, cell, corner):
+    write_states(tmp_path)
+    (tmp_path / "state3.nodes").unlink()
+    with pytest.raises(SimulationError, match="state3.nodes were not written"):
+        timing.leakage_deck(cell, corner, tmp_path)
+
+
+def test_leakage_deck_without_cell_nodes_fails(tmp_path, cell, corner):
+    write_states(tmp_path, "char_foreign.nodes")
+    with pytest.raises(SimulationError, match="state0.nodes holds no node voltage of the cell"):
+        timing.leakage_deck(cell, corner, tmp_path)
+
+
+# area
+
+@pytest.mark.parametrize("name, expected", [(CELL_NAME, CELL_AREA), ("rr_dfxtp_tg_1_wide", 9.2 * 2.72)])
+def test_area_from_lef(name, expected):
+    assert char.area(CELL_LEF, name) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["rr_bare_1", "rr_nokit_1", "rr_dfxtp"], ids=["no size", "absent", "prefix"])
+def test_lef_without_the_size_fails(name):
+    with pytest.raises(SimulationError, match=f"gives no SIZE for {name}"):
+        char.area(CELL_LEF, name)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not found"):
+        char.area(tmp_path / "missing.lef", CELL_NAME)
+
+
+# liberty record
+
+def small_figures(rise_transition, fall_transition):
+    return {
+        "delays": {
+            "cell_rise": [[0.1, 0.2], [0.3, 0.4]],
+            "cell_fall": [[0.15, 0.25], [0.35, 0.45]],
+            "rise_transition": rise_transition,
+            "fall_transition": fall_transition,
+            "energy_rise": [[30.0, 40.0], [50.0, 60.0]],
+            "energy_fall": [[20.0, 25.0], [35.0, 45.0]],
+        },
+        "energy": {"clkr": [5.0, 7.0], "clkf": [4.0, 6.0], "dr": [3.0, 3.5], "df": [2.0, 2.5]},
+        "capacitance": {
+            "clock": {"rise_capacitance": 2e-3, "fall_capacitance": 1e-3, "capacitance": 1.5e-3},
+            "data": {"rise_capacitance": 1.5e-3, "fall_capacitance": 0.5e-3, "capacitance": 1e-3},
+        },
+        "constraints": {
+            "setup_rise": [[0.05, 0.04], [0.07, 0.06]],
+            "setup_fall": [[0.06, 0.05], [0.08, 0.07]],
+            "hold_rise": [[-0.02, -0.03], [-0.01, -0.02]],
+            "hold_fall": [[-0.03, -0.04], [-0.02, -0.03]],
+        },
+        "widths": WIDTHS,
+        "leakage": [{"when": "!CLK&!D&!Q", "value": 12.0}],
+        "cpu_seconds": 12.345,
+    }
+
+
+@pytest.mark.parametrize(
+    "rise_transition, fall_transition",
+    [
+        ([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]]),
+        ([[0.04, 0.08], [0.05, 0.06]], [[0.05, 0.06], [0.09, 0.07]]),
+    ],
+    ids=["greatest rising", "greatest falling"],
+)
+def test_q_max_transition_is_the_greatest(cell, corner, rise_transition, fall_transition):
+    record = char.liberty_record(cell, corner, small_figures(rise_transition, fall_transition), CELL_AREA)
+    assert record["pins"]["Q"]["max_transition"] == 0.09
+
+
+def test_liberty_record(cell, corner):
+    figures = small_figures([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]])
+    record = char.liberty_record(cell, corner, figures, CELL_AREA)
+
+    assert record["cell"] == CELL_NAME
+    assert record["corner"] == {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    assert record["pins"]["CLK"]["clock"] is True
+    assert record["pins"]["CLK"]["capacitance"] == 1.5e-3
+    assert record["pins"]["D"]["internal_power"]["fall_power"] == pytest.approx([2e-3, 2.5e-3])
+    assert record["pins"]["Q"]["max_capacitance"] == timing.LOADS[-1]
+
+    # output energy is counted beyond the clock edge with Q still
+    arc = record["arcs"][0]
+    assert [pytest.approx(row) for row in arc["rise_power"]] == [[25e-3, 35e-3], [43e-3, 53e-3]]
+    assert [pytest.approx(row) for row in arc["fall_power"]] == [[15e-3, 20e-3], [28e-3, 38e-3]]
+
+    kinds = {entry["timing_type"]: entry for entry in record["constraints"]}
+    assert kinds["setup_rising"]["fall_constraint"] == figures["constraints"]["setup_fall"]
+    assert kinds["hold_rising"]["rise_constraint"] == figures["constraints"]["hold_rise"]
+    assert kinds["min_pulse_width"]["rise_constraint"] == figures["widths"]["high"]
+    assert kinds["min_pulse_width"]["fall_constraint"] == figures["widths"]["low"]
+    assert record["cpu_seconds"] == 12.3
+
+
+# the command
+
+def canned_answers(folder, corner, leakage, pulse_searches, constraint_searches):
+    """Output of the main, constraints and leakage runs, for char_canned_ngspice.sh."""
+    vdd = corner.vdd
+    main = {**delay_values(vdd), **pin_values(vdd), **pulse_values(pulse_searches, WIDTHS)}
+
+    for name in ("main", "constraints", "leakage"):
+        (folder / name).mkdir(parents=True)
+    (folder / "main" / "stdout").write_text(printed(main))
+    write_states(folder / "main")
+    (folder / "constraints" / "stdout").write_text(printed(constraint_values(constraint_searches)))
+    (folder / "constraints" / "stderr").write_text("Error: measure  dlyv  when(WHEN) : out of interval\n")
+    (folder / "leakage" / "stdout").write_text(printed(leakage_values(vdd, leakage)))
+
+
+def command(tmp_path, cell_name=CELL_NAME, corner=TT, netlist=SCHEMATIC, schematic=SCHEMATIC, lef=CELL_LEF):
+    return [
+        cell_name,
+        "--corner",
+        corner,
+        "--netlist",
+        str(netlist),
+        "--schematic",
+        str(schematic),
+        "--lef",
+        str(lef),
+        "--run-dir",
+        str(tmp_path / "run"),
+        "--out",
+        str(tmp_path / "out" / f"{cell_name}.json"),
+    ]
+
+
+@pytest.fixture
+def answered(tmp_path, monkeypatch, corner, pulse_searches, constraint_searches):
+    """Fill the canned ngspice's answers with the given leakage of each state."""
+
+    def answer(leakage):
+        canned_answers(tmp_path / "answers", corner, leakage, pulse_searches, constraint_searches)
+        monkeypatch.setenv("CHAR_ANSWERS", str(tmp_path / "answers"))
+        fake_ngspice("char_canned_ngspice.sh", tmp_path / "bin", monkeypatch)
+        return tmp_path / "answers"
+
+    return answer
+
+
+@pytest.mark.parametrize("worst", ["first", "last"])
+def test_main_writes_the_record(tmp_path, capsys, corner, answered, pin_windows, constraint_searches, worst):
+    leakage = [100.0] * len(timing.STATES)
+    leakage[0 if worst == "first" else -1] = 900.0
+    answered(leakage)
+
+    assert char.main(command(tmp_path)) == 0
+    assert capsys.readouterr().out.startswith(f"char {CELL_NAME} {TT}: ")
+    record = json.loads((tmp_path / "out" / f"{CELL_NAME}.json").read_text())
+
+    assert record["area"] == pytest.approx(CELL_AREA, abs=1e-4)
+    assert [entry["value"] for entry in record["leakage"]] == leakage
+    grid = product("rf", range(len(timing.SLEWS)), range(len(timing.LOADS)))
+    assert record["pins"]["Q"]["max_transition"] == pytest.approx(max(transition(*point) for point in grid))
+
+    # the input pins' own energy is net of the mean leakage over the window
+    clock_energy = pin_energy("clkr", pin_windows, statistics.mean(leakage) * 1e-9)
+    assert record["pins"]["CLK"]["internal_power"]["rise_power"] == pytest.approx(
+        [value * 1e-3 for value in clock_energy], rel=1e-6
+    )
+    arc = record["arcs"][0]
+    assert arc["fall_power"][1][2] == pytest.approx((output_energy("f", 1) - clock_energy[1]) * 1e-3, rel=1e-6)
+
+    constraints = {entry["timing_type"]: entry for entry in record["constraints"]}
+    assert constraints["min_pulse_width"]["rise_constraint"] == pytest.approx(WIDTHS["high"])
+    assert constraints["min_pulse_width"]["fall_constraint"] == pytest.approx(WIDTHS["low"])
+    for name, kind, direction, i, j, shift in constraint_searches:
+        table = constraints[f"{kind}_rising"][f"{direction}_constraint"]
+        assert table[i][j] == pytest.approx(constraint_offset(name) + shift)
+
+    leakage_deck = (tmp_path / "run" / "leakage" / "leakage.sp").read_text()
+    assert ".nodeset v(xs0.m1)=1.79" in leakage_deck
+
+
+def test_main_with_failing_ngspice(tmp_path, monkeypatch, capsys):
+    fake_ngspice("char_erring_ngspice.sh", tmp_path / "bin", monkeypatch)
+
+    assert char.main(command(tmp_path)) == 1
+    assert "char: ngspice reported errors" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_main_with_unanswered_deck(tmp_path, capsys, answered):
+    answers = answered([100.0] * len(timing.STATES))
+    (answers / "leakage" / "stdout").unlink()
+
+    assert char.main(command(tmp_path)) == 1
+    assert "char: ngspice exited with 1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"corner": "nokit_025C_1v80"}, "corner nokit_025C_1v80 is not in"),
+        ({"netlist": CASES / "missing.spice"}, "netlist .* not found"),
+        ({"cell_name": "rr_nokit_1"}, "has no subcircuit rr_nokit_1"),
+        ({"cell_name": "good_inv", "schematic": CASES / "good.cdl"}, "good_inv has no port CLK D Q"),
+        ({"lef": CASES / "missing.lef"}, "LEF .* not found"),
+    ],
+    ids=["corner", "netlist", "cell", "ports", "lef"],
+)
+def test_main_rejects_bad_inputs(tmp_path, monkeypatch, capsys, change, message):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    assert char.main(command(tmp_path, **change)) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("char: ")
+    assert re.search(message, error)
+    assert not (tmp_path / "out").exists()
+
+
+def test_main_with_lef_lacking_the_cell(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    lef = tmp_path / "other.lef"
+    lef.write_text(CELL_LEF.read_text().replace(f"{CELL_NAME}\n", "rr_nokit_1\n"))
+
+    assert char.main(command(tmp_path, lef=lef)) == 1
+    assert f"gives no SIZE for {CELL_NAME}" in capsys.readouterr().err
