@@ -236,7 +236,9 @@ PDP in fJ with the pseudo-random pattern, against the count of inv_1 inputs on Q
 Runs
 ----
 
-The netlists come from ``make extract``. Each cell is then run at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json``, in one ngspice process, and this page is generated from those reports by resolve_row.char.datasheet.
+The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, and generates this page from those reports with resolve_row.char.datasheet. ``make update`` copies it to doc/.
+
+Note that ``signoff extract`` gives rr_dfxtp_tg_1 its wiring resistance as well as its capacitance, while sky130_fd_sc_hd__dfxtp_1 carries capacitance only, so the comparison favours the kit's cell in delay.
 
 .. list-table::
    :header-rows: 1

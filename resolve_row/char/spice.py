@@ -16,6 +16,11 @@ LIMITS = ROOT / "signoff/resolve_row.limits.toml"
 # simulator settings shared with the sign-off re-simulation
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
+# searches keep ngspice's own charge tolerance, which halves their cost and moves a setup or hold
+# by a few ps, well inside what the sign-off re-simulation allows for constraints
+SEARCH_CHARGE_TOLERANCE = 1e-14
+SEARCH_OPTIONS = OPTIONS.replace("chgtol=1e-16", f"chgtol={SEARCH_CHARGE_TOLERANCE:g}")
+
 SPICEINIT = """\
 set num_threads=1
 set ngbehavior=hsa
@@ -71,7 +76,7 @@ def corner(name, limits=LIMITS):
     raise SimulationError(f"corner {name} is not in {limits}")
 
 
-def header(corner):
+def header(corner, options=OPTIONS):
     """Model, temperature and supply lines of a deck at one corner."""
     if not MODEL_LIBRARY.is_file():
         raise SimulationError(f"model library {MODEL_LIBRARY} not found (PDK_ROOT {PDK_ROOT})")
@@ -79,7 +84,7 @@ def header(corner):
         f".lib {MODEL_LIBRARY} {corner.process}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-        f".option {OPTIONS} abstol={corner.vdd * 1e-9:.3g}",
+        f".option {options} abstol={corner.vdd * 1e-9:.3g}",
     ]
 
 

@@ -69,8 +69,9 @@ class Timeline:
 
 
 class Deck:
-    def __init__(self, cell, corner, title):
+    def __init__(self, cell, corner, title, options=spice.OPTIONS):
         self.cell = cell
+        self.options = options
         self.corner = corner
         self.vdd = corner.vdd
         if corner.process not in PHASE_SCALE:
@@ -84,7 +85,7 @@ class Deck:
         supplies = {"VGND": 0.0, "VNB": 0.0, "VPB": self.vdd, "VPWR": self.vdd}
         lines = [
             f"* {self.title} of {self.cell.name} at {self.corner.name}",
-            *spice.header(self.corner),
+            *spice.header(self.corner, self.options),
             f".include {self.cell.netlist}",
             f"xdut {nodes} {self.cell.name}",
         ]
@@ -330,7 +331,7 @@ def constraint_bracket(kind, clock_slew, data_slew, scale):
 
 def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
     """Setup or hold of the data pin against the rising clock edge, for D rising and falling."""
-    deck = Deck(cell, corner, f"{kind} search")
+    deck = Deck(cell, corner, f"{kind} search", spice.SEARCH_OPTIONS)
     clock, data, out = cell.clock.lower(), cell.data.lower(), cell.output.lower()
     vdd = deck.vdd
     searches = []
@@ -555,6 +556,7 @@ def characterise(cell, corner, run_dir, workers=1):
     main = delay_deck(cell, corner)
     main.control += pin_deck(cell, corner).control
     pulses, pulse_searches = pulse_deck(cell, corner)
+    main.control.append(f"option chgtol={spice.SEARCH_CHARGE_TOLERANCE:g}")
     main.control += pulses.control
     add_states(main)
     setup, setup_searches = constraint_deck(cell, corner, "setup")
