@@ -55,7 +55,7 @@ char: $(LIBERTY_RECORDS)
 define corner_rules
 build/char/$(1)/%.json: build/extracted/netlists.done build/lef/%.lef $(CHARACTERISER) $(LIMITS)
 	$(PYTHON) -m resolve_row.char $$* --corner $(1) --netlist build/extracted/$$*.spice \
-		--schematic cells/$$*/$$*.cdl --lef build/lef/$$*.lef --run-dir build/char/$(1)/$$* --out $$@ --workers 2
+		--schematic cells/$$*/$$*.cdl --lef build/lef/$$*.lef --run-dir build/char/$(1)/$$* --out $$@ --workers 1
 
 build/char/$(1)/%.reference.json: build/extracted/netlists.done $(CHARACTERISER) $(LIMITS)
 	$(PYTHON) -m resolve_row.char.reference $$* --corner $(1) --netlist build/extracted/$$*.spice \
@@ -102,7 +102,7 @@ update: all
 recharacterise:
 	$(PYTHON) -m resolve_row.char $(CELL) --corner $(CORNER) --netlist build/extracted/$(CELL).spice \
 		--schematic cells/$(CELL)/$(CELL).cdl --lef build/lef/$(CELL).lef --run-dir build/char/$(CORNER)/$(CELL) \
-		--out build/char/$(CORNER)/$(CELL).json --workers 2
+		--out build/char/$(CORNER)/$(CELL).json --workers 1
 	$(PYTHON) -m resolve_row.liberty --corner $(CORNER) --out build/lib/resolve_row__$(CORNER).lib \
 		$(CELLS:%=build/char/$(CORNER)/%.json)
 

@@ -57,8 +57,8 @@ The table has the layout of Table 1 of Design of Memory Elements for High-Speed 
      - PDP (fJ)
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 139.3
-     - -48.9
+     - 129.7
+     - -49.0
      - 415.2
      - 2.21
      - 3.04
@@ -67,8 +67,8 @@ The table has the layout of Table 1 of Design of Memory Elements for High-Speed 
      - 8.03
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 248.6
-     - -69.8
+     - 248.9
+     - -75.8
      - 658.0
      - 1.74
      - 2.48
@@ -77,8 +77,8 @@ The table has the layout of Table 1 of Design of Memory Elements for High-Speed 
      - 10.12
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
-     - 123.8
-     - -48.4
+     - 124.0
+     - -48.5
      - 355.1
      - 2.25
      - 3.16
@@ -88,7 +88,7 @@ The table has the layout of Table 1 of Design of Memory Elements for High-Speed 
    * - sky130_fd_sc_hd__dfxtp_1
      - ss_100C_1v60
      - 230.9
-     - -75.3
+     - -75.2
      - 571.4
      - 1.77
      - 2.58
@@ -115,40 +115,40 @@ Setup and hold are given for each direction of D at the 4-inverter load. The opt
      - least D-to-Q, worse direction (ps)
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 139.3
+     - 121.5
      - 129.7
-     - -68.4
-     - -48.9
-     - 120.9
-     - 139.1
-     - 589.2
+     - -68.1
+     - -49.0
+     - 103.0
+     - 139.0
+     - 584.7
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 241.7
-     - 248.6
-     - -128.6
-     - -69.8
-     - 223.3
-     - 266.6
-     - 963.2
+     - 235.9
+     - 248.9
+     - -134.7
+     - -75.8
+     - 231.1
+     - 266.7
+     - 962.9
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
-     - 98.1
-     - 123.8
-     - -61.8
-     - -48.4
-     - 107.5
-     - 133.3
-     - 486.7
+     - 92.1
+     - 124.0
+     - -61.6
+     - -48.5
+     - 110.0
+     - 133.5
+     - 490.2
    * - sky130_fd_sc_hd__dfxtp_1
      - ss_100C_1v60
-     - 188.5
+     - 188.2
      - 230.9
-     - -121.9
-     - -75.3
-     - 197.9
-     - 240.4
-     - 837.8
+     - -121.6
+     - -75.2
+     - 183.8
+     - 249.3
+     - 841.6
 
 Power against pattern
 ---------------------

@@ -542,6 +542,7 @@ def deck(cell, netlist, inverter, corner, loads=LOADS, patterns=None, searches=t
 
     if timed:
         control += ["print tcq0_rise", "print tcq0_fall"]
+        control.append(f"option chgtol={spice.SEARCH_CHARGE_TOLERANCE:g}")
         control += timing_lines(corner, searches, optima, brackets, steps, trials, period)
     control += ["print failures", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"

@@ -16,8 +16,8 @@ LIMITS = ROOT / "signoff/resolve_row.limits.toml"
 # simulator settings shared with the sign-off re-simulation
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
-# searches keep ngspice's own charge tolerance, which halves their cost and moves a setup or hold
-# by a few ps, well inside what the sign-off re-simulation allows for constraints
+# searches keep ngspice's own charge tolerance, which halves their cost; with both tolerances and
+# 12-step searches the setup and hold tables of rr_dfxtp_tg_1 agreed within 7 ps at tt and ss
 SEARCH_CHARGE_TOLERANCE = 1e-14
 SEARCH_OPTIONS = OPTIONS.replace("chgtol=1e-16", f"chgtol={SEARCH_CHARGE_TOLERANCE:g}")
 

@@ -42,7 +42,7 @@ Every cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that
 
 Each search runs in one ngspice process with a bracket fixed around the rising edge of CLK, which must hold the boundary or the run fails, and stops after a fixed count of steps. The Verilog model in build/verilog takes its function from the Liberty ff groups and its specify delays and timing checks from the typical Liberty file.
 
-The cells and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores. Run one at a time on this 8-core machine, the Liberty characterisation and the reference bench of rr_dfxtp_tg_1 at tt_025C_1v80 took 62 and 71 CPU seconds. Under `make -j8` with both corners and the kit's reference runs in parallel, the same work has read up to twice as much.
+The cells and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores: under `make -j8`, with both corners and the kit's reference runs at once, the same work has read up to twice what it reads alone. `.ci/run` therefore characterises with `make -j2 lib docs` before the rest of the build, and each characterisation runs its decks one after another.
 
 ## Building
 
@@ -56,7 +56,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | `make rules` | regenerates resolve_row/rules.toml from the kit |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract`, kit cells too |
 
-`signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs `make` and `make check`, and prints the time of each step.
+`signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs the characterisation, `make` and `make check`, and prints the time of each step.
 
 ## Repository
 
