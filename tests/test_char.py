@@ -29,13 +29,6 @@ CELL_AREA = 7.82 * 2.72
 HAIR = 1e-6
 
 
-def fake_ngspice(script, directory, monkeypatch):
-    directory.mkdir()
-    target = directory / "ngspice"
-    shutil.copyfile(CASES / script, target)
-    target.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{directory}{os.pathsep}{os.environ['PATH']}")
-
 
 def control_deck(lines):
     """A deck that runs control lines beside a resistor, without models."""
@@ -196,8 +189,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         ("char_crashing_ngspice.sh", "exited with 3"),
     ],
 )
-def test_failing_ngspice_fails(tmp_path, monkeypatch, script, message):
-    fake_ngspice(script, tmp_path / "bin", monkeypatch)
+def test_failing_ngspice_fails(tmp_path, monkeypatch, script, message, fake_ngspice):
+    fake_ngspice(script)
     with pytest.raises(SimulationError, match=message):
         spice.run(control_deck([]), tmp_path / "run", "deck")
     assert (tmp_path / "run" / "deck.log").is_file()
@@ -911,13 +904,13 @@ def command(tmp_path, cell_name=CELL_NAME, corner=TT, netlist=SCHEMATIC, schemat
 
 
 @pytest.fixture
-def answered(tmp_path, monkeypatch, corner, pulse_searches, constraint_searches):
+def answered(tmp_path, monkeypatch, corner, pulse_searches, constraint_searches, fake_ngspice):
     """Fill the canned ngspice's answers with the given leakage of each state."""
 
     def answer(leakage):
         canned_answers(tmp_path / "answers", corner, leakage, pulse_searches, constraint_searches)
         monkeypatch.setenv("CHAR_ANSWERS", str(tmp_path / "answers"))
-        fake_ngspice("char_canned_ngspice.sh", tmp_path / "bin", monkeypatch)
+        fake_ngspice("char_canned_ngspice.sh")
         return tmp_path / "answers"
 
     return answer
@@ -957,8 +950,8 @@ def test_main_writes_the_record(tmp_path, capsys, corner, answered, pin_windows,
     assert ".nodeset v(xs0.m1)=1.79" in leakage_deck
 
 
-def test_main_with_failing_ngspice(tmp_path, monkeypatch, capsys):
-    fake_ngspice("char_erring_ngspice.sh", tmp_path / "bin", monkeypatch)
+def test_main_with_failing_ngspice(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice("char_erring_ngspice.sh")
 
     assert char.main(command(tmp_path)) == 1
     assert "char: ngspice reported errors" in capsys.readouterr().err

@@ -27,13 +27,6 @@ def extracted(cell):
     return path
 
 
-def fake_ngspice(script, directory, monkeypatch):
-    directory.mkdir()
-    target = directory / "ngspice"
-    shutil.copyfile(CASES / script, target)
-    target.chmod(0o755)
-    monkeypatch.setenv("PATH", str(directory))
-
 
 def control_deck(lines):
     """A deck that runs control lines on a resistor, without models."""
@@ -265,15 +258,15 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice is not on PATH" in capsys.readouterr().err
 
 
-def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, capsys):
-    fake_ngspice("reference_garbled_ngspice.sh", tmp_path / "bin", monkeypatch)
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice("reference_garbled_ngspice.sh")
     status, out = run_command(tmp_path)
     assert status == 1 and not out.exists()
     assert "unparsed value line" in capsys.readouterr().err
 
 
-def test_silent_ngspice_fails(tmp_path, monkeypatch, capsys):
-    fake_ngspice("reference_silent_ngspice.sh", tmp_path / "bin", monkeypatch)
+def test_silent_ngspice_fails(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice("reference_silent_ngspice.sh")
     status, out = run_command(tmp_path)
     assert status == 1 and not out.exists()
     assert "no value printed for alpha1_n4_clk" in capsys.readouterr().err

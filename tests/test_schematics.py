@@ -1,8 +1,4 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,41 +11,19 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from resolve_row import cdl  # noqa: E402
+from resolve_row.char import spice  # noqa: E402
+from resolve_row.char.spice import SimulationError  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
 SCHEMATICS = sorted(ROOT.glob("cells/*/*.cdl"))
-
-# lines that fail a run
-ERROR_LINE = re.compile(
-    r"error|could not find|unable to find|abort|iteration limit|singular matrix|timestep too small",
-    re.IGNORECASE,
-)
-VALUE_LINE = re.compile(r"^(\S+) = (\S+)$")
-
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set rndseed=1
-"""
-
-
-class SimulationError(Exception):
-    pass
-
 
 def operating_point(schematic, run_dir):
     """Run an operating point of the cell named after the file and return its port voltages."""
     schematic = Path(schematic).resolve()
     run_dir = Path(run_dir)
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimulationError("ngspice is not on PATH")
-    if not MODEL_LIBRARY.is_file():
-        raise SimulationError(f"model library {MODEL_LIBRARY} not found (PDK_ROOT {PDK_ROOT})")
+    if not spice.MODEL_LIBRARY.is_file():
+        raise SimulationError(f"model library {spice.MODEL_LIBRARY} not found")
 
     name = schematic.stem
     subcircuits = cdl.read(schematic)
@@ -72,67 +46,26 @@ def operating_point(schematic, run_dir):
     sources += [f"V{port} {port} 0 0" for port in inputs]
     deck = [
         f"* operating point of {name}",
-        f".lib {MODEL_LIBRARY} tt",
+        f".lib {spice.MODEL_LIBRARY} tt",
         f".include {schematic}",
         *sources,
         f"Xcell {' '.join(ports)} {name}",
         ".control",
         "op",
         f"print {' '.join(port.lower() for port in ports)}",
+        "quit",
         ".endc",
         ".end",
     ]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "op.spice").write_text("\n".join(deck) + "\n")
-
-    # run
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", "op.spice"],
-            cwd=run_dir,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=300,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish in 300 s in {run_dir}") from None
-    output = result.stdout + result.stderr
-    (run_dir / "op.log").write_text(output)
-
-    # check
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SimulationError(f"ngspice reported errors for {name}:\n" + "\n".join(errors))
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} for {name}, see {run_dir / 'op.log'}")
-
-    values = {}
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    values, _ = spice.run("\n".join(deck), run_dir, "op")
     missing = [port for port in ports if port.lower() not in values]
     if missing:
         raise SimulationError(f"no operating point value for {' '.join(missing)} of {name}, see {run_dir / 'op.log'}")
-    voltages = {port: values[port.lower()] for port in ports}
+    voltages = {port: values[port.lower()][-1] for port in ports}
     bad = [port for port, voltage in voltages.items() if not math.isfinite(voltage)]
     if bad:
         raise SimulationError(f"operating point of {name} is not finite at {' '.join(bad)}")
     return voltages
-
-
-def fake_ngspice(script, directory, monkeypatch):
-    directory.mkdir()
-    target = directory / "ngspice"
-    shutil.copyfile(CASES / script, target)
-    target.chmod(0o755)
-    monkeypatch.setenv("PATH", str(directory))
 
 
 # schematics
@@ -162,14 +95,14 @@ def test_missing_ngspice(tmp_path, monkeypatch):
         operating_point(CASES / "narrow_nfet.cdl", tmp_path / "run")
 
 
-def test_error_line_fails(tmp_path, monkeypatch):
-    fake_ngspice("erring_ngspice.sh", tmp_path / "bin", monkeypatch)
+def test_error_line_fails(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("erring_ngspice.sh")
     with pytest.raises(SimulationError, match="unknown subckt"):
         operating_point(CASES / "narrow_nfet.cdl", tmp_path / "run")
 
 
-def test_missing_values_fail(tmp_path, monkeypatch):
-    fake_ngspice("silent_ngspice.sh", tmp_path / "bin", monkeypatch)
+def test_missing_values_fail(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("silent_ngspice.sh")
     with pytest.raises(SimulationError, match="no operating point value for A VGND VNB VPB VPWR Y"):
         operating_point(CASES / "narrow_nfet.cdl", tmp_path / "run")
 

@@ -30,6 +30,20 @@ def picojoules(values):
     return [value * 1e-3 for value in values]
 
 
+def input_pin(clock, capacitance, rise_energy, fall_energy):
+    return {
+        "direction": "input",
+        "clock": clock,
+        **capacitance,
+        "max_transition": INPUT_MAX_TRANSITION,
+        "internal_power": {
+            "index_1": timing.SLEWS,
+            "rise_power": picojoules(rise_energy),
+            "fall_power": picojoules(fall_energy),
+        },
+    }
+
+
 def liberty_record(cell, corner, figures, cell_area):
     delays, energy = figures["delays"], figures["energy"]
     clock_rise = energy["clkr"]
@@ -46,28 +60,8 @@ def liberty_record(cell, corner, figures, cell_area):
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "area": cell_area,
         "pins": {
-            cell.clock: {
-                "direction": "input",
-                "clock": True,
-                **figures["capacitance"]["clock"],
-                "max_transition": INPUT_MAX_TRANSITION,
-                "internal_power": {
-                    "index_1": timing.SLEWS,
-                    "rise_power": picojoules(energy["clkr"]),
-                    "fall_power": picojoules(energy["clkf"]),
-                },
-            },
-            cell.data: {
-                "direction": "input",
-                "clock": False,
-                **figures["capacitance"]["data"],
-                "max_transition": INPUT_MAX_TRANSITION,
-                "internal_power": {
-                    "index_1": timing.SLEWS,
-                    "rise_power": picojoules(energy["dr"]),
-                    "fall_power": picojoules(energy["df"]),
-                },
-            },
+            cell.clock: input_pin(True, figures["capacitance"]["clock"], energy["clkr"], energy["clkf"]),
+            cell.data: input_pin(False, figures["capacitance"]["data"], energy["dr"], energy["df"]),
             cell.output: {
                 "direction": "output",
                 "function": FLIP_FLOP["state"],

@@ -6,6 +6,13 @@ from resolve_row.char.spice import SimulationError
 NO_STRADDLE = -1
 
 
+def check_bracket(name, low, high, steps):
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"{name}: bracket {low} to {high} is empty")
+    if steps < 1:
+        raise ValueError(f"{name}: a search takes at least one step")
+
+
 def bisection(name, body, low, high, steps):
     """Control lines that bisect x between low and high, in one ngspice process.
 
@@ -17,10 +24,7 @@ def bisection(name, body, low, high, steps):
     search prints NAME_straddle = 1 when the bracket holds the boundary, else
     0, and NAME = the least passing x it found after a fixed count of steps.
     """
-    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
-        raise ValueError(f"{name}: bracket {low} to {high} is empty")
-    if steps < 1:
-        raise ValueError(f"{name}: a search takes at least one step")
+    check_bracket(name, low, high, steps)
 
     return [
         "setplot const",
@@ -85,10 +89,7 @@ def push_out(name, body, low, high, steps):
     d0_NAME, NAME_straddle and NAME, the least passing x found after a fixed
     count of steps.
     """
-    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
-        raise ValueError(f"{name}: bracket {low} to {high} is empty")
-    if steps < 1:
-        raise ValueError(f"{name}: a search takes at least one step")
+    check_bracket(name, low, high, steps)
 
     return [
         "setplot const",
