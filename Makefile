@@ -80,9 +80,11 @@ REFERENCES = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),bui
 
 docs: $(CELLS:%=build/doc/%.rst)
 
-build/doc/%.rst: $(REFERENCES) resolve_row/char/datasheet.py
+build/doc/%.rst: $(REFERENCES) $(LIBERTY_RECORDS) resolve_row/char/datasheet.py
 	@mkdir -p build/doc
-	$(PYTHON) -m resolve_row.char.datasheet --out $@ $(foreach corner,$(CORNERS),build/char/$(corner)/$*.reference.json build/char/$(corner)/$(KIT_FLOP).reference.json)
+	$(PYTHON) -m resolve_row.char.datasheet --out $@ \
+		$(foreach corner,$(CORNERS),build/char/$(corner)/$*.reference.json build/char/$(corner)/$(KIT_FLOP).reference.json) \
+		--liberty $(foreach corner,$(CORNERS),build/char/$(corner)/$*.json)
 
 # CPU seconds of each cell and corner, printed for the budget
 

@@ -233,10 +233,61 @@ PDP in fJ with the pseudo-random pattern, against the count of inv_1 inputs on Q
      - 14.10 (858.5)
      - 20.72 (1262.3)
 
+Liberty views
+-------------
+
+The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 characterised with straight input ramps at its pins, on the same extracted netlist. The table quotes them at one grid point of each table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - CLK to Q rising (ps), CLK slew 40 ps, load 8 fF
+     - 399.2
+     - 634.5
+   * - CLK to Q falling (ps), same point
+     - 386.1
+     - 605.3
+   * - Q rise transition (ps), same point
+     - 136.4
+     - 185.8
+   * - Q fall transition (ps), same point
+     - 64.4
+     - 94.7
+   * - setup, D rising (ps), CLK and D slews 10 ps
+     - 115.1
+     - 200.6
+   * - setup, D falling (ps), same slews
+     - 122.7
+     - 233.7
+   * - hold, D rising (ps), same slews
+     - -25.1
+     - -54.4
+   * - hold, D falling (ps), same slews
+     - -33.1
+     - -43.9
+   * - CLK high pulse (ps), CLK slew 10 ps
+     - 179.6
+     - 300.5
+   * - CLK low pulse (ps), same slew
+     - 235.4
+     - 383.8
+   * - CLK capacitance (fF)
+     - 1.90
+     - 1.85
+   * - D capacitance (fF)
+     - 1.64
+     - 1.59
+   * - leakage, mean of the 8 states (pW)
+     - 15.1
+     - 27.3
+
 Runs
 ----
 
-The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, and generates this page from those reports with resolve_row.char.datasheet. ``make update`` copies it to doc/.
+The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, and generates this page from those reports and from the characterisation records build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` with resolve_row.char.datasheet. ``make update`` copies it to doc/.
 
 Note that ``signoff extract`` gives rr_dfxtp_tg_1 its wiring resistance as well as its capacitance, while sky130_fd_sc_hd__dfxtp_1 carries capacitance only, so the comparison favours the kit's cell in delay.
 

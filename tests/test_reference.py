@@ -19,6 +19,7 @@ from resolve_row.char.spice import SimulationError  # noqa: E402
 
 TT = "tt_025C_1v80"
 ALPHA1 = {"alpha1": reference.PATTERNS["alpha1"]}
+LIBERTY = [str(CASES / "char_rr_dfxtp_tg_1.json"), str(CASES / "char_rr_dfxtp_tg_1_ss.json")]
 
 
 def extracted(cell):
@@ -321,8 +322,8 @@ def reports(tmp_path, skip=()):
 def test_datasheet_is_deterministic(tmp_path):
     paths = reports(tmp_path)
     first, second = tmp_path / "first.rst", tmp_path / "second.rst"
-    assert datasheet.main(["--out", str(first), *map(str, paths)]) == 0
-    assert datasheet.main(["--out", str(second), *map(str, reversed(paths))]) == 0
+    assert datasheet.main(["--out", str(first), *map(str, paths), "--liberty", *LIBERTY]) == 0
+    assert datasheet.main(["--out", str(second), *map(str, reversed(paths)), "--liberty", *reversed(LIBERTY)]) == 0
     text = first.read_text()
     assert text == second.read_text()
     assert "resolve_row.char.datasheet" in text and "make docs" in text
@@ -332,7 +333,7 @@ def test_datasheet_is_deterministic(tmp_path):
 
 def test_datasheet_needs_every_cell_and_corner(tmp_path, capsys):
     paths = reports(tmp_path, skip={(datasheet.KIT, "ss_100C_1v60")})
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths)]) == 1
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "no report of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60" in capsys.readouterr().err
     assert not (tmp_path / "page.rst").exists()
 
@@ -340,7 +341,7 @@ def test_datasheet_needs_every_cell_and_corner(tmp_path, capsys):
 def test_datasheet_rejects_garbled_report(tmp_path, capsys):
     paths = reports(tmp_path)
     paths[0].write_text("{ not json")
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths)]) == 1
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "datasheet:" in capsys.readouterr().err
 
 
@@ -349,5 +350,55 @@ def test_datasheet_rejects_missing_figure(tmp_path, capsys):
     report = json.loads(paths[1].read_text())
     del report["timing"]["setup_ps"]
     paths[1].write_text(json.dumps(report))
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths)]) == 1
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "timing.setup_ps" in capsys.readouterr().err
+
+
+# Liberty figures on the datasheet
+
+def test_datasheet_needs_a_record_of_each_corner(tmp_path, capsys):
+    paths = reports(tmp_path)
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0]]) == 1
+    assert "no characterisation record of rr_dfxtp_tg_1 at ss_100C_1v60" in capsys.readouterr().err
+
+
+def test_datasheet_rejects_a_second_record(tmp_path, capsys):
+    paths = reports(tmp_path)
+    arguments = ["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY, LIBERTY[0]]
+    assert datasheet.main(arguments) == 1
+    assert "a second characterisation record" in capsys.readouterr().err
+
+
+def test_datasheet_rejects_garbled_record(tmp_path, capsys):
+    paths = reports(tmp_path)
+    garbled = CASES / "char_garbled.json"
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", str(garbled), LIBERTY[1]]) == 1
+    assert "char_garbled.json" in capsys.readouterr().err
+
+
+def test_datasheet_rejects_different_grids(tmp_path, capsys):
+    paths = reports(tmp_path)
+    record = json.loads(Path(LIBERTY[1]).read_text())
+    record["arcs"][0]["index_2"] = [0.0005, 0.009, 0.05]
+    other = tmp_path / "ss.json"
+    other.write_text(json.dumps(record))
+    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0], str(other)]) == 1
+    assert "different delay grids" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("grid, expected", [([0.005, 0.05], "load 5 fF"), ([0.05, 0.01], "load 10 fF")])
+def test_datasheet_quotes_the_nearest_grid_point(tmp_path, grid, expected):
+    paths = reports(tmp_path)
+    liberty = []
+    for source in LIBERTY:
+        record = json.loads(Path(source).read_text())
+        arc = record["arcs"][0]
+        arc["index_2"] = grid
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+            arc[key] = [row[: len(grid)] for row in arc[key]]
+        path = tmp_path / Path(source).name
+        path.write_text(json.dumps(record))
+        liberty.append(str(path))
+    page = tmp_path / "page.rst"
+    assert datasheet.main(["--out", str(page), *map(str, paths), "--liberty", *liberty]) == 0
+    assert expected in page.read_text()

@@ -59,6 +59,102 @@ def read(paths, corner_order):
     return reports
 
 
+# the Liberty point quoted on the page is the grid point nearest a 40 ps clock and about four
+# inverter inputs on Q
+LIBERTY_SLEW = 0.04
+LIBERTY_LOAD = 0.008
+
+
+def read_liberty(paths, corner_order):
+    """The characterisation records of CELL, one for each corner."""
+    records = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise DatasheetError(f"{path} not found")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        corner = (record.get("corner") or {}).get("name") if isinstance(record, dict) else None
+        if not isinstance(record, dict) or record.get("cell") != CELL or corner not in corner_order:
+            raise DatasheetError(f"{path}: not a characterisation record of {CELL} at a corner of the datasheet")
+        if corner in records:
+            raise DatasheetError(f"{path}: a second characterisation record of {CELL} at {corner}")
+        records[corner] = record
+    missing = [corner for corner in corner_order if corner not in records]
+    if missing:
+        raise DatasheetError(f"no characterisation record of {CELL} at " + ", ".join(missing))
+    return records
+
+
+def grid_value(record, group, key, first, second=None):
+    """A table entry at the index values given, which must be grid points."""
+    try:
+        index_1 = group["index_1"].index(first)
+        index_2 = None if second is None else group["index_2"].index(second)
+        value = group[key][index_1] if index_2 is None else group[key][index_1][index_2]
+    except (KeyError, ValueError, IndexError, TypeError):
+        raise DatasheetError(f"{CELL} at {record['corner']['name']}: no {key} at {first}, {second}") from None
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{CELL} at {record['corner']['name']}: {key} is not a number")
+    return value
+
+
+def liberty_rows(records, corner_order):
+    def nearest(values, target):
+        return min(values, key=lambda value: (abs(value - target), value))
+
+    arcs = [records[corner]["arcs"][0] for corner in corner_order]
+    points = {(nearest(arc["index_1"], LIBERTY_SLEW), nearest(arc["index_2"], LIBERTY_LOAD)) for arc in arcs}
+    if len(points) != 1:
+        raise DatasheetError(f"the corners of {CELL} have different delay grids")
+    slew, load = points.pop()
+
+    def column(record):
+        arc = record["arcs"][0]
+        checks = {check["timing_type"]: check for check in record["constraints"]}
+        if not {"setup_rising", "hold_rising", "min_pulse_width"} <= set(checks):
+            raise DatasheetError(f"{CELL} at {record['corner']['name']}: a constraint table is missing")
+        setup, hold, pulse = checks["setup_rising"], checks["hold_rising"], checks["min_pulse_width"]
+        low_clock, low_data = setup["index_1"][0], setup["index_2"][0]
+        leakage = [entry["value"] for entry in record["leakage"]]
+        picoseconds = lambda group, key, *point: time(grid_value(record, group, key, *point) * 1e3)
+        return [
+            picoseconds(arc, "cell_rise", slew, load),
+            picoseconds(arc, "cell_fall", slew, load),
+            picoseconds(arc, "rise_transition", slew, load),
+            picoseconds(arc, "fall_transition", slew, load),
+            picoseconds(setup, "rise_constraint", low_clock, low_data),
+            picoseconds(setup, "fall_constraint", low_clock, low_data),
+            picoseconds(hold, "rise_constraint", low_clock, low_data),
+            picoseconds(hold, "fall_constraint", low_clock, low_data),
+            picoseconds(pulse, "rise_constraint", pulse["index_1"][0]),
+            picoseconds(pulse, "fall_constraint", pulse["index_1"][0]),
+            f"{record['pins']['CLK']['capacitance'] * 1e3:.2f}",
+            f"{record['pins']['D']['capacitance'] * 1e3:.2f}",
+            f"{sum(leakage) / len(leakage) * 1e3:.1f}",
+        ]
+
+    names = [
+        f"CLK to Q rising (ps), CLK slew {slew * 1e3:g} ps, load {load * 1e3:g} fF",
+        "CLK to Q falling (ps), same point",
+        "Q rise transition (ps), same point",
+        "Q fall transition (ps), same point",
+        "setup, D rising (ps), CLK and D slews 10 ps",
+        "setup, D falling (ps), same slews",
+        "hold, D rising (ps), same slews",
+        "hold, D falling (ps), same slews",
+        "CLK high pulse (ps), CLK slew 10 ps",
+        "CLK low pulse (ps), same slew",
+        "CLK capacitance (fF)",
+        "D capacitance (fF)",
+        "leakage, mean of the 8 states (pW)",
+    ]
+    columns = [column(records[corner]) for corner in corner_order]
+    return [[name, *values] for name, *values in zip(names, *columns)]
+
+
 def table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -78,7 +174,7 @@ def time(value):
     return f"{value:.1f}"
 
 
-def render(reports, corner_order):
+def render(reports, corner_order, records):
     first = reports[(CELL, corner_order[0])]
     period_ns = figure(first, "period_ps") / 1000
     loads = first["loads"]
@@ -210,6 +306,16 @@ def render(reports, corner_order):
     lines += table(["cell", "corner"] + [f"{load} loads" for load in loads], rows)
 
     lines += [
+        "Liberty views",
+        "-------------",
+        "",
+        f"The Liberty files views/lib/resolve_row__CORNER.lib hold {CELL} characterised with straight input "
+        "ramps at its pins, on the same extracted netlist. The table quotes them at one grid point of each table.",
+        "",
+    ]
+    lines += table(["figure", *corner_order], liberty_rows(records, corner_order))
+
+    lines += [
         "Runs",
         "----",
         "",
@@ -217,8 +323,9 @@ def render(reports, corner_order):
         "each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist "
         "build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir "
         "build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, "
-        "and generates this page from those reports with resolve_row.char.datasheet. ``make update`` copies it "
-        "to doc/.",
+        "and generates this page from those reports and from the characterisation records "
+        "build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` with resolve_row.char.datasheet. "
+        "``make update`` copies it to doc/.",
         "",
         f"Note that ``signoff extract`` gives {CELL} its wiring resistance as well as its capacitance, while "
         f"{KIT} carries capacitance only, so the comparison favours the kit's cell in delay.",
@@ -232,12 +339,14 @@ def render(reports, corner_order):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.char.datasheet")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--liberty", nargs="+", required=True, help=f"characterisation records of {CELL}")
     parser.add_argument("reports", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:
         corner_order = [corner.name for corner in spice.corners()]
-        text = render(read(arguments.reports, corner_order), corner_order)
+        records = read_liberty(arguments.liberty, corner_order)
+        text = render(read(arguments.reports, corner_order), corner_order, records)
     except (DatasheetError, SimulationError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

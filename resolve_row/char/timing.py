@@ -18,7 +18,7 @@ CONSTRAINT_LOAD = 0.001
 FAST = 0.01
 
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SEARCH_STEPS = 6
+SEARCH_STEPS = 8
 SETTLED = 0.1
 
 # slower corners get longer phases so that the slowest output still settles
