@@ -197,3 +197,57 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
      - None needed.
      - the hold simulation of each synchroniser
 
+Review of the characterisation flow
+-----------------------------------
+
+The characterisation flow of commits 40aa3db to c66e17b was read against the Characterisation, Build, Tests and CI sections of the architecture: resolve_row/char, resolve_row/liberty.py, resolve_row/verilog.py, the Makefile, .ci/run, signoff/resolve_row.toml, signoff/pending, the README, doc/rr_dfxtp_tg_1.rst, the records and views in build/, and the arcs report of the clean copy in the last ``signoff`` faults run. Figures quoted from the views are those of c66e17b. Commit 0565dc5 (eight search steps, a Liberty table on the datasheet) landed during the review and was not read, apart from a comparison of its constraint entries with the converged values (C2). Every run was made on a copy of the tree at c66e17b with the project's own code and the netlists of build/extracted, with at most two ngspice processes at a time. The tt grid ran ``resolve_row.char.timing.constraint_deck`` for setup and hold at clock and data slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns with chgtol 1e-16 and 12 steps (575 CPU seconds), and the ss grid did the same at 0.01, 0.5 and 1.5 ns (214 CPU seconds). Values called converged below come from these two runs. The tolerance runs repeated the shipped 2 by 2 grid at chgtol 1e-14, with 6 steps at tt and with 12 steps at tt and ss. The energy run drove CLK and D with 40 ps ramps at a 4 ns period with 8 fF on Q at tt. The cost runs were ``python3 -m resolve_row.char`` at tt alone and beside one other ngspice. OpenSTA 3.1.0 was run on one instance of the cell (``report_checks``, ``report_check_types -max_slew`` and ``write_sdf`` at set input slews), ``signoff run signoff/resolve_row.toml --only rebuilt`` was run with two edits of views/lib, and one deck measured the off current of a 1 um nfet_01v8 and pfet_01v8_hvt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - id
+     - severity
+     - failing case
+     - suggested fix
+     - test or run
+   * - C1
+     - high
+     - The setup and hold tables have two points on each axis (0.01 and 0.5 ns), while CLK and D carry max_transition 1.5 ns, so STA interpolates between distant points and extrapolates past 0.5 ns without a slew violation. Inside the grid at tt the table gives a setup of 147.6 ps for D rising at CLK 10 ps and D 150 ps where the converged value is 161.6 ps, and a hold of -2.0 ps for D falling at CLK 150 ps and D 10 ps where it is 7.5 ps (D rising -11.6 against -2.9 ps). Past 0.5 ns the shortfall reaches 200 ps. With CLK at 1.5 ns and D falling at 0.15 ns, OpenSTA's ``report_checks`` uses a library setup of -139.5 ps against a converged 11.5 ps (D rising -161.5 against 42.7 ps). With CLK at 0.15 ns and D rising at 1.5 ns it uses a library hold of -314.6 ps against -146.8 ps. At ss the setup of D rising at CLK 1.5 ns and D 10 ps reads -291.8 ps against -64.0 ps, and the hold of D rising at CLK 10 ps and D 1.5 ns reads -557.1 ps against -413.0 ps. ``report_check_types -max_slew -violators`` lists nothing for either pair of slews. Inside the grid other points are up to 35 ps pessimistic (setup of D falling at CLK 150 ps and D 40 ps).
+     - Index both axes at 0.01, 0.15, 0.5 and 1.5 ns. Built from the converged tt values, that table stays within -3.3 to +4.8 ps of every point of the 5 by 5 grid, but it would take tt to about 200 CPU seconds a cell and corner, past the budget. The cheaper form is 0.01, 0.15 and 0.5 ns with max_transition 0.5 ns on CLK and D, which stays within -2.9 to +4.8 ps up to 0.5 ns for about 33 CPU seconds more a corner.
+     - A release run of the constraint grid at each corner that fails where a value interpolated from the Liberty lies more than 2 ps below the converged one, as the tt and ss grids above
+   * - C2
+     - low
+     - The searches run at chgtol 1e-14 and stop after 6 steps. Seven shipped entries are smaller than the converged values: at tt the setup of D falling at CLK 10 ps and D 500 ps (335.9 against 340.4 ps), of D rising at the same slews (221.4 against 225.7 ps), the hold of D falling at CLK 500 ps and D 10 ps (64.3 against 68.7 ps), of D rising at the same slews (20.7 against 21.5 ps) and of D rising at CLK and D 500 ps (-76.3 against -74.3 ps), and at ss the setup of D rising at CLK and D 10 ps (200.6 against 202.7 ps) and at CLK 10 ps and D 500 ps (370.4 against 372.7 ps). Searched for 12 steps at chgtol 1e-14, entries fall up to 6.8 ps below the converged value (ss setup of D rising at CLK 10 ps and D 500 ps, 365.9 against 372.7 ps), so the looser tolerance moves the boundary to the failing side. The comment in resolve_row/char/spice.py gives the 7 ps of agreement without its sign. The 6 steps leave other entries up to 41.0 ps pessimistic (ss hold of D falling at CLK 500 ps and D 10 ps, 149.0 against 108.0 ps). The tables of 0565dc5, searched for 8 steps, have twelve entries below the converged values, by up to 5.2 ps at tt and 6.2 ps at ss (setup of D rising at CLK 10 ps and D 500 ps, 366.5 against 372.7 ps), because more steps converge on the boundary of the looser tolerance.
+     - End every search with one trial at chgtol 1e-16 at the offset found, and move the offset out by the last bracket width until that trial passes. The final trials cost about 10 CPU seconds a corner.
+     - A slow test that runs one search of each kind and direction at chgtol 1e-16 and 12 steps at one grid point of each corner and requires the table entry to be no smaller, as the tolerance runs above
+   * - C3
+     - medium
+     - views/verilog/rr_dfxtp_tg_1.v has one ``$setuphold(posedge CLK, D, 0.1451395195, -0.0244791667, notifier)`` with no edge on D and no delayed nets, and its always block clocks D itself on CLK. OpenSTA's ``write_sdf`` for one instance with D at 0.5 ns writes ``(HOLD (posedge D) (posedge CLK) (-0.126))`` followed by ``(HOLD (negedge D) (posedge CLK) (-0.217))``. An annotator matches both entries to the one check and keeps one value (the last one, in the ModelSim user's manual, Standard Delay Format timing annotation, optional edge specifications), so D rising is held to -217 ps where its own entry is -126 ps and the converged hold of D rising at CLK 10 ps and D 500 ps is -137.0 ps. Six of the eight hold entries at tt are negative. Where negative limits are honoured, a D rise 10 ps before CLK lies outside the window of the specify values (setup 145.1 ps, hold -24.5 ps) and raises no violation, and the model clocks in 1 while the cell keeps 0 (converged hold of D rising -27.4 ps at CLK and D 10 ps). Where they are not, the hold is taken as 0 and the model writes x.
+     - Write ``$setuphold(posedge CLK, posedge D, ...)`` and ``$setuphold(posedge CLK, negedge D, ...)`` from the rise and fall entries, with delayed nets CLK_delayed and D_delayed, and clock D_delayed on CLK_delayed, as the kit's model of sky130_fd_sc_hd__dfxtp_1 does.
+     - tests/test_verilog.py, the two edge checks with their entries and the delayed nets. The tests set the notifier themselves because Icarus Verilog does not evaluate timing checks, so the SDF case needs a simulator with negative timing checks.
+   * - C4
+     - low
+     - The D energy is taken while CLK is high (``pin_deck``, data edges after the third rising clock edge) and the CLK energy with D still, so the switching of the master latch on a new D value is in no Liberty entry. In the energy run the supplies less the load's C V^2 give 76.0 fJ a cycle when D toggles every cycle while CLK is high and 74.1 fJ when it toggles while CLK is low, against 61.3 fJ from the Liberty entries at that grid point (clock rise and fall 37.7 fJ, half of Q's rise and fall power 20.8 fJ, half of D's 2.8 fJ). With D held the run gives 37.7 fJ, equal to the clock entries. Power taken from the Liberty is therefore 17 to 19 percent low at activity 1, which the reference bench confirms (internal power 18.79 uW for alpha1 at 4 loads against about 15.3 uW from the entries at the bench's slews). The kit's dfxtp_1 has D entries of the same size (5.47 and -0.43 fJ at tt), so the comparison with the kit is unaffected.
+     - Take the D energy with CLK low, where the master follows D, so that its switching is counted once on every D edge.
+     - The energy run as a test, comparing the supplies over four cycles at activity 1 with the Liberty entries within 5 percent
+   * - C5
+     - low
+     - resolve_row.char.cost prints "over" and still exits 0 (tests/test_cost.py expects 0 at 190 CPU seconds), so no CI run stops on the budget. The kit's reference runs (29.0 and 29.3 CPU seconds) are counted in no row of the budget. The records are written in the ``make -j2`` step on an 8-CPU machine, the lightest load of the CI run, while the README reports up to twice that under ``make -j8`` and a 2-core runner is fully loaded at ``-j2``. The readings themselves repeat: the tt characterisation took 71.1 CPU seconds alone and 77.9 beside one other ngspice, against 66.6 in the build.
+     - Exit with an error when a cell and corner is over the budget, give the kit's reference runs a row, and set the per-cell figure from the 2-core timing run.
+     - tests/test_cost.py with exit 1 just over the budget, ``project:ci_two_core_timing``
+   * - C6
+     - low
+     - Q's max_transition is the largest table entry, 1.83 ns at tt and 2.45 ns at ss, with max_capacitance 0.128 pF at both corners, while CLK and D and every input of the kit allow 1.5 ns. The kit's dfxtp_1 gives 1.498 ns and 0.1025 pF at ss. A Q net of 100 fF at ss (about 1.9 ns) meets the cell's own limits and is reported only at load pins that carry a limit.
+     - Set max_transition 1.5 ns on Q and max_capacitance at the load where the slower edge reaches 1.5 ns (about 0.105 pF at tt and 0.078 pF at ss).
+     - tests/test_char.py, in place of test_q_max_transition_is_the_greatest
+
+Checked and held:
+
+* The rebuilt check bites. On a copy, the setup of D falling at CLK and D 10 ps in views/lib/resolve_row__tt_025C_1v80.lib moved from 0.1451 to 0.1441 ns (0.7 percent) passed, and to 0.1421 ns (2.1 percent) failed. The Liberty is held to signoff's 1 percent, and views/verilog copies six Liberty numbers exactly.
+* The ramp-driven delay tables stand for a placement. At the reference bench's CLK slew of 33 ps and 9.2 fF they give clock-to-Q of 408.5 ps rising and 388.1 ps falling against 415.2 and 389.7 ps on the inverter-driven bench, and setup and hold 14 to 24 ps larger than the bench's.
+* Every search's reference delay agrees between setup and hold at each clock slew within 2.5 ps, so no push-out was measured against a delay that was already pushed out. The shipped searches, run again, gave the shipped tables exactly.
+* Leakage at gmin 1e-15 matches signoff's arcs, which reads 9.945 pW at gmin 1e-15 for CLK&!D&Q against 9.946 pW in the Liberty (53.42 pW at its own gmin). The ss figure of 27 pW against 14.65 nW for the kit's dfxtp_1 follows from the device models, in which a 1 um nfet_01v8 that is off draws 3.6 pA at ss and 100 C against 2.0 pA at tt and 25 C.
+* The narrowest CLK pulse at 0.5 ns slew (0.85 ns) is the floor that the ramps allow. The kit's dfxtp_1 gives the same kind of floor (0.833 and 2.5 ns at 0.5 and 1.5 ns).
+* ``project:reference_timing_loads`` holds. A cell and corner takes 117 CPU seconds, and four further loads at 24 CPU seconds each pass 180.
+* Every item of the Characterisation and Tests sections that applies to rr_dfxtp_tg_1 is built or pending. EDP is computed (edp_fj_ps in each reference report), though the datasheet shows PDP only.
