@@ -251,3 +251,32 @@ Checked and held:
 * The narrowest CLK pulse at 0.5 ns slew (0.85 ns) is the floor that the ramps allow. The kit's dfxtp_1 gives the same kind of floor (0.833 and 2.5 ns at 0.5 and 1.5 ns).
 * ``project:reference_timing_loads`` holds. A cell and corner takes 117 CPU seconds, and four further loads at 24 CPU seconds each pass 180.
 * Every item of the Characterisation and Tests sections that applies to rr_dfxtp_tg_1 is built or pending. EDP is computed (edp_fj_ps in each reference report), though the datasheet shows PDP only.
+
+The findings were then taken up as follows. Figures are those of ``make`` and ``signoff run signoff/resolve_row.toml`` on the tree that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - id
+     - state
+     - covered by
+   * - C1
+     - Fixed in the cheaper form. The setup and hold tables are indexed at 0.01, 0.15 and 0.5 ns on both axes, and CLK and D carry max_transition 0.5 ns, so STA flags a slower input instead of extrapolating. The characterisation of rr_dfxtp_tg_1 then read 95.6 and 96.8 CPU seconds at tt and ss, and 157 and 150 with the reference bench, within the budget of 180. The release run over the full grid is not built.
+     - signoff arcs (one grid point), ``project:constraint_grid_release``
+   * - C2
+     - Open. Searches still run at chgtol 1e-14, so an entry can lie up to about 7 ps below the strict value. This is inside the margin that signoff arcs allows, and it is listed.
+     - ``project:search_tolerance``
+   * - C3
+     - Partly fixed. The model carries one ``$setuphold`` for each edge of D with that edge's own setup and hold, so an SDF annotator no longer keeps one hold for both. The delayed nets that a simulator needs to honour a negative limit are not written.
+     - tests/test_verilog.py, ``project:verilog_negative_limits``
+   * - C4
+     - Open. D's internal energy is taken with CLK high, the state in which signoff's arcs check simulates it, as the kit's dfxtp_1 does. The master's switching on new data is in no entry.
+     - ``project:data_energy_state``
+   * - C5
+     - Kept as it is. The cost line is a report, because no gate of the project is set in seconds. The kit's reference runs are printed by the build with their CPU seconds and are not counted against a cell. The figure for a 2-core runner comes with the timing run of ``project:ci_two_core_timing``.
+     - the build log, ``project:ci_two_core_timing``
+   * - C6
+     - Fixed. Q carries max_transition 1.5 ns and max_capacitance where the slower edge at the fastest clock reaches 1.5 ns, interpolated between grid points.
+     - tests/test_char.py
+

@@ -282,22 +282,22 @@ def _specify(cell, pins, clock, edge, data, outputs, functions):
         _, polarity = functions[name]
         lines.append(f"({edge} {clock} => ({name} {polarity}: {data})) = ({_number(rise)}, {_number(fall)});")
 
-    # setup and hold
-    limits = []
+    # setup and hold, a check for each edge of the data so that each keeps its own limits
+    limits = {}
     for check in ("setup", "hold"):
         groups = _timing_groups(pins[data], clock, f"{check}_{direction}")
         where = f"{check}_{direction} of {data} against {clock}"
         if len(groups) != 1:
             cell.fail(f"has {len(groups)} {where} groups, not one")
         targets = {"related_pin_transition": clock_slew, "constrained_pin_transition": DATA_SLEW}
-        worst = None
         for key in ("rise_constraint", "fall_constraint"):
             value, chosen = cell.pick(groups[0], key, where, targets)
             clock_slews.add(chosen["related_pin_transition"])
             data_slews.add(chosen["constrained_pin_transition"])
-            worst = value if worst is None else max(worst, value)
-        limits.append(worst)
-    lines.append(f"$setuphold({edge} {clock}, {data}, {_number(limits[0])}, {_number(limits[1])}, notifier);")
+            limits[check, key] = value
+    for key, data_edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        setup, hold = limits["setup", key], limits["hold", key]
+        lines.append(f"$setuphold({edge} {clock}, {data_edge} {data}, {_number(setup)}, {_number(hold)}, notifier);")
 
     # pulse widths
     groups = _timing_groups(pins[clock], clock, "min_pulse_width")

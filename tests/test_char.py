@@ -832,20 +832,38 @@ def small_figures(rise_transition, fall_transition):
     }
 
 
+LIMIT = char.OUTPUT_MAX_TRANSITION
+
+
 @pytest.mark.parametrize(
-    "rise_transition, fall_transition",
+    "rise_transition, fall_transition, expected",
     [
-        ([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]]),
-        ([[0.04, 0.08], [0.05, 0.06]], [[0.05, 0.06], [0.09, 0.07]]),
+        ([[0.5, LIMIT + 0.5]], [[0.4, 1.0]], 0.002 + (LIMIT - 0.5) / LIMIT * 0.006),
+        ([[0.4, 1.0]], [[0.5, LIMIT + 0.5]], 0.002 + (LIMIT - 0.5) / LIMIT * 0.006),
+        ([[0.5, LIMIT * (1 - HAIR)]], [[0.4, 1.0]], 0.008),
+        ([[0.5, LIMIT]], [[0.4, 1.0]], 0.008),
     ],
-    ids=["greatest rising", "greatest falling"],
+    ids=["slower rising", "slower falling", "just inside", "at the limit"],
 )
-def test_q_max_transition_is_the_greatest(cell, corner, rise_transition, fall_transition):
-    record = char.liberty_record(cell, corner, small_figures(rise_transition, fall_transition), CELL_AREA)
-    assert record["pins"]["Q"]["max_transition"] == 0.09
+def test_max_capacitance_where_the_slower_edge_reaches_the_limit(rise_transition, fall_transition, expected):
+    delays = {"rise_transition": rise_transition, "fall_transition": fall_transition}
+    assert char.max_capacitance(delays, [0.002, 0.008], LIMIT) == pytest.approx(expected)
 
 
-def test_liberty_record(cell, corner):
+def test_max_capacitance_fails_when_the_least_load_is_too_slow():
+    delays = {"rise_transition": [[LIMIT, LIMIT + 1]], "fall_transition": [[0.1, 0.2]]}
+    with pytest.raises(SimulationError, match="already reaches"):
+        char.max_capacitance(delays, [0.002, 0.008], LIMIT)
+
+
+def test_max_capacitance_needs_matching_loads():
+    delays = {"rise_transition": [[0.1, 0.2]], "fall_transition": [[0.1, 0.2]]}
+    with pytest.raises(SimulationError, match="do not match"):
+        char.max_capacitance(delays, [0.002, 0.008, 0.032], LIMIT)
+
+
+def test_liberty_record(cell, corner, monkeypatch):
+    monkeypatch.setattr(timing, "LOADS", [0.002, 0.008])
     figures = small_figures([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]])
     record = char.liberty_record(cell, corner, figures, CELL_AREA)
 
@@ -928,8 +946,8 @@ def test_main_writes_the_record(tmp_path, capsys, corner, answered, pin_windows,
 
     assert record["area"] == pytest.approx(CELL_AREA, abs=1e-4)
     assert [entry["value"] for entry in record["leakage"]] == leakage
-    grid = product("rf", range(len(timing.SLEWS)), range(len(timing.LOADS)))
-    assert record["pins"]["Q"]["max_transition"] == pytest.approx(max(transition(*point) for point in grid))
+    assert record["pins"]["Q"]["max_transition"] == char.OUTPUT_MAX_TRANSITION
+    assert record["pins"]["CLK"]["max_transition"] == char.INPUT_MAX_TRANSITION
 
     # the input pins' own energy is net of the mean leakage over the window
     clock_energy = pin_energy("clkr", pin_windows, statistics.mean(leakage) * 1e-9)

@@ -19,7 +19,9 @@ SYNC = CASES / "char_rr_sync2r_1.json"
 
 SPECIFY = {
     "path": re.compile(r"\((posedge|negedge) (\w+) => \((\w+) ([+-]): (\w+)\)\) = \(([-\d.e]+), ([-\d.e]+)\);"),
-    "setuphold": re.compile(r"\$setuphold\((posedge|negedge) (\w+), (\w+), ([-\d.e]+), ([-\d.e]+), notifier\);"),
+    "setuphold": re.compile(
+        r"\$setuphold\((posedge|negedge) (\w+), (posedge|negedge) (\w+), ([-\d.e]+), ([-\d.e]+), notifier\);"
+    ),
     "width": re.compile(r"\$width\((posedge|negedge) (\w+), ([-\d.e]+), 0, clock_notifier\);"),
 }
 
@@ -84,15 +86,21 @@ def test_specify_from_chosen_points():
     below = specify(verilog.model(library, "rr_below_1", "points.lib"))
     above = specify(verilog.model(library, "rr_above_1", "points.lib"))
 
-    # nearest points below the targets, setup rise and hold fall the larger
+    # nearest points below the targets, each edge of D with its own setup and hold
     assert below["path"] == [("posedge", "CLK", "Q", "+", "D", "0.2111", "0.2222")]
-    assert below["setuphold"] == [("posedge", "CLK", "D", "0.0555", "-0.0222")]
+    assert below["setuphold"] == [
+        ("posedge", "CLK", "posedge", "D", "0.0555", "-0.0333"),
+        ("posedge", "CLK", "negedge", "D", "0.0444", "-0.0222"),
+    ]
     assert below["width"] == [("posedge", "CLK", "0.1777"), ("negedge", "CLK", "0.1888")]
 
-    # nearest points above, setup fall and hold rise the larger, the setup template transposed,
+    # nearest points above, the setup template transposed,
     # and the pulse width at the delay's clock slew (0.12 ns gives 0.14 ns where 0.1 ns would give 0.08 ns)
     assert above["path"] == [("posedge", "CLK", "Q", "+", "D", "0.3222", "0.3111")]
-    assert above["setuphold"] == [("posedge", "CLK", "D", "0.0666", "-0.0155")]
+    assert above["setuphold"] == [
+        ("posedge", "CLK", "posedge", "D", "0.0655", "-0.0155"),
+        ("posedge", "CLK", "negedge", "D", "0.0666", "-0.0166"),
+    ]
     assert above["width"] == [("posedge", "CLK", "0.3444"), ("negedge", "CLK", "0.3333")]
 
 
@@ -132,11 +140,11 @@ def test_specify_numbers_lie_in_their_tables(generated):
         ((_, clock, pin, _, data, rise, fall),) = found["path"]
         within(rise, table(cell, pin, clock, "rising_edge", "cell_rise"))
         within(fall, table(cell, pin, clock, "rising_edge", "cell_fall"))
-        ((_, _, _, setup, hold),) = found["setuphold"]
-        for value, check in ((setup, "setup_rising"), (hold, "hold_rising")):
-            rises = table(cell, data, clock, check, "rise_constraint")
-            falls = table(cell, data, clock, check, "fall_constraint")
-            within(value, rises + falls)
+        edges = {"posedge": "rise_constraint", "negedge": "fall_constraint"}
+        assert sorted(edge for _, _, edge, *_ in found["setuphold"]) == sorted(edges)
+        for _, _, edge, _, setup, hold in found["setuphold"]:
+            within(setup, table(cell, data, clock, "setup_rising", edges[edge]))
+            within(hold, table(cell, data, clock, "hold_rising", edges[edge]))
         ((_, _, high), (_, _, low)) = found["width"]
         within(high, table(cell, clock, clock, "min_pulse_width", "rise_constraint"))
         within(low, table(cell, clock, clock, "min_pulse_width", "fall_constraint"))
@@ -153,7 +161,10 @@ def test_falling_edge_flop(tmp_path):
     assert "    always @(negedge CLK)\n" in model
     found = specify(model)
     assert found["path"] == [("negedge", "CLK", "Q", "+", "D", "0.2111", "0.2222")]
-    assert found["setuphold"] == [("negedge", "CLK", "D", "0.0555", "-0.0222")]
+    assert found["setuphold"] == [
+        ("negedge", "CLK", "posedge", "D", "0.0555", "-0.0333"),
+        ("negedge", "CLK", "negedge", "D", "0.0444", "-0.0222"),
+    ]
 
 
 def test_rebuild_is_identical(generated, tmp_path):

@@ -10,7 +10,9 @@ from resolve_row.char.spice import SimulationError
 
 # the state of a one-stage flip-flop, as the kit names it
 FLIP_FLOP = {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK", "next_state": "D"}
-INPUT_MAX_TRANSITION = 1.5
+# the constraint tables end at 0.5 ns, so STA must not take a slower input past them
+INPUT_MAX_TRANSITION = 0.5
+OUTPUT_MAX_TRANSITION = 1.5
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
 
@@ -28,6 +30,24 @@ def area(lef, cell):
 
 def picojoules(values):
     return [value * 1e-3 for value in values]
+
+
+def max_capacitance(delays, loads, limit):
+    """Load at which the slower output edge, at the fastest clock, reaches limit (pF).
+
+    The load is interpolated between grid points, and is the largest load of
+    the table where no edge reaches the limit.
+    """
+    slowest = [max(rise, fall) for rise, fall in zip(delays["rise_transition"][0], delays["fall_transition"][0])]
+    if slowest[0] >= limit:
+        raise SimulationError(f"the output transition at the least load already reaches {limit} ns")
+    if len(slowest) != len(loads):
+        raise SimulationError("the transition tables do not match the loads")
+    for j in range(1, len(loads)):
+        if slowest[j] >= limit:
+            share = (limit - slowest[j - 1]) / (slowest[j] - slowest[j - 1])
+            return loads[j - 1] + share * (loads[j] - loads[j - 1])
+    return loads[-1]
 
 
 def input_pin(clock, capacitance, rise_energy, fall_energy):
@@ -52,7 +72,6 @@ def liberty_record(cell, corner, figures, cell_area):
     rise_power = [[(value - clock_rise[i]) * 1e-3 for value in row] for i, row in enumerate(delays["energy_rise"])]
     fall_power = [[(value - clock_rise[i]) * 1e-3 for value in row] for i, row in enumerate(delays["energy_fall"])]
 
-    transitions = [value for key in ("rise_transition", "fall_transition") for row in delays[key] for value in row]
     constraints = figures["constraints"]
     widths = figures["widths"]
     return {
@@ -65,8 +84,8 @@ def liberty_record(cell, corner, figures, cell_area):
             cell.output: {
                 "direction": "output",
                 "function": FLIP_FLOP["state"],
-                "max_capacitance": timing.LOADS[-1],
-                "max_transition": max(transitions),
+                "max_capacitance": max_capacitance(delays, timing.LOADS, OUTPUT_MAX_TRANSITION),
+                "max_transition": OUTPUT_MAX_TRANSITION,
             },
         },
         "ff": [FLIP_FLOP],

@@ -10,8 +10,8 @@ from resolve_row.char.spice import SimulationError
 # table indices: 20-80 slews in ns, loads in pF
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.008, 0.032, 0.128]
-CONSTRAINT_CLOCK_SLEWS = [0.01, 0.5]
-CONSTRAINT_DATA_SLEWS = [0.01, 0.5]
+CONSTRAINT_CLOCK_SLEWS = [0.01, 0.15, 0.5]
+CONSTRAINT_DATA_SLEWS = [0.01, 0.15, 0.5]
 PULSE_SLEWS = [0.01, 0.5]
 CAPACITANCE_SLEW = 0.05
 CONSTRAINT_LOAD = 0.001

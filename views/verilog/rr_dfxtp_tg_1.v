@@ -60,10 +60,11 @@ module rr_dfxtp_tg_1 (
     assign Q = IQ;
 `endif
 
-    // specify values at the table points nearest clock slew 0.1 ns, load 0.005 pF and data slew 0.1 ns: clock slew 0.01 or 0.15 ns, load 0.002 pF, data slew 0.01 ns
+    // specify values at the table points nearest clock slew 0.1 ns, load 0.005 pF and data slew 0.1 ns: clock slew 0.01 or 0.15 ns, load 0.002 pF, data slew 0.15 ns
     specify
         (posedge CLK => (Q +: D)) = (0.376228, 0.392832);
-        $setuphold(posedge CLK, D, 0.1227406429, -0.02511170837, notifier);
+        $setuphold(posedge CLK, posedge D, 0.1081847644, -0.05114451251, notifier);
+        $setuphold(posedge CLK, negedge D, 0.1374711977, -0.05467898406, notifier);
         $width(posedge CLK, 0.1796020823, 0, clock_notifier);
         $width(negedge CLK, 0.2353880711, 0, clock_notifier);
     endspecify

@@ -34,8 +34,9 @@ Every cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that
 | figure | index | definition |
 |---|---|---|
 | CLK-to-Q delay and slew, rise and fall | 5 clock slews (0.01 to 1.5 ns) by 5 loads (0.5 to 128 fF) | 50 percent of CLK to 50 percent of Q, 20 to 80 percent of Q |
-| setup and hold, D rising and falling | 2 clock slews by 2 data slews (0.01 and 0.5 ns) | offset at which clock-to-Q is pushed out by 10 percent, searched against the rising edge of CLK |
+| setup and hold, D rising and falling | 3 clock slews by 3 data slews (0.01, 0.15 and 0.5 ns) | offset at which clock-to-Q is pushed out by 10 percent, searched against the rising edge of CLK |
 | minimum pulse width, high and low | 2 clock slews | narrowest CLK pulse that keeps clock-to-Q within the same push-out, or the narrowest that the ramps allow |
+| max_transition, max_capacitance | | 0.5 ns on CLK and D, where the constraint tables end, and 1.5 ns on Q with the load at which its slower edge reaches it |
 | pin capacitance | | charge over swing at 50 ps slew |
 | internal energy | clock slew (and load for Q) | supply energy less leakage and the load's C V^2, and for Q less the energy of the same clock edge with Q still |
 | leakage | 8 states of CLK, D and Q | power from all sources at an operating point, gmin 1e-15 |
