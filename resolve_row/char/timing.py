@@ -130,12 +130,6 @@ class Deck:
         self.control.append(f"meas tran {name} find v({node}) at={number(time * 1e-9)}")
         self.control.append(f"print {name}")
 
-    def reference_delay(self, name, high, body):
-        """The clock-to-output delay with the data far from the clock, kept in the const plot."""
-        self.control += ["setplot const", f"let d0_{name} = 1", f"let x = {number(high * 1e-9)}"]
-        self.control += body
-        self.control += ["setplot const", f"let d0_{name} = $dly", f"print d0_{name}"]
-
     def transient(self, stop):
         step = min(0.01, stop / 400)
         self.control.append(f"tran {number(step * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 {number(0.1e-9)}")
