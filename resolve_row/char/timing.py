@@ -242,12 +242,17 @@ def read_delays(values, corner, where):
 
 # input pins: capacitance and energy, clock edges with the output still
 
+def pin_phase(slew, scale):
+    """Time between the input edges of a pin run, which is also each energy window's length."""
+    return ramp(slew) + scale * 0.8
+
+
 def pin_deck(cell, corner):
     deck = Deck(cell, corner, "input pin energy and capacitance")
     clock, data = cell.clock.lower(), cell.data.lower()
     for i, slew in enumerate(SLEWS + [CAPACITANCE_SLEW]):
         full = ramp(slew)
-        phase = full + deck.scale * 0.8
+        phase = pin_phase(slew, deck.scale)
         first = 0.1 + full / 2
         second = first + 2 * phase
         third = second + 2 * phase
@@ -286,9 +291,7 @@ def read_pins(values, corner, where, leakage):
     energy = {key: [] for key in ("clkr", "clkf", "dr", "df")}
     charge = {key: None for key in energy}
     for i, slew in enumerate(slews):
-        full = ramp(slew)
-        phase = full + PHASE_SCALE[corner.process] * 0.8
-        window = (phase - 0.005) * 1e-9
+        window = (pin_phase(slew, PHASE_SCALE[corner.process]) - 0.005) * 1e-9
         found = spice.require(values, [f"qq{i}"] + [f"{prefix}_{key}{i}" for key in energy for prefix in ("e", "c")], where)
         if found[f"qq{i}"] > SETTLED * corner.vdd:
             raise SimulationError(f"{where}: the output moved while only the inputs' own energy was measured")
