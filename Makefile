@@ -12,14 +12,17 @@ LIMITS = signoff/resolve_row.limits.toml
 CONFIG = signoff/resolve_row.toml
 LIBERTY_RECORDS = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
 CELL_REFERENCES = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.reference.json))
+TAU_CODE = $(wildcard resolve_row/tau/*.py) resolve_row/char/spice.py resolve_row/char/search.py
+TAU_RECORDS = $(foreach corner,$(CORNERS),build/tau/kit_$(corner).json $(CELLS:%=build/tau/%_$(corner).json))
+HAND_RECORDS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),build/tau/hand/$(cell)_$(corner).json))
 
 export PDK_ROOT
 
-.PHONY: all rules mag views extract char lib verilog docs cost update recharacterise check clean
+.PHONY: all rules mag views extract char tau lib verilog docs cost update recharacterise check clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views lib verilog docs cost
+all: views lib verilog docs cost tau
 
 rules:
 	$(PYTHON) -m resolve_row.template --out resolve_row/rules.toml
@@ -61,10 +64,26 @@ build/char/$(1)/%.reference.json: build/extracted/netlists.done $(CHARACTERISER)
 	$(PYTHON) -m resolve_row.char.reference $$* --corner $(1) --netlist build/extracted/$$*.spice \
 		--inverter build/extracted/$(KIT_DRIVER).spice --run-dir build/char/$(1)/$$*.reference --out $$@
 
-build/lib/resolve_row__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) resolve_row/liberty.py
-	$(PYTHON) -m resolve_row.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json)
+build/lib/resolve_row__$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/tau/%_$(1).json) resolve_row/liberty.py
+	$(PYTHON) -m resolve_row.liberty --corner $(1) --out $$@ $(CELLS:%=build/char/$(1)/%.json) \
+		--tau $(CELLS:%=build/tau/%_$(1).json)
+
+# tau of the kit's flip-flop, which every cell's bench reads, and of each cell for its Liberty figures
+build/tau/kit_$(1).json: build/extracted/netlists.done $(TAU_CODE) $(LIMITS)
+	$(PYTHON) -m resolve_row.tau $(KIT_FLOP) --corner $(1) --netlist build/extracted/$(KIT_FLOP).spice \
+		--run-dir build/tau/run/kit_$(1) --out $$@
+
+build/tau/%_$(1).json: build/extracted/netlists.done $(TAU_CODE) $(LIMITS)
+	$(PYTHON) -m resolve_row.tau $$* --corner $(1) --netlist build/extracted/$$*.spice \
+		--run-dir build/tau/run/$$*_$(1) --out $$@
+
+build/tau/hand/%_$(1).json: build/extracted/netlists.done $(TAU_CODE) $(LIMITS)
+	$(PYTHON) -m resolve_row.tau.hand $$* --corner $(1) --netlist build/extracted/$$*.spice \
+		--run-dir build/tau/hand/run/$$*_$(1) --out $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+tau: $(TAU_RECORDS) $(HAND_RECORDS)
 
 lib: $(CORNERS:%=build/lib/resolve_row__%.lib)
 
@@ -80,11 +99,12 @@ REFERENCES = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),bui
 
 docs: $(CELLS:%=build/doc/%.rst)
 
-build/doc/%.rst: $(REFERENCES) $(LIBERTY_RECORDS) resolve_row/char/datasheet.py
+build/doc/%.rst build/doc/%_tau.svg: $(REFERENCES) $(LIBERTY_RECORDS) $(TAU_RECORDS) resolve_row/char/datasheet.py $(TAU_CODE)
 	@mkdir -p build/doc
-	$(PYTHON) -m resolve_row.char.datasheet --out $@ \
+	$(PYTHON) -m resolve_row.char.datasheet --out build/doc/$*.rst --plot build/doc/$*_tau.svg \
 		$(foreach corner,$(CORNERS),build/char/$(corner)/$*.reference.json build/char/$(corner)/$(KIT_FLOP).reference.json) \
-		--liberty $(foreach corner,$(CORNERS),build/char/$(corner)/$*.json)
+		--liberty $(foreach corner,$(CORNERS),build/char/$(corner)/$*.json) \
+		--tau $(foreach corner,$(CORNERS),build/tau/$*_$(corner).json build/tau/kit_$(corner).json)
 
 # CPU seconds of each cell and corner, printed for the budget
 
@@ -98,7 +118,7 @@ update: all
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
 	cp $(CORNERS:%=build/lib/resolve_row__%.lib) views/lib/
 	cp $(CELLS:%=build/verilog/%.v) views/verilog/
-	cp $(CELLS:%=build/doc/%.rst) doc/
+	cp $(CELLS:%=build/doc/%.rst) $(CELLS:%=build/doc/%_tau.svg) doc/
 
 # one cell at one corner again, whatever make thinks is current
 recharacterise:
@@ -106,7 +126,7 @@ recharacterise:
 		--schematic cells/$(CELL)/$(CELL).cdl --lef build/lef/$(CELL).lef --run-dir build/char/$(CORNER)/$(CELL) \
 		--out build/char/$(CORNER)/$(CELL).json --workers 1
 	$(PYTHON) -m resolve_row.liberty --corner $(CORNER) --out build/lib/resolve_row__$(CORNER).lib \
-		$(CELLS:%=build/char/$(CORNER)/%.json)
+		$(CELLS:%=build/char/$(CORNER)/%.json) --tau $(CELLS:%=build/tau/%_$(CORNER).json)
 
 check: all
 	$(PYTHON) -m pytest -q tests

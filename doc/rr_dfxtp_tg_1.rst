@@ -284,10 +284,80 @@ The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 character
      - 15.1
      - 27.3
 
+Metastability
+-------------
+
+The resolution time constant tau is measured on the master loop and on the slave loop of both cells, from their extracted netlists, by two methods. The bisection slope method finds the lead of D over CLK at which the loop captures neither value, moves D earlier than that boundary by 10 ps down to 1 fs, and times the resolution of the loop from the clock edge. The divergence method starts the loop nodes at the level that balances the loop, raised by 1 mV down to 1 nV, and times the resolution from the start. A loop has resolved when its two nodes stand 90 percent of VDD apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of points whose neighbouring decades agree in slope within 10 percent, and a method with fewer than 3 such points has no fit.
+
+A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop whose loops resolve one after the other, and its ratio is taken to that of sky130_fd_sc_hd__dfxtp_1 at the same corner. The area of rr_dfxtp_tg_1 is that of its characterisation record, and the area of sky130_fd_sc_hd__dfxtp_1 is its SIZE in the LEF of the PDK.
+
+The figures come from ``make tau``, which runs resolve_row.tau on the extracted netlist of each cell at each corner and writes the records build/tau/rr_dfxtp_tg_1_CORNER.json and, for sky130_fd_sc_hd__dfxtp_1, build/tau/kit_CORNER.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - master, bisection (ps)
+     - master, divergence (ps)
+     - slave, bisection (ps)
+     - slave, divergence (ps)
+     - tau, worse loop (ps)
+     - per-period tau (ps)
+     - per-period tau over sky130_fd_sc_hd__dfxtp_1
+     - area (um^2)
+   * - tt_025C_1v80
+     - rr_dfxtp_tg_1
+     - no fit
+     - 74.6
+     - no fit
+     - 71.8
+     - 74.6 (master)
+     - 73.2
+     - 1.06
+     - 21.27
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__dfxtp_1
+     - 71.1
+     - 69.2
+     - no fit
+     - 68.0
+     - 70.2 (master)
+     - 69.1
+     - 1.00
+     - 20.02
+   * - ss_100C_1v60
+     - rr_dfxtp_tg_1
+     - 233.2
+     - no fit
+     - no fit
+     - 238.7
+     - 238.7 (slave)
+     - 235.9
+     - 1.39
+     - 21.27
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__dfxtp_1
+     - no fit
+     - 162.3
+     - no fit
+     - 177.3
+     - 177.3 (slave)
+     - 169.5
+     - 1.00
+     - 20.02
+
+The master loop of rr_dfxtp_tg_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 48.9, 79.0, 92.8 ps)". The slave loop of rr_dfxtp_tg_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 46.8, 71.3, 80.3, -19.8 ps)". The slave loop of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 24.5, 48.4, 54.2, 27.5 ps)". The master loop of rr_dfxtp_tg_1 at ss_100C_1v60 has no fit by divergence, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 201.1, 95.2, 9.2, 0.7, -0.1 ps)". The slave loop of rr_dfxtp_tg_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 62.8, 227.3, 265.2 ps)". The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)". The slave loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 41.8, 105.6, 225.7, 151.9 ps)".
+
+The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the boundary, with 2 fF on Q. The curve of rr_dfxtp_tg_1 at tt_025C_1v80 has no point at 1 fs, where the master loop resolved to the other side of the boundary. The curve of rr_dfxtp_tg_1 at ss_100C_1v60 has no point at 1 fs, where the master loop resolved to the other side of the boundary.
+
+.. image:: rr_dfxtp_tg_1_tau.svg
+   :alt: clock-to-Q of rr_dfxtp_tg_1 and sky130_fd_sc_hd__dfxtp_1 against the offset of D from the capture boundary
+
 Runs
 ----
 
-The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, and generates this page from those reports and from the characterisation records build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` with resolve_row.char.datasheet. ``make update`` copies it to doc/.
+The figures come from ``make docs``, which extracts the netlists with ``signoff extract``, runs each cell at each corner by ``python3 -m resolve_row.char.reference CELL --corner CORNER --netlist build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, and generates this page from those reports and from the characterisation records build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` and the tau records of ``make tau`` with resolve_row.char.datasheet. ``make update`` copies the page and its plot to doc/.
 
 Note that ``signoff extract`` gives rr_dfxtp_tg_1 its wiring resistance as well as its capacitance, while sky130_fd_sc_hd__dfxtp_1 carries capacitance only, so the comparison favours the kit's cell in delay.
 

@@ -650,7 +650,54 @@ def _output(out, name, pin, cell, templates):
         out.close()
 
 
-def write(paths, corner, out):
+def metastability(path, cell):
+    """Failure-model attributes of a one-stage cell from its tau record at the same corner.
+
+    resolution_time is the setup of D at the sharpest clock and data, the larger
+    of its two edges, which an identical cell placed after this one asks for.
+    """
+    path = Path(path)
+    source = _Source(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read ({error})") from None
+    source.mapping(data, "top level")
+    if source.text(source.need(data, "cell", ""), "cell") != cell["name"]:
+        source.fail("cell", f"{data['cell']} is not {cell['name']}")
+    given = source.mapping(source.need(data, "corner", ""), "corner")
+    if source.text(source.need(given, "name", "corner."), "corner.name") != cell["corner"]["name"]:
+        source.fail("corner.name", f"{given['name']} is not {cell['corner']['name']}")
+    tau = source.number(source.need(data, "tau_ps", ""), "tau_ps")
+    window = source.need(data, "window_ns", "")
+    if window is not None:
+        window = source.number(window, "window_ns")
+    for key, value in (("tau_ps", tau), ("window_ns", window)):
+        if value is not None and value <= 0:
+            source.fail(key, f"{value} is not positive")
+
+    setups = [
+        check[key][0][0]
+        for check in cell["constraints"]
+        if check["timing_type"] == "setup_rising" and check["pin"] == "D" and check["related_pin"] == "CLK"
+        for key in ("rise_constraint", "fall_constraint")
+    ]
+    if not setups:
+        raise LibertyError(f"{cell['path']}: no setup of D against CLK for resolution_time")
+    attributes = {
+        "synchronizer_stages": ("integer", 1),
+        "metastability_tau": ("float", tau * 1e-3),
+        "resolution_time": ("float", max(setups)),
+    }
+    # a master loop whose bisection slope has no deep region gives no window
+    if window is None:
+        print(f"liberty: {path}: no metastability_window for {cell['name']}, its record has none", file=sys.stderr)
+    else:
+        attributes["metastability_window"] = ("float", window)
+    return attributes
+
+
+def write(paths, corner, out, tau_paths=()):
     """Write the Liberty library of the given characterisation files to out."""
     if not NAME.match(corner):
         raise LibertyError(f"corner {corner!r} is not a plain identifier")
@@ -668,6 +715,20 @@ def write(paths, corner, out):
                     raise LibertyError(f"{cell['path']}: corner.{key}: {cell['corner'][key]} differs from "
                                        f"{other['corner'][key]} in {other['path']}")
         cells.append(cell)
+
+    named = {cell["name"]: cell for cell in cells}
+    for tau_path in tau_paths:
+        try:
+            name = json.loads(Path(tau_path).read_text(encoding="utf-8"))["cell"]
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+            raise LibertyError(f"{tau_path}: cannot read its cell ({error})") from None
+        if name not in named:
+            raise LibertyError(f"{tau_path}: cell {name} is not in the library")
+        clash = set(named[name]["attributes"]) & set(ATTRIBUTE_TYPES)
+        if clash:
+            raise LibertyError(f"{tau_path}: {name} already has {' '.join(sorted(clash))}")
+        named[name]["attributes"].update(metastability(tau_path, named[name]))
+        named[name]["attributes"] = dict(sorted(named[name]["attributes"].items()))
 
     cells.sort(key=lambda cell: cell["name"])
     text = render(cells, corner, [cell["path"] for cell in cells])
@@ -690,9 +751,10 @@ def main(argv=None):
     parser.add_argument("--corner", required=True, help="corner name, e.g. tt_025C_1v80")
     parser.add_argument("--out", required=True, help="Liberty file to write")
     parser.add_argument("json", nargs="+", help="characterisation result of one cell")
+    parser.add_argument("--tau", nargs="*", default=[], help="tau record of a cell, for its metastability attributes")
     args = parser.parse_args(argv)
     try:
-        write(args.json, args.corner, args.out)
+        write(args.json, args.corner, args.out, args.tau)
     except (LibertyError, OSError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

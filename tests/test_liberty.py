@@ -469,3 +469,73 @@ def test_read_rejects_garbled(tmp_path):
         liberty.read(path)
     with pytest.raises(liberty.LibertyError, match="cannot read"):
         liberty.read(tmp_path / "absent.lib")
+
+
+# metastability attributes from a tau record
+
+def tau_record(tmp_path, cell="rr_dfxtp_tg_1", corner=CORNER, tau=73.5, window=12.5, name="tau.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps({"cell": cell, "corner": {"name": corner}, "tau_ps": tau, "window_ns": window}))
+    return path
+
+
+def test_metastability_attributes(tmp_path):
+    out = tmp_path / "lib.lib"
+    liberty.write([str(DFXTP)], CORNER, out, [tau_record(tmp_path)])
+    library = liberty.read(out)
+    cell = library.get_groups("cell")[0]
+    assert int(text(cell["synchronizer_stages"])) == 1
+    assert float(text(cell["metastability_tau"])) == pytest.approx(0.0735)
+    assert float(text(cell["metastability_window"])) == pytest.approx(12.5)
+    # the larger of the setups of D rising (91.6 ps) and falling (71.3 ps) at the sharpest slews
+    assert float(text(cell["resolution_time"])) == pytest.approx(0.0916)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0916, 0.0713), (0.0713, 0.0916)])
+def test_resolution_time_takes_the_larger_setup(tmp_path, rise, fall):
+    def edit(data):
+        for check in data["constraints"]:
+            if check["timing_type"] == "setup_rising":
+                check["rise_constraint"][0][0] = rise
+                check["fall_constraint"][0][0] = fall
+    out = tmp_path / "lib.lib"
+    liberty.write([str(edited(tmp_path, DFXTP, edit))], CORNER, out, [tau_record(tmp_path)])
+    cell = liberty.read(out).get_groups("cell")[0]
+    assert float(text(cell["resolution_time"])) == pytest.approx(0.0916)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cell": "nokit_dfxtp_1"}, "is not in the library"),
+    ({"corner": "ss_100C_1v60"}, "corner.name: ss_100C_1v60 is not tt_025C_1v80"),
+    ({"tau": 0.0}, "tau_ps: 0.0 is not positive"),
+    ({"window": "wide"}, "window_ns: must be a number"),
+    ({"window": -1.0}, "window_ns: -1.0 is not positive"),
+])
+def test_wrong_tau_record_fails(tmp_path, changes, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write([str(DFXTP)], CORNER, tmp_path / "lib.lib", [tau_record(tmp_path, **changes)])
+
+
+def test_missing_or_garbled_tau_record_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.write([str(DFXTP)], CORNER, tmp_path / "lib.lib", [tmp_path / "missing.json"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "rr_dfxtp_tg_1", "tau_ps": ')
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.write([str(DFXTP)], CORNER, tmp_path / "lib.lib", [garbled])
+
+
+def test_tau_attributes_are_not_given_twice(tmp_path):
+    def edit(data):
+        data["attributes"] = {"metastability_tau": 0.05}
+    with pytest.raises(liberty.LibertyError, match="already has metastability_tau"):
+        liberty.write([str(edited(tmp_path, DFXTP, edit))], CORNER, tmp_path / "lib.lib", [tau_record(tmp_path)])
+
+
+def test_record_without_window_leaves_it_out_and_says_so(tmp_path, capsys):
+    out = tmp_path / "lib.lib"
+    liberty.write([str(DFXTP)], CORNER, out, [tau_record(tmp_path, window=None)])
+    cell = liberty.read(out).get_groups("cell")[0]
+    assert "metastability_window" not in [str(attribute.name) for attribute in cell.attributes]
+    assert float(text(cell["metastability_tau"])) == pytest.approx(0.0735)
+    assert "no metastability_window for rr_dfxtp_tg_1" in capsys.readouterr().err

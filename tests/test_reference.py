@@ -20,6 +20,7 @@ from resolve_row.char.spice import SimulationError  # noqa: E402
 TT = "tt_025C_1v80"
 ALPHA1 = {"alpha1": reference.PATTERNS["alpha1"]}
 LIBERTY = [str(CASES / "char_rr_dfxtp_tg_1.json"), str(CASES / "char_rr_dfxtp_tg_1_ss.json")]
+TAU = [str(CASES / f"tau_{name}.json") for name in ("rr_dfxtp_tg_1_tt", "rr_dfxtp_tg_1_ss", "kit_tt", "kit_ss")]
 
 
 def extracted(cell):
@@ -302,6 +303,12 @@ def test_window_holds_each_toggle_once(name):
 
 # datasheet
 
+def build_page(arguments):
+    """datasheet.main with the tau records and a plot beside the page."""
+    out = Path(arguments[arguments.index("--out") + 1])
+    return datasheet.main([*arguments, "--plot", str(out.with_name("page_tau.svg")), "--tau", *TAU])
+
+
 def reports(tmp_path, skip=()):
     base = json.loads((CASES / "reference_report.json").read_text())
     paths = []
@@ -322,8 +329,8 @@ def reports(tmp_path, skip=()):
 def test_datasheet_is_deterministic(tmp_path):
     paths = reports(tmp_path)
     first, second = tmp_path / "first.rst", tmp_path / "second.rst"
-    assert datasheet.main(["--out", str(first), *map(str, paths), "--liberty", *LIBERTY]) == 0
-    assert datasheet.main(["--out", str(second), *map(str, reversed(paths)), "--liberty", *reversed(LIBERTY)]) == 0
+    assert build_page(["--out", str(first), *map(str, paths), "--liberty", *LIBERTY]) == 0
+    assert build_page(["--out", str(second), *map(str, reversed(paths)), "--liberty", *reversed(LIBERTY)]) == 0
     text = first.read_text()
     assert text == second.read_text()
     assert "resolve_row.char.datasheet" in text and "make docs" in text
@@ -333,7 +340,7 @@ def test_datasheet_is_deterministic(tmp_path):
 
 def test_datasheet_needs_every_cell_and_corner(tmp_path, capsys):
     paths = reports(tmp_path, skip={(datasheet.KIT, "ss_100C_1v60")})
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "no report of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60" in capsys.readouterr().err
     assert not (tmp_path / "page.rst").exists()
 
@@ -341,7 +348,7 @@ def test_datasheet_needs_every_cell_and_corner(tmp_path, capsys):
 def test_datasheet_rejects_garbled_report(tmp_path, capsys):
     paths = reports(tmp_path)
     paths[0].write_text("{ not json")
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "datasheet:" in capsys.readouterr().err
 
 
@@ -350,7 +357,7 @@ def test_datasheet_rejects_missing_figure(tmp_path, capsys):
     report = json.loads(paths[1].read_text())
     del report["timing"]["setup_ps"]
     paths[1].write_text(json.dumps(report))
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY]) == 1
     assert "timing.setup_ps" in capsys.readouterr().err
 
 
@@ -358,21 +365,21 @@ def test_datasheet_rejects_missing_figure(tmp_path, capsys):
 
 def test_datasheet_needs_a_record_of_each_corner(tmp_path, capsys):
     paths = reports(tmp_path)
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0]]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0]]) == 1
     assert "no characterisation record of rr_dfxtp_tg_1 at ss_100C_1v60" in capsys.readouterr().err
 
 
 def test_datasheet_rejects_a_second_record(tmp_path, capsys):
     paths = reports(tmp_path)
     arguments = ["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", *LIBERTY, LIBERTY[0]]
-    assert datasheet.main(arguments) == 1
+    assert build_page(arguments) == 1
     assert "a second characterisation record" in capsys.readouterr().err
 
 
 def test_datasheet_rejects_garbled_record(tmp_path, capsys):
     paths = reports(tmp_path)
     garbled = CASES / "char_garbled.json"
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", str(garbled), LIBERTY[1]]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", str(garbled), LIBERTY[1]]) == 1
     assert "char_garbled.json" in capsys.readouterr().err
 
 
@@ -382,7 +389,7 @@ def test_datasheet_rejects_different_grids(tmp_path, capsys):
     record["arcs"][0]["index_2"] = [0.0005, 0.009, 0.05]
     other = tmp_path / "ss.json"
     other.write_text(json.dumps(record))
-    assert datasheet.main(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0], str(other)]) == 1
+    assert build_page(["--out", str(tmp_path / "page.rst"), *map(str, paths), "--liberty", LIBERTY[0], str(other)]) == 1
     assert "different delay grids" in capsys.readouterr().err
 
 
@@ -400,5 +407,5 @@ def test_datasheet_quotes_the_nearest_grid_point(tmp_path, grid, expected):
         path.write_text(json.dumps(record))
         liberty.append(str(path))
     page = tmp_path / "page.rst"
-    assert datasheet.main(["--out", str(page), *map(str, paths), "--liberty", *liberty]) == 0
+    assert build_page(["--out", str(page), *map(str, paths), "--liberty", *liberty]) == 0
     assert expected in page.read_text()

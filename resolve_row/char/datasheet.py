@@ -1,11 +1,15 @@
 import argparse
+import html
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
 from resolve_row.char import spice
+from resolve_row.char.__main__ import area as lef_area
 from resolve_row.char.spice import SimulationError
+from resolve_row.tau import bench, fit
 
 CELL = "rr_dfxtp_tg_1"
 KIT = "sky130_fd_sc_hd__dfxtp_1"
@@ -174,7 +178,316 @@ def time(value):
     return f"{value:.1f}"
 
 
-def render(reports, corner_order, records):
+# metastability
+
+LOOPS = ("master", "slave")
+METHODS = {"bisect": "bisection slope", "ic": "divergence"}
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
+PLOT_WIDEST = 1e-11
+PLOT_DEEPEST = 1e-15
+
+
+def engineering(value, unit):
+    exponent = 3 * math.floor(math.floor(math.log10(value) + 1e-9) / 3)
+    return f"{value / 10.0 ** exponent:g} {PREFIXES[exponent]}{unit}"
+
+
+def tau_summary(path, record):
+    """The figures of one tau record that the page shows, checked against each other."""
+
+    def entry(*keys):
+        value = record
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise DatasheetError(f"{path}: no {'.'.join(keys)}")
+            value = value[key]
+        return value
+
+    def positive(value, name):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{path}: {name} is not a positive number")
+        return float(value)
+
+    methods, reasons, loops = {}, {}, {}
+    for loop in LOOPS:
+        for kind in METHODS:
+            found = entry("loops", loop, kind)
+            if not isinstance(found, dict):
+                raise DatasheetError(f"{path}: loops.{loop}.{kind} is not a table")
+            if "tau_ps" in found:
+                methods[loop, kind] = positive(found["tau_ps"], f"loops.{loop}.{kind}.tau_ps")
+                continue
+            reason = found.get("error")
+            if not isinstance(reason, str) or not reason.strip():
+                raise DatasheetError(f"{path}: loops.{loop}.{kind} has neither tau_ps nor error")
+            methods[loop, kind] = None
+            reasons[loop, kind] = " ".join(reason.split()).rstrip(".")
+        loops[loop] = positive(entry("loops", loop, "tau_ps"), f"loops.{loop}.tau_ps")
+        fitted = [methods[loop, kind] for kind in METHODS if methods[loop, kind] is not None]
+        if not fitted or not math.isclose(loops[loop], sum(fitted) / len(fitted), rel_tol=1e-9):
+            raise DatasheetError(f"{path}: loops.{loop}.tau_ps is not the mean of its fitted methods")
+
+    tau = positive(entry("tau_ps"), "tau_ps")
+    worse = entry("worse_loop")
+    if worse not in LOOPS or not math.isclose(tau, loops[worse], rel_tol=1e-9) \
+            or not math.isclose(tau, max(loops.values()), rel_tol=1e-9):
+        raise DatasheetError(f"{path}: tau_ps is not that of the worse loop")
+    per_period = positive(entry("per_period_tau_ps"), "per_period_tau_ps")
+    if not math.isclose(per_period, 2.0 / (1.0 / loops["master"] + 1.0 / loops["slave"]), rel_tol=1e-6):
+        raise DatasheetError(f"{path}: per_period_tau_ps does not follow from the tau of the two loops")
+
+    # a bisection that failed to bracket the boundary, or whose every point resolved the other
+    # way, leaves no clock-to-Q points, and the page then says that its curve is missing
+    master = entry("loops", "master", "bisect")
+    points = master.get("output_points", [])
+    if not isinstance(points, list) or not points and ("master", "bisect") not in reasons:
+        raise DatasheetError(f"{path}: loops.master.bisect.output_points holds no points")
+    wrong = master.get("wrong_side", [])
+    if not isinstance(wrong, list):
+        raise DatasheetError(f"{path}: loops.master.bisect.wrong_side is not a list")
+    wrong = sorted((positive(offset, "a wrong-side offset") for offset in wrong), reverse=True)
+    outputs = []
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2:
+            raise DatasheetError(f"{path}: output point {point} is not an offset and a time")
+        offset = positive(point[0], "an output point offset")
+        delay = positive(point[1], "an output point clock-to-Q")
+        if not PLOT_DEEPEST * (1 - 1e-9) <= offset <= PLOT_WIDEST * (1 + 1e-9):
+            raise DatasheetError(f"{path}: output point offset {offset:g} s is off the plot")
+        outputs.append((offset, delay))
+    if len({offset for offset, _ in outputs}) != len(outputs):
+        raise DatasheetError(f"{path}: two output points share an offset")
+
+    return {"methods": methods, "reasons": reasons, "loops": loops, "tau": tau, "worse": worse,
+            "per_period": per_period, "outputs": sorted(outputs, reverse=True), "wrong": wrong}
+
+
+def read_tau(paths, corner_order):
+    if not paths:
+        raise DatasheetError("no --tau records, which the metastability section needs")
+    taus = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise DatasheetError(f"{path} not found")
+        try:
+            record = json.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise DatasheetError(f"{path}: unreadable ({error})") from None
+        if not isinstance(record, dict):
+            raise DatasheetError(f"{path}: not a tau record")
+        cell, corner = record.get("cell"), record.get("corner")
+        corner = corner.get("name") if isinstance(corner, dict) else None
+        if cell not in CELLS or corner not in corner_order:
+            raise DatasheetError(f"{path}: tau of {cell} at corner {corner} is not part of the datasheet")
+        if (cell, corner) in taus:
+            raise DatasheetError(f"{path}: a second tau record of {cell} at {corner}")
+        taus[cell, corner] = tau_summary(path, record)
+
+    missing = [f"{cell} at {corner}" for corner in corner_order for cell in CELLS if (cell, corner) not in taus]
+    if missing:
+        raise DatasheetError("no tau record of " + ", ".join(missing))
+    return taus
+
+
+def kit_area():
+    lef = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT_LEF
+    return lef_area(lef, KIT)
+
+
+def metastability_rows(taus, records, corner_order, kit_cell_area):
+    rows = []
+    for corner in corner_order:
+        kit = taus[KIT, corner]["per_period"]
+        for cell in CELLS:
+            summary = taus[cell, corner]
+            methods = [summary["methods"][loop, kind] for loop in LOOPS for kind in METHODS]
+            cell_area = figure(records[corner], "area") if cell == CELL else kit_cell_area
+            rows.append([
+                corner, cell,
+                *("no fit" if value is None else time(value) for value in methods),
+                f"{time(summary['tau'])} ({summary['worse']})",
+                time(summary["per_period"]),
+                f"{summary['per_period'] / kit:.2f}",
+                f"{cell_area:.2f}",
+            ])
+    return rows
+
+
+def metastability(taus, records, corner_order, kit_cell_area, plot_name):
+    deepest, widest = min(bench.OFFSETS["bisect"]), max(bench.OFFSETS["bisect"])
+    lowest, highest = min(bench.OFFSETS["ic"]), max(bench.OFFSETS["ic"])
+    lines = [
+        "Metastability",
+        "-------------",
+        "",
+        "The resolution time constant tau is measured on the master loop and on the slave loop of both cells, "
+        "from their extracted netlists, by two methods. The bisection slope method finds the lead of D over CLK "
+        "at which the loop captures neither value, moves D earlier than that boundary by "
+        f"{engineering(widest, 's')} down to {engineering(deepest, 's')}, and times the resolution of the loop "
+        "from the clock edge. The divergence method starts the loop nodes at the level that balances the loop, "
+        f"raised by {engineering(highest, 'V')} down to {engineering(lowest, 'V')}, and times the resolution "
+        f"from the start. A loop has resolved when its two nodes stand {bench.RESOLVED * 100:g} percent of VDD "
+        "apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of "
+        f"points whose neighbouring decades agree in slope within {fit.AGREEMENT * 100:g} percent, and a method "
+        f"with fewer than {fit.LEAST_POINTS} such points has no fit.",
+        "",
+        "A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which "
+        "is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop "
+        f"whose loops resolve one after the other, and its ratio is taken to that of {KIT} at the same corner. "
+        f"The area of {CELL} is that of its characterisation record, and the area of {KIT} is its SIZE in the "
+        "LEF of the PDK.",
+        "",
+        "The figures come from ``make tau``, which runs resolve_row.tau on the extracted netlist of each cell at "
+        f"each corner and writes the records build/tau/{CELL}_CORNER.json and, for {KIT}, "
+        "build/tau/kit_CORNER.json.",
+        "",
+    ]
+    lines += table(
+        ["corner", "cell", "master, bisection (ps)", "master, divergence (ps)", "slave, bisection (ps)",
+         "slave, divergence (ps)", "tau, worse loop (ps)", "per-period tau (ps)", f"per-period tau over {KIT}",
+         "area (um^2)"],
+        metastability_rows(taus, records, corner_order, kit_cell_area),
+    )
+
+    failures = [
+        f"The {loop} loop of {cell} at {corner} has no fit by {METHODS[kind]}, and its record gives the "
+        f"reason \"{taus[cell, corner]['reasons'][loop, kind]}\"."
+        for corner in corner_order for cell in CELLS for loop in LOOPS for kind in METHODS
+        if (loop, kind) in taus[cell, corner]["reasons"]
+    ]
+    if failures:
+        lines += [" ".join(failures), ""]
+
+    gaps = [
+        "The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the "
+        f"boundary, with {engineering(bench.OUTPUT_LOAD, 'F')} on Q."
+    ]
+    for corner in corner_order:
+        for cell in CELLS:
+            summary = taus[cell, corner]
+            if not summary["outputs"]:
+                gaps.append(f"There is no curve of {cell} at {corner}, because the bisection of its master loop "
+                            "gives no clock-to-Q points.")
+            elif summary["wrong"]:
+                offsets = [engineering(offset, "s") for offset in summary["wrong"]]
+                offsets = " and ".join([", ".join(offsets[:-1]), offsets[-1]] if len(offsets) > 1 else offsets)
+                gaps.append(f"The curve of {cell} at {corner} has no point at {offsets}, where the master loop "
+                            "resolved to the other side of the boundary.")
+    lines += [
+        " ".join(gaps),
+        "",
+        f".. image:: {plot_name}",
+        f"   :alt: clock-to-Q of {CELL} and {KIT} against the offset of D from the capture boundary",
+        "",
+    ]
+    return lines
+
+
+# plot of clock-to-Q against offset
+
+PLOT_SIZE = (760, 420)
+FRAME = (80, 20, 500, 360)
+COLOURS = {CELL: "#1f5fa8", KIT: "#c0392b"}
+DASHES = ("", "6 3", "2 3")
+MARKERS = ("circle", "square", "triangle")
+
+
+def coordinate(value):
+    return f"{value:.2f}"
+
+
+def ticks(low, high, count=8):
+    span = high - low if high > low else max(abs(high), 1.0)
+    raw = span / count
+    power = 10.0 ** math.floor(math.log10(raw))
+    step = next(multiple * power for multiple in (1, 2, 5, 10) if multiple * power >= raw * (1 - 1e-9))
+    first = math.floor(low / step + 1e-9) * step
+    last = max(math.ceil(high / step - 1e-9) * step, first + step)
+    decimals = max(0, -math.floor(math.log10(step) + 1e-9))
+    return [(first + index * step, f"{first + index * step:.{decimals}f}")
+            for index in range(round((last - first) / step) + 1)]
+
+
+def marker(shape, x, y, colour):
+    if shape == "circle":
+        return f'<circle cx="{coordinate(x)}" cy="{coordinate(y)}" r="3.5" fill="{colour}"/>'
+    if shape == "square":
+        return (f'<rect x="{coordinate(x - 3.5)}" y="{coordinate(y - 3.5)}" width="7.00" height="7.00" '
+                f'fill="{colour}"/>')
+    corners = [(x, y - 4.5), (x - 4.0, y + 3.0), (x + 4.0, y + 3.0)]
+    return f'<polygon points="{" ".join(f"{coordinate(a)},{coordinate(b)}" for a, b in corners)}" fill="{colour}"/>'
+
+
+def plot(taus, corner_order):
+    width, height = PLOT_SIZE
+    left, top, right, bottom = FRAME
+    delays = [delay * 1e12 for summary in taus.values() for _, delay in summary["outputs"]]
+    if not delays:
+        raise DatasheetError("no record holds clock-to-Q points for the plot")
+    y_ticks = ticks(min(delays), max(delays))
+    low, high = y_ticks[0][0], y_ticks[-1][0]
+    widest, deepest = math.log10(PLOT_WIDEST), math.log10(PLOT_DEEPEST)
+
+    def x_of(offset):
+        return left + (widest - math.log10(offset)) / (widest - deepest) * (right - left)
+
+    def y_of(delay_ps):
+        return bottom - (delay_ps - low) / (high - low) * (bottom - top)
+
+    title = f"Clock-to-Q of {CELL} and {KIT} against the offset of D from the capture boundary"
+    lines = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+        f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="12">',
+        f"<title>{html.escape(title)}</title>",
+        f'<rect width="{width}" height="{height}" fill="white"/>',
+    ]
+
+    # grid and ticks
+    for decade in range(round(widest), round(deepest) - 1, -1):
+        x = coordinate(x_of(10.0 ** decade))
+        lines.append(f'<line x1="{x}" y1="{top}" x2="{x}" y2="{bottom}" stroke="#dddddd"/>')
+        lines.append(f'<text x="{x}" y="{bottom + 18}" text-anchor="middle">{engineering(10.0 ** decade, "s")}</text>')
+    for value, label in y_ticks:
+        y = coordinate(y_of(value))
+        lines.append(f'<line x1="{left}" y1="{y}" x2="{right}" y2="{y}" stroke="#dddddd"/>')
+        lines.append(f'<text x="{left - 6}" y="{y}" text-anchor="end" dominant-baseline="middle">{label}</text>')
+    lines.append(f'<rect x="{left}" y="{top}" width="{right - left}" height="{bottom - top}" '
+                 'fill="none" stroke="black"/>')
+
+    # axis labels
+    middle_x, middle_y = (left + right) / 2, (top + bottom) / 2
+    lines.append(f'<text x="{coordinate(middle_x)}" y="{bottom + 44}" text-anchor="middle">'
+                 "offset of D from the capture boundary (log scale)</text>")
+    lines.append(f'<text x="{left - 56}" y="{coordinate(middle_y)}" text-anchor="middle" '
+                 f'transform="rotate(-90 {left - 56} {coordinate(middle_y)})">clock-to-Q (ps)</text>')
+
+    # curves and legend
+    entry_y = top + 10
+    for index, corner in enumerate(corner_order):
+        dash, shape = DASHES[index % len(DASHES)], MARKERS[index % len(MARKERS)]
+        dash = f' stroke-dasharray="{dash}"' if dash else ""
+        for cell in CELLS:
+            colour = COLOURS[cell]
+            points = [(x_of(offset), y_of(delay * 1e12)) for offset, delay in taus[cell, corner]["outputs"]]
+            if not points:
+                continue
+            lines.append(f'<polyline points="{" ".join(f"{coordinate(x)},{coordinate(y)}" for x, y in points)}" '
+                         f'fill="none" stroke="{colour}" stroke-width="1.5"{dash}/>')
+            lines += [marker(shape, x, y, colour) for x, y in points]
+
+            start = right + 20
+            lines.append(f'<line x1="{start}" y1="{entry_y}" x2="{start + 30}" y2="{entry_y}" stroke="{colour}" '
+                         f'stroke-width="1.5"{dash}/>')
+            lines.append(marker(shape, start + 15, entry_y, colour))
+            lines.append(f'<text x="{start + 38}" y="{entry_y}" dominant-baseline="middle">{cell}</text>')
+            lines.append(f'<text x="{start + 38}" y="{entry_y + 14}" dominant-baseline="middle">{corner}</text>')
+            entry_y += 36
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+def render(reports, corner_order, records, taus, kit_cell_area, plot_name):
     first = reports[(CELL, corner_order[0])]
     period_ns = figure(first, "period_ps") / 1000
     loads = first["loads"]
@@ -314,6 +627,7 @@ def render(reports, corner_order, records):
         "",
     ]
     lines += table(["figure", *corner_order], liberty_rows(records, corner_order))
+    lines += metastability(taus, records, corner_order, kit_cell_area, plot_name)
 
     lines += [
         "Runs",
@@ -324,8 +638,8 @@ def render(reports, corner_order, records):
         "build/extracted/CELL.spice --inverter build/extracted/sky130_fd_sc_hd__inv_1.spice --run-dir "
         "build/char/CORNER/CELL.reference --out build/char/CORNER/CELL.reference.json`` in one ngspice process, "
         "and generates this page from those reports and from the characterisation records "
-        "build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` with resolve_row.char.datasheet. "
-        "``make update`` copies it to doc/.",
+        "build/char/CORNER/CELL.json of ``python3 -m resolve_row.char`` and the tau records of ``make tau`` "
+        "with resolve_row.char.datasheet. ``make update`` copies the page and its plot to doc/.",
         "",
         f"Note that ``signoff extract`` gives {CELL} its wiring resistance as well as its capacitance, while "
         f"{KIT} carries capacitance only, so the comparison favours the kit's cell in delay.",
@@ -340,13 +654,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.char.datasheet")
     parser.add_argument("--out", required=True)
     parser.add_argument("--liberty", nargs="+", required=True, help=f"characterisation records of {CELL}")
+    parser.add_argument("--tau", nargs="+", default=[], help="tau records of both cells at every corner")
+    parser.add_argument("--plot", help="SVG of clock-to-Q against offset, written beside --out")
     parser.add_argument("reports", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:
         corner_order = [corner.name for corner in spice.corners()]
         records = read_liberty(arguments.liberty, corner_order)
-        text = render(read(arguments.reports, corner_order), corner_order, records)
+        reports = read(arguments.reports, corner_order)
+        taus = read_tau(arguments.tau, corner_order)
+        # the page names the plot by file name alone
+        if not arguments.plot:
+            raise DatasheetError("no --plot, which the metastability section needs")
+        plot_path = Path(arguments.plot)
+        if plot_path.suffix != ".svg" or plot_path.resolve().parent != Path(arguments.out).resolve().parent:
+            raise DatasheetError(f"--plot {plot_path} must be an .svg file in the folder of {arguments.out}")
+        text = render(reports, corner_order, records, taus, kit_area(), plot_path.name)
+        drawing = plot(taus, corner_order)
     except (DatasheetError, SimulationError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -355,6 +680,7 @@ def main(argv=None):
         return 1
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
+    plot_path.write_text(drawing)
     out.write_text(text)
     return 0
 

@@ -143,3 +143,48 @@ def push_out(name, body, low, high, steps):
         f"let {name} = hi_{name}",
         f"print {name}",
     ]
+
+
+def boundary(name, body, low, high, steps):
+    """Control lines that bisect x to the boundary between two outcomes, in one ngspice process.
+
+    body is the list of control lines of one trial. It reads the vector x and
+    must end by setting the control variable side to 1 or 0 for the outcome.
+    Either outcome may lie at the high end; the two ends must differ. The
+    search prints NAME_straddle and NAME, the x nearest the boundary on the
+    side of the high end after a fixed count of steps, and NAME_width, the
+    last bracket.
+    """
+    check_bracket(name, low, high, steps)
+
+    return [
+        "setplot const",
+        f"let lo_{name} = {low:.9e}",
+        f"let hi_{name} = {high:.9e}",
+        f"let x = hi_{name}",
+        *body,
+        "setplot const",
+        f"let side_hi_{name} = $side",
+        f"let x = lo_{name}",
+        *body,
+        "setplot const",
+        f"let {name}_straddle = side_hi_{name} ne $side",
+        f"print {name}_straddle",
+        f"if {name}_straddle",
+        f"let step_{name} = 0",
+        f"while step_{name} lt {steps}",
+        f"let x = (lo_{name} + hi_{name}) / 2",
+        *body,
+        "setplot const",
+        f"if $side eq side_hi_{name}",
+        f"let hi_{name} = x",
+        "else",
+        f"let lo_{name} = x",
+        "end",
+        f"let step_{name} = step_{name} + 1",
+        "end",
+        "end",
+        f"let {name} = hi_{name}",
+        f"let {name}_width = hi_{name} - lo_{name}",
+        f"print {name} {name}_width",
+    ]

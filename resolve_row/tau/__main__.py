@@ -1,0 +1,204 @@
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from resolve_row.char import spice
+from resolve_row.char.spice import SimulationError
+from resolve_row.tau import bench, fit
+from resolve_row.tau.fit import FitError
+
+LOOPS = ("master", "slave")
+KINDS = ("bisect", "ic")
+
+# settings a sign-off bench finds in its environment
+BENCH_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def window(points, tau):
+    """T0 of the failure model, in seconds, from clock-to-Q points of the deep region and a tau.
+
+    Both sides of the capture boundary resolve late, so the window is twice the
+    offset whose clock-to-Q, on a line of slope tau through the centre of the
+    points, extrapolates to the clock edge. A tau larger than the points' own
+    (the worse loop's) keeps the window right where it was measured.
+    """
+    if not points:
+        raise FitError("no clock-to-Q points for the window")
+    centre = sum(math.log(offset) for offset, _ in points) / len(points)
+    time = sum(time for _, time in points) / len(points)
+    return 2.0 * math.exp(centre + time / tau)
+
+
+def record(cell, corner, found, cpu):
+    """The tau figures of one flip-flop at one corner, from the points of every search.
+
+    A method whose points hold no deep region is kept with its reason under
+    "missing"; a loop then takes its tau from the other method, and the
+    figures that need both methods are left out (None).
+    """
+    where = f"{cell.name} at {corner.name}"
+    loops, lines, missing = {}, {}, []
+    for loop in LOOPS:
+        entry = {}
+        for kind in KINDS:
+            result = found[loop, kind]
+            if "error" in result:
+                entry[kind] = {"points": [], "error": result["error"]}
+                missing.append(f"{loop} loop by {kind}: {result['error']}")
+                continue
+            entry[kind] = {
+                "points": [list(point) for point in result["points"]],
+                "boundary": result["boundary"],
+                "last_bracket": result["width"],
+                "wrong_side": list(result.get("wrong_side", [])),
+            }
+            if "output_points" in result:
+                entry[kind]["output_points"] = [list(point) for point in result["output_points"]]
+            try:
+                line = fit.fit(result["points"])
+            except FitError as error:
+                entry[kind]["error"] = str(error)
+                missing.append(f"{loop} loop by {kind}: {error}")
+                continue
+            lines[loop, kind] = line
+            entry[kind].update(tau_ps=line.tau * 1e12, intercept_s=line.intercept, deep_offsets=list(line.offsets))
+        fitted = [entry[kind]["tau_ps"] for kind in KINDS if "tau_ps" in entry[kind]]
+        if not fitted:
+            raise SimulationError(f"{where}: {loop} loop has no fit by either method")
+        entry["tau_ps"] = sum(fitted) / len(fitted)
+        entry["agree_pct"] = fit.disagreement(*fitted) if len(fitted) == 2 else None
+        loops[loop] = entry
+
+    worse = fit.worse_loop({loop: (loops[loop]["tau_ps"], loops[loop]["tau_ps"]) for loop in LOOPS})
+    tau = loops[worse]["tau_ps"]
+    agreements = [loops[loop]["agree_pct"] for loop in LOOPS]
+    master_line = lines.get(("master", "bisect"))
+    output_line = None
+    if master_line is not None and "output_points" in found["master", "bisect"]:
+        output_line = [point for point in found["master", "bisect"]["output_points"]
+                       if point[0] in master_line.offsets]
+    return {
+        "cell": cell.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "loops": loops,
+        "missing": missing,
+        "worse_loop": worse,
+        "tau_bisect_ps": loops[worse]["bisect"].get("tau_ps"),
+        "tau_ic_ps": loops[worse]["ic"].get("tau_ps"),
+        "agree_pct": None if None in agreements else max(agreements),
+        "tau_ps": tau,
+        "per_period_tau_ps": fit.kit_tau(loops["master"]["tau_ps"], loops["slave"]["tau_ps"]),
+        "window_ns": None if not output_line else window(output_line, tau * 1e-12) * 1e9,
+        "cpu_seconds": cpu,
+    }
+
+
+def measure(cell, corner, run_dir, header_file=None):
+    deck = "\n".join(bench.tau_deck(cell, corner, header_file))
+    values, cpu = spice.run(deck, run_dir, "tau", may_fail=("tout",))
+    found = bench.read(values, cell, f"{run_dir}/tau.sp")
+    return record(cell, corner, found, cpu)
+
+
+def kit_figure(path, corner):
+    """kit_tau_ps of the kit's flip-flop, from its record of the same corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"kit record {path} not found; make builds it")
+    try:
+        data = json.loads(path.read_text())
+        name = data["corner"]["name"]
+        value = float(data["per_period_tau_ps"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"kit record {path} is unreadable ({error})") from None
+    if name != corner.name:
+        raise SimulationError(f"kit record {path} is for {name}, not {corner.name}")
+    if not (math.isfinite(value) and value > 0):
+        raise SimulationError(f"kit record {path} gives kit tau {value}")
+    return value
+
+
+def bench_figures(result, kit_tau):
+    """Figures the bench prints; one that could not be measured is left out, so its row fails."""
+    figures = {
+        "tau_bisect_ps": result["tau_bisect_ps"],
+        "tau_ic_ps": result["tau_ic_ps"],
+        "agree_pct": result["agree_pct"],
+        "tau_ps": result["tau_ps"],
+        "kit_tau_ps": kit_tau,
+        "ratio_to_kit": result["tau_ps"] / kit_tau,
+    }
+    for loop in LOOPS:
+        for kind in KINDS:
+            figures[f"tau_{loop}_{kind}_ps"] = result["loops"][loop][kind].get("tau_ps")
+        figures[f"agree_{loop}_pct"] = result["loops"][loop]["agree_pct"]
+    figures["cpu_seconds"] = result["cpu_seconds"]
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+def bench_environment():
+    missing = [name for name in BENCH_ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {' '.join(missing)} not set")
+    try:
+        corner = spice.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except ValueError as error:
+        raise SimulationError(f"unreadable corner settings ({error})") from None
+    return corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m resolve_row.tau",
+                                     description="Resolution time constants of a flip-flop's loops, two ways.")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", help="corner of the specification (not with --bench)")
+    parser.add_argument("--netlist", help="extracted netlist (not with --bench)")
+    parser.add_argument("--run-dir", help="run folder (not with --bench)")
+    parser.add_argument("--out", help="JSON record to write")
+    parser.add_argument("--bench", action="store_true", help="run as a signoff bench from its environment")
+    parser.add_argument("--kit-dir", help="folder of the kit flip-flop's records, kit_CORNER.json (with --bench)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench:
+            if not args.kit_dir:
+                raise SimulationError("--bench needs --kit-dir")
+            corner, header_file, netlist, run_dir = bench_environment()
+            kit_tau = kit_figure(Path(args.kit_dir) / f"kit_{corner.name}.json", corner)
+        else:
+            missing = [flag for flag, value in (("--corner", args.corner), ("--netlist", args.netlist),
+                                                ("--run-dir", args.run_dir), ("--out", args.out)) if not value]
+            if missing:
+                raise SimulationError(f"{' '.join(missing)} needed")
+            corner, header_file, netlist, run_dir = spice.corner(args.corner), None, Path(args.netlist), Path(args.run_dir)
+        if not netlist.is_file():
+            raise SimulationError(f"netlist {netlist} not found")
+        cell = bench.flop(args.cell, netlist.resolve())
+        result = measure(cell, corner, run_dir, header_file)
+    except (SimulationError, OSError) as error:
+        print(f"tau: {error}", file=sys.stderr)
+        return 1
+
+    if args.out:
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(result, indent=1) + "\n")
+    for reason in result["missing"]:
+        print(f"tau: {args.cell} at {corner.name}: no fit for the {reason}", file=sys.stderr)
+    if args.bench:
+        for name, value in bench_figures(result, kit_tau).items():
+            print(f"{name} = {value:.6g}")
+    else:
+        agreement = "not measured" if result["agree_pct"] is None else f"{result['agree_pct']:.1f} %"
+        print(f"tau {args.cell} {corner.name}: {result['tau_ps']:.1f} ps ({result['worse_loop']} loop), "
+              f"methods agree {agreement}, {result['cpu_seconds']:.1f} CPU s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

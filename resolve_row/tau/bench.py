@@ -1,0 +1,388 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from resolve_row.char import search, spice
+from resolve_row.char.spice import SimulationError
+
+PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+# loop nodes of each flip-flop: the latch node after the gate, then its inverse
+LOOPS = {
+    "rr_dfxtp_tg_1": {"master": ("m", "mb"), "slave": ("s", "sb")},
+    "sky130_fd_sc_hd__dfxtp_1": {"master": ("a_466_413", "a_634_159"), "slave": ("a_891_413", "a_1059_315")},
+}
+
+# The sign-off's abstol of 1.8 nA moves a 5 fF node by microvolts each step, which is where
+# a loop near balance stands, so tau runs keep ngspice's own 1 pA
+OPTIONS = spice.OPTIONS + " abstol=1e-12"
+
+# a loop has resolved when its nodes stand this share of the supply apart
+RESOLVED = 0.9
+
+# offsets of the fit points: data-to-clock in seconds, initial loop voltage in volts
+OFFSETS = {
+    "bisect": [1e-11, 1e-12, 1e-13, 1e-14, 1e-15],
+    "ic": [1e-3, 1e-4, 1e-5, 1e-6, 1e-7, 1e-8, 1e-9],
+}
+
+# the searches stop two decades past the deepest point, so the last bracket is
+# a hundredth of that point's offset
+SEARCH_RESOLUTION = {"bisect": 1e-17, "ic": 1e-11}
+
+EDGE_SLEW = 0.04e-9
+OUTPUT_LOAD = 2e-15
+
+# the slave's bisection run keeps CLK high this long, so that the master is
+# still undecided at the falling edge for every fit point
+SLAVE_HIGH = {"tt": 0.25e-9, "ss": 0.5e-9}
+
+# time after the edge or the release in which the deepest search trial must
+# settle; longer than two decades past the deepest point at each corner
+WINDOW = {"tt": 2.0e-9, "ss": 6.0e-9}
+DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
+LEVEL_BRACKET = (0.0, 1.0)
+EDGE = 0.4e-9
+# time after the clock edge, the falling edge or the release by which every gate of the loop
+# under test has switched, so that a loop at the rails has decided
+SETTLED_AFTER = {"tt": 0.15e-9, "ss": 0.3e-9}
+# 20-80 time of a tanh edge over its time constant, 2 atanh(0.6)
+TANH_SLEW = 2 * math.atanh(0.6)
+# ngspice sets its time step from the error of the node voltages, not of their small distance
+# from the balanced state, so a step near tau would integrate the growth itself wrongly and
+# differently from one trial to the next; the largest step is held to a small share of tau
+FIRST_STEP = 1e-12
+LARGEST_STEP = {"tt": 10e-12, "ss": 25e-12}
+
+SEARCHES = (("bisect", "master"), ("bisect", "slave"), ("ic", "master"), ("ic", "slave"))
+
+# digits that ngspice keeps when a vector is put into a command line
+SUBSTITUTED_DIGITS = 6
+
+
+@dataclass(frozen=True)
+class Flop:
+    name: str
+    netlist: Path
+    loops: dict = field(default_factory=dict)
+
+
+def flop(name, netlist):
+    if name not in LOOPS:
+        raise SimulationError(f"no loop nodes are known for {name}")
+    return Flop(name, Path(netlist), LOOPS[name])
+
+
+def process(corner, table, what):
+    if corner.process not in table:
+        raise SimulationError(f"no {what} for process {corner.process}")
+    return table[corner.process]
+
+
+def number(value):
+    return f"{value:.9e}"
+
+
+def quanta(low, high):
+    """Steps of the parts into which a searched value is split for alterparam.
+
+    A substituted vector keeps six digits, so the value goes in as three
+    parameters: a multiple of the first step, a multiple of the second, and
+    the rest.
+    """
+    largest = max(abs(low), abs(high))
+    first = 10.0 ** (math.ceil(math.log10(largest)) - (SUBSTITUTED_DIGITS - 1))
+    return first, first * 10.0 ** -(SUBSTITUTED_DIGITS - 1)
+
+
+
+
+def split(prefix, first, second):
+    """Lines that put x into the parameters PREFIXa, PREFIXb and PREFIXc."""
+    return [
+        f"let {prefix}a_ = floor(x / {first:.0e}) * {first:.0e}",
+        f"let {prefix}b_ = floor((x - {prefix}a_) / {second:.0e}) * {second:.0e}",
+        f"let {prefix}c_ = x - {prefix}a_ - {prefix}b_",
+        f"alterparam {prefix}a = $&{prefix}a_",
+        f"alterparam {prefix}b = $&{prefix}b_",
+        f"alterparam {prefix}c = $&{prefix}c_",
+    ]
+
+
+def steps_for(low, high, resolution):
+    return math.ceil(math.log2((high - low) / resolution))
+
+
+def header(corner, header_file=None, options=None):
+    options = options or OPTIONS
+    if header_file is None:
+        lines = [line for line in spice.header(corner) if not line.startswith(".option")]
+    else:
+        lines = [f".include {header_file}"]
+    return lines + [f".option {options}"]
+
+
+def loop_nodes(cell):
+    return [node for loop in ("master", "slave") for node in cell.loops[loop]]
+
+
+def pieces(cell):
+    """Every node of the cell's netlist that belongs to a loop net, the net's own name first.
+
+    An extraction with wire resistance splits a net into NET and NET__* nodes.
+    An .ic on NET alone leaves the device ends of its wires at other voltages,
+    which jump to it within a fraction of a picosecond of the release, so every
+    piece is started at the same voltage.
+    """
+    if not cell.netlist.is_file():
+        raise SimulationError(f"netlist {cell.netlist} not found")
+    found = {node: [node] for node in loop_nodes(cell)}
+    inside = False
+    for line in cell.netlist.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell.name
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword.startswith("*"):
+            continue
+        for field in fields[1:]:
+            for node in found:
+                if field.startswith(f"{node}__") and field not in found[node]:
+                    found[node].append(field)
+    return found
+
+
+def netlist(cell, corner, header_file=None, options=None):
+    vdd = corner.vdd
+    half = EDGE_SLEW / 0.6 / 2
+    nodes = {"CLK": "clk", "D": "d", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q"}
+    lines = [
+        f"* tau of {cell.name} at {corner.name}, by bisection slope and by divergence from a balanced state",
+        *header(corner, header_file, options),
+        ".param va=0 vb=0 vc=0",
+        ".param " + " ".join(f"level_{node}=0 free_{node}=0" for node in loop_nodes(cell)),
+        f".include {cell.netlist}",
+        f"xdut {' '.join(nodes[port] for port in PORTS)} {cell.name}",
+        f"vvdd vdd 0 {vdd:g}",
+        "vclk clk 0 pwl(0 0 1 0)",
+        # x is how long the data edge leads the clock edge, in ns as the voltage of lead; a smooth
+        # edge without breakpoints keeps the time steps from jumping as x moves by a few fs
+        "vlead lead 0 0",
+        f"bd d 0 v = {vdd / 2:g} * (1 + tanh((time - {EDGE:.9e} + v(lead) * 1e-9) / {EDGE_SLEW / TANH_SLEW:.6e}))",
+        f"cload q 0 {OUTPUT_LOAD:.3e}",
+        ".ic " + " ".join(
+            f"v(xdut.{piece})={{level_{node}+free_{node}*(va+vb+vc)}}"
+            for node, named in pieces(cell).items() for piece in named
+        ),
+    ]
+    return lines
+
+
+def clock_wave(corner, kind, loop, stop):
+    vdd = corner.vdd
+    half = EDGE_SLEW / 0.6 / 2
+    if kind == "ic":
+        level = vdd if loop == "master" else 0
+        return f"alter @vclk[pwl] = [ 0 {level:g} 1 {level:g} ]"
+    points = [(0, 0), (EDGE - half, 0), (EDGE + half, vdd)]
+    if loop == "slave":
+        fall = EDGE + process(corner, SLAVE_HIGH, "slave phase")
+        points += [(fall - half, vdd), (fall + half, 0)]
+    points.append((stop + 1e-9, points[-1][1]))
+    return "alter @vclk[pwl] = [ " + " ".join(f"{number(time)} {value:g}" for time, value in points) + " ]"
+
+
+def states(cell, corner, kind, loop):
+    """.ic parameters: the tested loop starts at x, the rest at the levels that D low and Q low give."""
+    vdd = corner.vdd
+    m, mb, s, sb = loop_nodes(cell)
+    levels = {m: vdd, mb: 0.0, s: 0.0, sb: vdd}
+    free = set()
+    if kind == "ic":
+        # with CLK high the slave gate joins mb to s, so the slave starts at x too
+        free = {m, mb, s, sb} if loop == "master" else {s, sb}
+    lines = []
+    for node in loop_nodes(cell):
+        lines.append(f"alterparam level_{node} = {0 if node in free else levels[node]:g}")
+        lines.append(f"alterparam free_{node} = {1 if node in free else 0}")
+    return lines
+
+
+def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
+    """Every search and fit point of both methods and both loops, in one ngspice process."""
+    vdd = corner.vdd
+    window = process(corner, WINDOW, "tau window")
+    data_low, data_high = process(corner, DATA_BRACKET, "data bracket")
+    level_low, level_high = (fraction * vdd for fraction in LEVEL_BRACKET)
+    saved = ["v(q)"] + [f"v(xdut.{node})" for node in loop_nodes(cell)]
+    control = ["save " + " ".join(saved)]
+
+    for kind, loop in searches:
+        name = f"{kind}_{loop}"
+        a, b = cell.loops[loop]
+        # the loop's own nodes are timed: a balanced state need not sit at m = mb, and Q can
+        # stand past its threshold while the loop still hangs
+        timed = [f"let spread = abs(v(xdut.{a}) - v(xdut.{b}))"]
+        if kind == "bisect":
+            low, high, prefix = data_low, data_high, "t"
+            stop = EDGE + window
+            settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
+            if loop == "slave":
+                settled += process(corner, SLAVE_HIGH, "slave phase")
+            timed += [
+                f"meas tran tq when spread={RESOLVED * vdd:g} rise=last td={number(EDGE)}",
+                f"let time_ = tq - {number(EDGE)}",
+            ]
+            if loop == "master":
+                # a point on the wrong side has no rising Q, which read() finds by its side
+                timed += [
+                    "let tout = -1",
+                    f"meas tran tout when v(q)={vdd / 2:g} rise=last td={number(EDGE)}",
+                    f"let {name}_q = (tout gt 0) * (tout - {number(EDGE)}) - (tout le 0)",
+                ]
+        else:
+            low, high, prefix = level_low, level_high, "v"
+            stop = window
+            settled = process(corner, SETTLED_AFTER, "settling time")
+            timed += [f"meas tran tq when spread={RESOLVED * vdd:g} rise=last", "let time_ = tq"]
+        first, second = quanta(low, high)
+        largest = process(corner, LARGEST_STEP, "largest time step")
+        # the run goes a little past stop, so that a level read at stop lies inside it
+        transient = f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}"
+
+        # reset undoes alter, so the clock is set again after every reset
+        clock = clock_wave(corner, kind, loop, stop)
+        control += states(cell, corner, kind, loop)
+        if kind == "ic":
+            # data stays low for the whole window
+            setup = [*split(prefix, first, second), "reset", clock, "alter vlead dc = -1e3"]
+        else:
+            control += ["let x = 0", *split("v", *quanta(level_low, level_high)), "reset", clock]
+            setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
+
+        # a search trial ends once its loop stands at the rails, either way
+        low_level, high_level = 0.05 * vdd, 0.95 * vdd
+        trial = [
+            *setup,
+            "delete all",
+            f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
+            f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+            transient,
+            f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
+            'set side = "$&sidev"',
+            "destroy all",
+        ]
+        control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
+        control += [f"let {name}_high_side = side_hi_{name}", f"print {name}_high_side", f"if {name}_straddle"]
+        for index, offset in enumerate(OFFSETS[kind]):
+            control += [
+                "setplot const",
+                f"let x = {name} + {offset:.0e}",
+                *setup,
+                "delete all",
+                transient,
+                *timed,
+                f"let {name}_{index} = time_",
+                f"let {name}_side{index} = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
+                f"print {name}_{index} {name}_side{index}",
+                *([f"let {name}_q{index} = {name}_q", f"print {name}_q{index}"] if name == "bisect_master" else []),
+                "destroy all",
+            ]
+        control.append("end")
+    return netlist(cell, corner, header_file, options) + [".control", *control, "quit", ".endc", ".end"]
+
+
+def read(values, cell, where, searches=SEARCHES):
+    """Boundary and fit points of every search, from the values the deck printed."""
+    found = {}
+    for kind, loop in searches:
+        name = f"{kind}_{loop}"
+        straddle = values.get(f"{name}_straddle")
+        if straddle is None:
+            raise SimulationError(f"{where}: search {name} printed no result")
+        if straddle[-1] != 1:
+            found[loop, kind] = {"error": "the bracket does not straddle the boundary", "points": []}
+            continue
+        figures = spice.require(values, [name, f"{name}_width"], where)
+        high_side = spice.require(values, [f"{name}_high_side"], where)[f"{name}_high_side"]
+        points, outputs, wrong = [], [], []
+        for index, offset in enumerate(OFFSETS[kind]):
+            got = spice.require(values, [f"{name}_{index}", f"{name}_side{index}"], where)
+            time, side = got[f"{name}_{index}"], got[f"{name}_side{index}"]
+            if time <= 0:
+                raise SimulationError(f"{where}: {name} point {offset:g} settled before its origin ({time:g} s)")
+            # a point that resolved the other way lies inside the simulator's noise about the boundary
+            if side != high_side:
+                wrong.append(offset)
+                continue
+            points.append((offset, time))
+            if name == "bisect_master":
+                output = spice.require(values, [f"{name}_q{index}"], where)[f"{name}_q{index}"]
+                if output <= 0:
+                    raise SimulationError(f"{where}: Q of point {offset:g} did not follow its master loop")
+                outputs.append((offset, output))
+        found[loop, kind] = {"boundary": figures[name], "width": figures[f"{name}_width"], "points": points,
+                             "wrong_side": wrong}
+        if outputs:
+            found[loop, kind]["output_points"] = outputs
+    return found
+
+
+def window_deck(cell, corner, offsets, late_after, header_file=None):
+    """Q of the master configuration at offsets from the capture boundary, on either side of it.
+
+    Each trial runs to late_after (seconds after the clock edge) and a margin,
+    and prints late = 1 where Q last crossed half the supply after late_after
+    or the master loop had still not reached the rails at the end, else 0.
+    """
+    vdd = corner.vdd
+    window = process(corner, WINDOW, "tau window")
+    low, high = process(corner, DATA_BRACKET, "data bracket")
+    stop = EDGE + window
+    largest = process(corner, LARGEST_STEP, "largest time step")
+    settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
+    a, b = cell.loops["master"]
+    clock = clock_wave(corner, "bisect", "master", stop)
+    control = ["save v(q) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
+               *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
+               *states(cell, corner, "bisect", "master"), "reset", clock]
+    setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
+    low_level, high_level = 0.05 * vdd, 0.95 * vdd
+    trial = [
+        *setup,
+        "delete all",
+        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
+        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+        f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}",
+        f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
+        'set side = "$&sidev"',
+        "destroy all",
+    ]
+    name = "window"
+    control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION["bisect"]))
+    end = EDGE + late_after + 2 * process(corner, SETTLED_AFTER, "settling time")
+    for index, offset in enumerate(offsets):
+        control += [
+            "setplot const",
+            f"let x = {name} + {offset:.9e}",
+            *setup,
+            "delete all",
+            f"tran {FIRST_STEP:.0e} {number(end)} 0 {largest:.0e}",
+            "let rising = -1",
+            "let falling = -1",
+            f"meas tran rising when v(q)={vdd / 2:g} rise=last td={number(EDGE)}",
+            f"meas tran falling when v(q)={vdd / 2:g} fall=last td={number(EDGE)}",
+            "let last_ = max(rising, falling)",
+            f"let spread = abs(v(xdut.{a}) - v(xdut.{b}))",
+            f"let hanging = spread[length(time) - 1] lt {RESOLVED * vdd:g}",
+            f"let late{index} = (last_ gt {number(EDGE + late_after)}) or hanging",
+            f"print late{index}",
+            "destroy all",
+        ]
+    return netlist(cell, corner, header_file) + [".control", *control, "quit", ".endc", ".end"]

@@ -1,0 +1,116 @@
+import math
+from dataclasses import dataclass
+
+# two decades agree when their slopes differ by no more than this share of the larger
+AGREEMENT = 0.10
+LEAST_POINTS = 3
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Fit:
+    tau: float
+    intercept: float
+    offsets: tuple
+    times: tuple
+
+    def time_at(self, offset):
+        return self.intercept - self.tau * math.log(offset)
+
+
+def check(points):
+    """The points as (offset, time) pairs, largest offset first."""
+    if not points:
+        raise FitError("no fit points")
+    for offset, time in points:
+        if not (math.isfinite(offset) and math.isfinite(time)):
+            raise FitError(f"fit point ({offset}, {time}) is not finite")
+        if offset <= 0:
+            raise FitError(f"fit point offset {offset} is not positive")
+    ordered = sorted(points, key=lambda point: -point[0])
+    offsets = [offset for offset, _ in ordered]
+    if len(set(offsets)) != len(offsets):
+        raise FitError("two fit points share an offset")
+    return ordered
+
+
+def decade_slopes(points):
+    """Time gained per unit of -ln(offset) between neighbouring points, largest offset first."""
+    ordered = check(points)
+    return [
+        (later - earlier) / math.log(offset / deeper)
+        for (offset, earlier), (deeper, later) in zip(ordered, ordered[1:])
+    ]
+
+
+def agree(first, second, agreement=AGREEMENT):
+    if first <= 0 or second <= 0:
+        return False
+    return abs(first - second) <= agreement * max(first, second)
+
+
+def deep_region(points, agreement=AGREEMENT):
+    """The longest run of points over which successive decades agree, the deeper run on a tie.
+
+    The deepest points can stand at the simulator's noise floor and the widest
+    ones outside the exponential regime, so the run may leave out either end.
+    """
+    ordered = check(points)
+    slopes = decade_slopes(ordered)
+    best = (1, len(ordered) - 1)
+    start = 0
+    for index in range(len(slopes)):
+        if slopes[index] <= 0:
+            start = index + 1
+            continue
+        if index > start and not agree(slopes[index - 1], slopes[index], agreement):
+            start = index
+        # slopes start..index join points start..index + 1
+        length = index + 2 - start
+        if length >= best[0]:
+            best = (length, start)
+    length, first = best
+    return ordered[first:first + length]
+
+
+def fit(points, agreement=AGREEMENT, least=LEAST_POINTS):
+    """Least-squares line of time against ln(offset) over the deep region; tau is minus its slope."""
+    region = deep_region(points, agreement)
+    if len(region) < least:
+        slopes = ", ".join(f"{slope * 1e12:.1f}" for slope in decade_slopes(points))
+        raise FitError(
+            f"{len(region)} points in the deep region, fewer than {least} (decade slopes {slopes} ps)"
+        )
+    xs = [math.log(offset) for offset, _ in region]
+    ys = [time for _, time in region]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    if slope >= 0:
+        raise FitError(f"time does not grow as the offset shrinks (slope {slope:.3e})")
+    return Fit(-slope, mean_y - slope * mean_x, tuple(x for x, _ in region), tuple(ys))
+
+
+def disagreement(first, second):
+    """Percent by which two values differ, over the smaller one."""
+    if first <= 0 or second <= 0:
+        raise FitError(f"tau values {first} and {second} must be positive")
+    return 100.0 * abs(first - second) / min(first, second)
+
+
+def worse_loop(loops):
+    """The loop name with the larger mean tau, from a mapping of loop name to (bisect tau, ic tau)."""
+    if not loops:
+        raise FitError("no loops")
+    means = {name: (first + second) / 2 for name, (first, second) in loops.items()}
+    return max(means, key=lambda name: (means[name], name))
+
+
+def kit_tau(master, slave):
+    """Time constant per period of a flip-flop whose loops resolve one after the other."""
+    if master <= 0 or slave <= 0:
+        raise FitError(f"loop tau values {master} and {slave} must be positive")
+    return 2.0 / (1.0 / master + 1.0 / slave)

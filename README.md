@@ -45,6 +45,20 @@ Each search runs in one ngspice process with a bracket fixed around the rising e
 
 The cells and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores: under `make -j8`, with both corners and the kit's reference runs at once, the same work has read up to twice what it reads alone. `.ci/run` therefore characterises with `make -j2 lib docs` before the rest of the build, and each characterisation runs its decks one after another.
 
+## Metastability
+
+The resolution time constant tau of each loop is measured on the extracted netlist at every corner, two ways, by `python3 -m resolve_row.tau` (`make tau`, which writes build/tau/CELL_CORNER.json and build/tau/kit_CORNER.json for sky130_fd_sc_hd__dfxtp_1).
+
+| method | loop | search | fit points |
+|---|---|---|---|
+| bisection slope | master | data-to-clock offset against the rising edge of CLK, which then stays high for the whole window | offset t* + delta, delta 10 ps to 1 fs |
+| bisection slope | slave | the same with CLK high for 250 ps (tt) or 500 ps (ss), so that the slave receives a level from a master that has not decided | as above |
+| divergence from a balanced state | master, slave | both loop nodes started at one voltage by .ic, with CLK holding the loop closed, that voltage bisected | .ic offset 1 mV to 1 nV |
+
+Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. A trial ends once its loop stands at the rails either way. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of points whose successive decades agree within 10 percent, and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by a DC source, so that moving it by a femtosecond moves no time step of the simulator. The largest time step is 10 ps at tt and 25 ps at ss, about a tenth of tau, and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step.
+
+The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
+
 ## Building
 
 The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Magic 8.3, Netgen, ngspice, the sky130A kit under `$PDK_ROOT` (default /opt/pdk) and the sign-off command `signoff`.
@@ -56,6 +70,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | `make update` | copies the built views to views/ and the datasheet to doc/, for a commit |
 | `make rules` | regenerates resolve_row/rules.toml from the kit |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract`, kit cells too |
+| `make tau` | measures tau of every cell and of the kit's flip-flop, and the hand calculation of each loop |
 
 `signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs the characterisation, `make` and `make check`, and prints the time of each step.
 
@@ -66,6 +81,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | cells/CELL/ | schematic (CDL) and stick description |
 | resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers |
 | resolve_row/char/ | ngspice runner, searches, Liberty characterisation, reference bench and datasheet tables |
+| resolve_row/tau/ | tau by both methods, the fits and the hand calculation |
 | magic/views.tcl | GDS and LEF from the .mag |
 | views/ | committed views (mag, lef, lib, verilog), equal to the ones just built |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
