@@ -309,10 +309,10 @@ def test_record_of_a_loop_with_no_fit_fails():
 def test_window_by_hand():
     # clock-to-Q of 1.2 ns at 1 fs with tau 70 ps reaches the clock edge at 1e-15 exp(1.2 ns / 70 ps)
     points = [(offset, 1.2e-9 - 70e-12 * math.log(offset / 1e-15)) for offset in (1e-13, 1e-14, 1e-15)]
-    assert tau_main.window(points, 70e-12) == pytest.approx(2 * 1e-15 * math.exp(1.2e-9 / 70e-12), rel=1e-9)
+    assert tau_main.window(points, 70e-12) == pytest.approx(1e-15 * math.exp(1.2e-9 / 70e-12), rel=1e-9)
     # a larger tau turns the line about the centre of the points, at 1e-14 s and 1.2 ns - 70 ps ln 10
     centre_time = 1.2e-9 - 70e-12 * math.log(10)
-    assert tau_main.window(points, 80e-12) == pytest.approx(2 * 1e-14 * math.exp(centre_time / 80e-12), rel=1e-9)
+    assert tau_main.window(points, 80e-12) == pytest.approx(1e-14 * math.exp(centre_time / 80e-12), rel=1e-9)
 
 
 def test_window_without_points_fails():

@@ -22,10 +22,11 @@ HAND_MISSES = {
     (KIT, "ss_100C_1v60", "master"),
 }
 
-# offsets spread evenly over four windows, so that a quarter of them should be late
-WINDOW_TRIALS = 20
+# offsets spread evenly over four windows centred on the boundary, so that a quarter of them,
+# all on the capture side, should be late
+WINDOW_TRIALS = 40
 WINDOW_SPAN = 4.0
-WINDOW_TOLERANCE = 0.4
+WINDOW_TOLERANCE = 0.3
 
 
 def record(path):
@@ -81,7 +82,9 @@ def test_window_against_a_count_of_late_outputs(tmp_path):
 
     late = sum(flags)
     expected = WINDOW_TRIALS / WINDOW_SPAN
-    print(f"window at {corner.name}: {late:g} of {WINDOW_TRIALS} late after {late_after * 1e12:.0f} ps, {expected:g} expected")
+    before = sum(flag for offset, flag in zip(offsets, flags) if offset < 0)
+    print(f"window at {corner.name}: {late:g} of {WINDOW_TRIALS} late after {late_after * 1e12:.0f} ps "
+          f"({before:g} with D after the boundary), {expected:g} expected")
     assert abs(late - expected) <= WINDOW_TOLERANCE * expected, (
         f"{late:g} of {WINDOW_TRIALS} late after {late_after * 1e12:.0f} ps, {expected:g} expected from the window; "
         f"late by offset {list(zip(offsets, flags))}"

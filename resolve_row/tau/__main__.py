@@ -21,16 +21,18 @@ BENCH_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOF
 def window(points, tau):
     """T0 of the failure model, in seconds, from clock-to-Q points of the deep region and a tau.
 
-    Both sides of the capture boundary resolve late, so the window is twice the
-    offset whose clock-to-Q, on a line of slope tau through the centre of the
-    points, extrapolates to the clock edge. A tau larger than the points' own
-    (the worse loop's) keeps the window right where it was measured.
+    T0 is the offset whose clock-to-Q, on a line of slope tau through the
+    centre of the points, extrapolates to the clock edge. Only the capture side
+    of the boundary counts: with D just after the boundary Q stays at its old
+    level while the master hangs, and a count of late outputs found none there.
+    A tau larger than the points' own (the worse loop's) keeps the window right
+    where it was measured.
     """
     if not points:
         raise FitError("no clock-to-Q points for the window")
     centre = sum(math.log(offset) for offset, _ in points) / len(points)
     time = sum(time for _, time in points) / len(points)
-    return 2.0 * math.exp(centre + time / tau)
+    return math.exp(centre + time / tau)
 
 
 def record(cell, corner, found, cpu):

@@ -214,6 +214,25 @@ def states(cell, corner, kind, loop):
     return lines
 
 
+def search_trial(setup, loop, settled, transient, vdd):
+    """Lines of one search trial, which ends once the loop stands at the rails either way.
+
+    The outcome is the sign of the loop's two nodes at the last time point.
+    """
+    a, b = loop
+    low_level, high_level = 0.05 * vdd, 0.95 * vdd
+    return [
+        *setup,
+        "delete all",
+        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
+        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+        transient,
+        f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
+        'set side = "$&sidev"',
+        "destroy all",
+    ]
+
+
 def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
     """Every search and fit point of both methods and both loops, in one ngspice process."""
     vdd = corner.vdd
@@ -266,18 +285,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
             control += ["let x = 0", *split("v", *quanta(level_low, level_high)), "reset", clock]
             setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
 
-        # a search trial ends once its loop stands at the rails, either way
-        low_level, high_level = 0.05 * vdd, 0.95 * vdd
-        trial = [
-            *setup,
-            "delete all",
-            f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
-            f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
-            transient,
-            f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
-            'set side = "$&sidev"',
-            "destroy all",
-        ]
+        trial = search_trial(setup, (a, b), settled, transient, vdd)
         control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
         control += [f"let {name}_high_side = side_hi_{name}", f"print {name}_high_side", f"if {name}_straddle"]
         for index, offset in enumerate(OFFSETS[kind]):
@@ -353,17 +361,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
                *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
                *states(cell, corner, "bisect", "master"), "reset", clock]
     setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
-    low_level, high_level = 0.05 * vdd, 0.95 * vdd
-    trial = [
-        *setup,
-        "delete all",
-        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
-        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
-        f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}",
-        f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
-        'set side = "$&sidev"',
-        "destroy all",
-    ]
+    trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}", vdd)
     name = "window"
     control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION["bisect"]))
     end = EDGE + late_after + 2 * process(corner, SETTLED_AFTER, "settling time")
