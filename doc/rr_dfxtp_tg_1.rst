@@ -287,7 +287,7 @@ The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 character
 Metastability
 -------------
 
-The resolution time constant tau is measured on the master loop and on the slave loop of both cells, from their extracted netlists, by two methods. The bisection slope method finds the lead of D over CLK at which the loop captures neither value, moves D earlier than that boundary by 10 ps down to 1 fs, and times the resolution of the loop from the clock edge. The divergence method starts the loop nodes at the level that balances the loop, raised by 1 mV down to 1 nV, and times the resolution from the start. A loop has resolved when its two nodes stand 90 percent of VDD apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of points whose neighbouring decades agree in slope within 10 percent, and a method with fewer than 3 such points has no fit.
+The resolution time constant tau is measured on the master loop and on the slave loop of both cells, from their extracted netlists, by two methods. The bisection slope method finds the lead of D over CLK at which the loop captures neither value, moves D earlier than that boundary by 10 ps down to 1 fs, and times the resolution of the loop from the clock edge. The divergence method starts the loop nodes at the level that balances the loop, raised by 1 mV down to 1 nV, and times the resolution from the start. A loop has resolved when its two nodes stand 90 percent of VDD apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of decades whose slopes lie within 10 percent of the run's largest. The series ends at the first decade whose slope is less than 50 percent of a wider one, where the simulator's noise floor is reached, and a method with fewer than 3 points in its run has no fit.
 
 A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop whose loops resolve one after the other, and its ratio is taken to that of sky130_fd_sc_hd__dfxtp_1 at the same corner. The area of rr_dfxtp_tg_1 is that of its characterisation record, and the area of sky130_fd_sc_hd__dfxtp_1 is its SIZE in the LEF of the PDK.
 
@@ -308,46 +308,46 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - area (um^2)
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
-     - no fit
-     - 74.6
-     - no fit
-     - 71.8
-     - 74.6 (master)
-     - 73.2
-     - 1.06
+     - 82.2
+     - 76.2
+     - 69.3
+     - 72.4
+     - 79.2 (master)
+     - 74.8
+     - 1.05
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
-     - 71.1
-     - 69.2
-     - no fit
-     - 68.0
-     - 70.2 (master)
-     - 69.1
+     - 75.9
+     - 71.3
+     - 68.8
+     - 69.0
+     - 73.6 (master)
+     - 71.2
      - 1.00
      - 20.02
    * - ss_100C_1v60
      - rr_dfxtp_tg_1
      - 233.2
-     - no fit
-     - no fit
-     - 238.7
-     - 238.7 (slave)
+     - 240.9
      - 235.9
+     - 254.2
+     - 245.0 (slave)
+     - 241.0
      - 1.39
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
      - no fit
-     - 162.3
-     - no fit
-     - 177.3
-     - 177.3 (slave)
-     - 169.5
+     - 164.7
+     - 177.2
+     - 186.6
+     - 181.9 (slave)
+     - 172.9
      - 1.00
      - 20.02
 
-The master loop of rr_dfxtp_tg_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 48.9, 79.0, 92.8 ps)". The slave loop of rr_dfxtp_tg_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 46.8, 71.3, 80.3, -19.8 ps)". The slave loop of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 24.5, 48.4, 54.2, 27.5 ps)". The master loop of rr_dfxtp_tg_1 at ss_100C_1v60 has no fit by divergence, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 201.1, 95.2, 9.2, 0.7, -0.1 ps)". The slave loop of rr_dfxtp_tg_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 62.8, 227.3, 265.2 ps)". The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)". The slave loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 41.8, 105.6, 225.7, 151.9 ps)".
+The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)".
 
 The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the boundary, with 2 fF on Q. The curve of rr_dfxtp_tg_1 at tt_025C_1v80 has no point at 1 fs, where the master loop resolved to the other side of the boundary. The curve of rr_dfxtp_tg_1 at ss_100C_1v60 has no point at 1 fs, where the master loop resolved to the other side of the boundary.
 

@@ -15,9 +15,9 @@ TAU = 70e-12
 
 
 def clock_to_q(offsets, tau=TAU, base=1.0e-9, shallow=()):
-    """Synthetic clock-to-Q at each offset; offsets in shallow resolve early, as outside the deep region."""
+    """Synthetic clock-to-Q at each offset; offsets in shallow resolve late, as outside the deep region."""
     return [
-        (offset, base - tau * math.log(offset / 1e-15) - (60e-12 if offset in shallow else 0.0))
+        (offset, base - tau * math.log(offset / 1e-15) + (60e-12 if offset in shallow else 0.0))
         for offset in offsets
     ]
 
@@ -76,9 +76,27 @@ def test_noisy_deepest_point_is_left_out():
     assert result.tau == pytest.approx(70e-12, rel=1e-9)
 
 
-def test_longest_run_wins_and_the_deeper_on_a_tie():
-    assert fit.deep_region(from_slopes([70e-12, 70e-12, 40e-12, 40e-12]))[0][0] == pytest.approx(1e-13)
-    assert fit.deep_region(from_slopes([70e-12, 70e-12, 70e-12, 40e-12]))[0][0] == pytest.approx(1e-11)
+def test_longest_run_wins_and_the_larger_slopes_on_a_tie():
+    assert fit.deep_region(from_slopes([50e-12, 70e-12, 70e-12, 70e-12]))[0][0] == pytest.approx(1e-12)
+    assert fit.deep_region(from_slopes([50e-12, 50e-12, 70e-12, 70e-12]))[0][0] == pytest.approx(1e-13)
+    assert fit.deep_region(from_slopes([70e-12, 70e-12, 50e-12, 50e-12]))[0][0] == pytest.approx(1e-11)
+
+
+def test_floor_past_a_collapse_is_never_the_plateau():
+    # the real plateau of the slave divergence at ss and a flat floor below it
+    points = from_slopes([246.3e-12, 231.1e-12, 151.0e-12, 40.0e-12, 1.00e-12, 0.95e-12])
+    result = fit.fit(points)
+    assert result.tau == pytest.approx(238.7e-12, rel=0.01)
+    with pytest.raises(FitError):
+        fit.fit(from_slopes([201e-12, 95e-12, 3.0e-12, 2.9e-12, 2.8e-12]))
+
+
+@pytest.mark.parametrize("ratio, first, length", [(0.49, 1e-10, 3), (0.51, 1e-12, 4)])
+def test_collapse_just_past_half(ratio, first, length):
+    # below half the series ends, so the longer run of smaller slopes deeper down is never used
+    region = fit.deep_region(from_slopes([70e-12, 70e-12] + [70e-12 * ratio] * 3))
+    assert region[0][0] == pytest.approx(first)
+    assert len(region) == length
 
 
 @pytest.mark.parametrize("ratio, deep", [(1.110, 5), (1.112, 4)])
@@ -252,6 +270,14 @@ def test_point_on_the_other_side_is_left_out():
     assert [offset for offset, _ in found["slave", "ic"]["points"]] == bench.OFFSETS["ic"][:-1]
 
 
+def test_points_past_one_on_the_other_side_are_left_out_too():
+    values = printed_values()
+    values["ic_master_side3"] = [0.0]
+    found = bench.read(values, FLOP, "test")
+    assert found["master", "ic"]["wrong_side"] == bench.OFFSETS["ic"][3:]
+    assert [offset for offset, _ in found["master", "ic"]["points"]] == bench.OFFSETS["ic"][:3]
+
+
 def test_read_time_before_the_origin_fails():
     with pytest.raises(SimulationError, match="before its origin"):
         bench.read(printed_values(first_time=-1e-12), FLOP, "test")
@@ -286,6 +312,14 @@ def test_record_takes_the_worse_loop(master, slave, worse):
     assert result["agree_pct"] == pytest.approx(100 * 0.03 / 0.97, rel=1e-6)
     assert result["per_period_tau_ps"] == pytest.approx(2e12 / (1 / (master * 1.01) + 1 / (slave * 0.985)), rel=1e-6)
     assert result["missing"] == []
+
+
+@pytest.mark.parametrize("master_spread, slave_spread", [(1.05, 1.02), (1.02, 1.05)])
+def test_agreement_is_the_worse_loop(master_spread, slave_spread):
+    taus = {("master", "bisect"): 70e-12, ("master", "ic"): 70e-12 * master_spread,
+            ("slave", "bisect"): 60e-12, ("slave", "ic"): 60e-12 * slave_spread}
+    result = tau_main.record(FLOP, CORNER, found_points(taus), 12.0)
+    assert result["agree_pct"] == pytest.approx(5.0, rel=1e-6)
 
 
 def test_record_keeps_a_method_without_fit_and_leaves_out_agreement():

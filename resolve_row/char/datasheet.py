@@ -329,8 +329,10 @@ def metastability(taus, records, corner_order, kit_cell_area, plot_name):
         f"raised by {engineering(highest, 'V')} down to {engineering(lowest, 'V')}, and times the resolution "
         f"from the start. A loop has resolved when its two nodes stand {bench.RESOLVED * 100:g} percent of VDD "
         "apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of "
-        f"points whose neighbouring decades agree in slope within {fit.AGREEMENT * 100:g} percent, and a method "
-        f"with fewer than {fit.LEAST_POINTS} such points has no fit.",
+        f"decades whose slopes lie within {fit.AGREEMENT * 100:g} percent of the run's largest. The series ends "
+        f"at the first decade whose slope is less than {fit.COLLAPSE * 100:g} percent of a wider one, where the "
+        f"simulator's noise floor is reached, and a method with fewer than {fit.LEAST_POINTS} points in its run "
+        "has no fit.",
         "",
         "A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which "
         "is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop "

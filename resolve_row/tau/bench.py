@@ -33,9 +33,12 @@ SEARCH_RESOLUTION = {"bisect": 1e-17, "ic": 1e-11}
 EDGE_SLEW = 0.04e-9
 OUTPUT_LOAD = 2e-15
 
-# the slave's bisection run keeps CLK high this long, so that the master is
-# still undecided at the falling edge for every fit point
-SLAVE_HIGH = {"tt": 0.25e-9, "ss": 0.5e-9}
+# The slave's bisection run keeps CLK high this long, and the slave resolves after the falling
+# edge. The offset reaches the slave only through the master's swing, which the closing gate cuts
+# off, so the phase is as short as lets the bracket still hold a capture: on rr_dfxtp_tg_1, 150 ps
+# at tt did not, and 250 ps (tt) and 500 ps (ss) left the master about 75 percent of the supply
+# apart at the falling edge and no three decades that agree.
+SLAVE_HIGH = {"tt": 0.18e-9, "ss": 0.36e-9}
 
 # time after the edge or the release in which the deepest search trial must
 # settle; longer than two decades past the deepest point at each corner
@@ -49,10 +52,17 @@ SETTLED_AFTER = {"tt": 0.15e-9, "ss": 0.3e-9}
 # 20-80 time of a tanh edge over its time constant, 2 atanh(0.6)
 TANH_SLEW = 2 * math.atanh(0.6)
 # ngspice sets its time step from the error of the node voltages, not of their small distance
-# from the balanced state, so a step near tau would integrate the growth itself wrongly and
-# differently from one trial to the next; the largest step is held to a small share of tau
+# from the balanced state, so a long step integrates the growth itself wrongly and differently
+# from one trial to the next. The divergence runs need a hundredth of tau: with a tenth, their
+# deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, 5 ps read
+# 237, 229, 192 and 39 ps a decade, 2.5 ps read 238, 237, 242 and 249). The bisection runs take
+# a fifteenth to a tenth; at tt its master read 48.9, 79.0 and 92.8 ps a decade with 10 ps and
+# 48.8, 78.9 and 85.6 with 5 ps.
 FIRST_STEP = 1e-12
-LARGEST_STEP = {"tt": 10e-12, "ss": 25e-12}
+LARGEST_STEP = {
+    "bisect": {"tt": 5e-12, "ss": 25e-12},
+    "ic": {"tt": 1e-12, "ss": 2.5e-12},
+}
 
 SEARCHES = (("bisect", "master"), ("bisect", "slave"), ("ic", "master"), ("ic", "slave"))
 
@@ -271,7 +281,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
             settled = process(corner, SETTLED_AFTER, "settling time")
             timed += [f"meas tran tq when spread={RESOLVED * vdd:g} rise=last", "let time_ = tq"]
         first, second = quanta(low, high)
-        largest = process(corner, LARGEST_STEP, "largest time step")
+        largest = process(corner, LARGEST_STEP[kind], "largest time step")
         # the run goes a little past stop, so that a level read at stop lies inside it
         transient = f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}"
 
@@ -282,8 +292,9 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
             # data stays low for the whole window
             setup = [*split(prefix, first, second), "reset", clock, "alter vlead dc = -1e3"]
         else:
-            control += ["let x = 0", *split("v", *quanta(level_low, level_high)), "reset", clock]
-            setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
+            control += ["let x = 0", *split("v", *quanta(level_low, level_high))]
+            # a transient halted by stop is resumed by the next tran, so every trial starts from a reset
+            setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]
 
         trial = search_trial(setup, (a, b), settled, transient, vdd)
         control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
@@ -325,8 +336,9 @@ def read(values, cell, where, searches=SEARCHES):
             time, side = got[f"{name}_{index}"], got[f"{name}_side{index}"]
             if time <= 0:
                 raise SimulationError(f"{where}: {name} point {offset:g} settled before its origin ({time:g} s)")
-            # a point that resolved the other way lies inside the simulator's noise about the boundary
-            if side != high_side:
+            # a point that resolved the other way lies inside the simulator's noise about the boundary,
+            # and so does every deeper one
+            if wrong or side != high_side:
                 wrong.append(offset)
                 continue
             points.append((offset, time))
@@ -353,14 +365,14 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
     window = process(corner, WINDOW, "tau window")
     low, high = process(corner, DATA_BRACKET, "data bracket")
     stop = EDGE + window
-    largest = process(corner, LARGEST_STEP, "largest time step")
+    largest = process(corner, LARGEST_STEP["bisect"], "largest time step")
     settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
     a, b = cell.loops["master"]
     clock = clock_wave(corner, "bisect", "master", stop)
     control = ["save v(q) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
                *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
-               *states(cell, corner, "bisect", "master"), "reset", clock]
-    setup = ["let lead_ = x * 1e9", "alter vlead dc = lead_"]
+               *states(cell, corner, "bisect", "master")]
+    setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]
     trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}", vdd)
     name = "window"
     control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION["bisect"]))

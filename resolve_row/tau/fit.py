@@ -4,6 +4,8 @@ from dataclasses import dataclass
 # two decades agree when their slopes differ by no more than this share of the larger
 AGREEMENT = 0.10
 LEAST_POINTS = 3
+# a decade whose slope is less than this share of a wider one lies at the noise floor
+COLLAPSE = 0.5
 
 
 class FitError(Exception):
@@ -46,33 +48,37 @@ def decade_slopes(points):
     ]
 
 
-def agree(first, second, agreement=AGREEMENT):
-    if first <= 0 or second <= 0:
-        return False
-    return abs(first - second) <= agreement * max(first, second)
-
-
 def deep_region(points, agreement=AGREEMENT):
-    """The longest run of points over which successive decades agree, the deeper run on a tie.
+    """The plateau of the decade slopes: the longest run of points whose slopes all lie within
+    the agreement of the run's largest, the run of larger slopes on a tie.
 
-    The deepest points can stand at the simulator's noise floor and the widest
-    ones outside the exponential regime, so the run may leave out either end.
+    The widest decades can lie outside the exponential regime and the deepest can reach
+    the simulator's noise floor, where the slope collapses. The series therefore ends at
+    the first decade whose slope is less than half of a wider one, and no deeper decade
+    is used, so that a flat run below the floor is never taken for the plateau.
     """
     ordered = check(points)
     slopes = decade_slopes(ordered)
-    best = (1, len(ordered) - 1)
-    start = 0
-    for index in range(len(slopes)):
-        if slopes[index] <= 0:
-            start = index + 1
+    usable = len(slopes)
+    for index in range(1, len(slopes)):
+        if slopes[index] < COLLAPSE * max(slopes[:index]):
+            usable = index
+            break
+    best = (1, 0.0, 0)
+    for start in range(usable):
+        if slopes[start] <= 0:
             continue
-        if index > start and not agree(slopes[index - 1], slopes[index], agreement):
-            start = index
-        # slopes start..index join points start..index + 1
-        length = index + 2 - start
-        if length >= best[0]:
-            best = (length, start)
-    length, first = best
+        end = start
+        while end + 1 < usable and slopes[end + 1] > 0:
+            run = slopes[start:end + 2]
+            if min(run) < (1 - agreement) * max(run):
+                break
+            end += 1
+        run = slopes[start:end + 1]
+        candidate = (len(run) + 1, sum(run) / len(run), start)
+        if candidate[:2] > best[:2]:
+            best = candidate
+    length, _, first = best
     return ordered[first:first + length]
 
 
