@@ -46,11 +46,14 @@ WINDOW = {"tt": 2.0e-9, "ss": 6.0e-9}
 DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
 LEVEL_BRACKET = (0.0, 1.0)
 EDGE = 0.4e-9
+
 # time after the clock edge, the falling edge or the release by which every gate of the loop
 # under test has switched, so that a loop at the rails has decided
 SETTLED_AFTER = {"tt": 0.15e-9, "ss": 0.3e-9}
+
 # 20-80 time of a tanh edge over its time constant, 2 atanh(0.6)
 TANH_SLEW = 2 * math.atanh(0.6)
+
 # ngspice sets its time step from the error of the node voltages, not of their small distance
 # from the balanced state, so a long step integrates the growth itself wrongly and differently
 # from one trial to the next. The divergence runs need a hundredth of tau: with a tenth, their
@@ -105,8 +108,6 @@ def quanta(low, high):
     return first, first * 10.0 ** -(SUBSTITUTED_DIGITS - 1)
 
 
-
-
 def split(prefix, first, second):
     """Lines that put x into the parameters PREFIXa, PREFIXb and PREFIXc."""
     return [
@@ -140,9 +141,9 @@ def pieces(cell):
     """Every node of the cell's netlist that belongs to a loop net, the net's own name first.
 
     An extraction with wire resistance splits a net into NET and NET__* nodes.
-    An .ic on NET alone leaves the device ends of its wires at other voltages,
-    which jump to it within a fraction of a picosecond of the release, so every
-    piece is started at the same voltage.
+    An .ic on NET alone leaves the device ends of its wires at the voltages of
+    the operating point, which the release then pulls together, so every piece
+    is started at the same voltage.
     """
     if not cell.netlist.is_file():
         raise SimulationError(f"netlist {cell.netlist} not found")
@@ -170,7 +171,6 @@ def pieces(cell):
 
 def netlist(cell, corner, header_file=None, options=None):
     vdd = corner.vdd
-    half = EDGE_SLEW / 0.6 / 2
     nodes = {"CLK": "clk", "D": "d", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q"}
     lines = [
         f"* tau of {cell.name} at {corner.name}, by bisection slope and by divergence from a balanced state",
@@ -182,7 +182,7 @@ def netlist(cell, corner, header_file=None, options=None):
         f"vvdd vdd 0 {vdd:g}",
         "vclk clk 0 pwl(0 0 1 0)",
         # x is how long the data edge leads the clock edge, in ns as the voltage of lead; a smooth
-        # edge without breakpoints keeps the time steps from jumping as x moves by a few fs
+        # edge has no breakpoint that moves with x
         "vlead lead 0 0",
         f"bd d 0 v = {vdd / 2:g} * (1 + tanh((time - {EDGE:.9e} + v(lead) * 1e-9) / {EDGE_SLEW / TANH_SLEW:.6e}))",
         f"cload q 0 {OUTPUT_LOAD:.3e}",

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-# two decades agree when their slopes differ by no more than this share of the larger
+# every decade slope of the plateau lies within this share of its largest
 AGREEMENT = 0.10
 LEAST_POINTS = 3
 # a decade whose slope is less than this share of a wider one lies at the noise floor
