@@ -366,8 +366,8 @@ The reviewer found sound the time of a fit point at 90 percent spread, the stop 
      - Fixed before the review's report arrived, and the count then found T0 twice too large, as above.
      - tests/test_tau_second_measures.py
    * - T6
-     - Open. The datasheet column is labelled as per-period over per-period, and the spec figure is in signoff's spec table.
-     - ``project:datasheet_ratio_to_kit``
+     - Fixed. The datasheet gives both figures, per-period over per-period and the cell's tau over the kit's per-period tau (ratio_to_kit).
+     - tests/test_datasheet_tau.py
    * - T7
      - Fixed. The row quotes the records of the last ``make``.
      - signoff/pending

@@ -289,7 +289,7 @@ Metastability
 
 The resolution time constant tau is measured on the master loop and on the slave loop of both cells, from their extracted netlists, by two methods. The bisection slope method finds the lead of D over CLK at which the loop captures neither value, moves D earlier than that boundary by 10 ps down to 1 fs, and times the resolution of the loop from the clock edge. The divergence method starts the loop nodes at the level that balances the loop, raised by 1 mV down to 1 nV, and times the resolution from the start. A loop has resolved when its two nodes stand 90 percent of VDD apart. Tau is minus the slope of resolution time against ln(offset), fitted over the longest run of decades whose slopes lie within 10 percent of the run's largest. The series ends at the first decade whose slope is less than 50 percent of a wider one, where the simulator's noise floor is reached, and a method with fewer than 3 points in its run has no fit.
 
-A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop whose loops resolve one after the other, and its ratio is taken to that of sky130_fd_sc_hd__dfxtp_1 at the same corner. The area of rr_dfxtp_tg_1 is that of its characterisation record, and the area of sky130_fd_sc_hd__dfxtp_1 is its SIZE in the LEF of the PDK.
+A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop whose loops resolve one after the other, and its ratio is taken to that of sky130_fd_sc_hd__dfxtp_1 at the same corner. The ratio of the cell's tau to the per-period tau of sky130_fd_sc_hd__dfxtp_1 is the figure ratio_to_kit that the specification limits. The area of rr_dfxtp_tg_1 is that of its characterisation record, and the area of sky130_fd_sc_hd__dfxtp_1 is its SIZE in the LEF of the PDK.
 
 The figures come from ``make tau``, which runs resolve_row.tau on the extracted netlist of each cell at each corner and writes the records build/tau/rr_dfxtp_tg_1_CORNER.json and, for sky130_fd_sc_hd__dfxtp_1, build/tau/kit_CORNER.json.
 
@@ -305,6 +305,7 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - tau, worse loop (ps)
      - per-period tau (ps)
      - per-period tau over sky130_fd_sc_hd__dfxtp_1
+     - tau over the per-period tau of sky130_fd_sc_hd__dfxtp_1 (ratio_to_kit)
      - area (um^2)
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
@@ -315,6 +316,7 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - 79.2 (master)
      - 74.8
      - 1.05
+     - 1.11
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
@@ -325,6 +327,7 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - 73.6 (master)
      - 71.2
      - 1.00
+     - 1.03
      - 20.02
    * - ss_100C_1v60
      - rr_dfxtp_tg_1
@@ -335,6 +338,7 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - 245.0 (slave)
      - 241.0
      - 1.39
+     - 1.42
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
@@ -345,6 +349,7 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - 181.9 (slave)
      - 172.9
      - 1.00
+     - 1.05
      - 20.02
 
 The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)".

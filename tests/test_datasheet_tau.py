@@ -70,9 +70,10 @@ def test_table_and_plot(tmp_path, pdk):
         ["ss_100C_1v60", "     - rr_dfxtp_tg_1"], ["ss_100C_1v60", "     - sky130_fd_sc_hd__dfxtp_1"],
     ]
     first = [cell.strip() for cell in rows[0].split("     - ")[2:]]
-    # per-period tau of 73.55 ps and 51.6 ps loops, against the kit's 67.55 ps and 49.2 ps
-    assert first == ["74.1", "73.0", "52.0", "51.2", "73.5 (master)", "60.7", "1.07", "21.27"]
-    assert [cell.strip() for cell in rows[1].split("     - ")[-2:]] == ["1.00", "20.02"]
+    # per-period tau of 73.55 ps and 51.6 ps loops, against the kit's 67.55 ps and 49.2 ps (56.93 ps),
+    # and the worse loop against the kit's per-period tau, 73.55 / 56.93
+    assert first == ["74.1", "73.0", "52.0", "51.2", "73.5 (master)", "60.7", "1.07", "1.29", "21.27"]
+    assert [cell.strip() for cell in rows[1].split("     - ")[-3:]] == ["1.00", "1.19", "20.02"]
 
     svg = drawing.read_text()
     assert svg.startswith("<svg ") and svg.endswith("</svg>\n")

@@ -309,6 +309,7 @@ def metastability_rows(taus, records, corner_order, kit_cell_area):
                 f"{time(summary['tau'])} ({summary['worse']})",
                 time(summary["per_period"]),
                 f"{summary['per_period'] / kit:.2f}",
+                f"{summary['tau'] / kit:.2f}",
                 f"{cell_area:.2f}",
             ])
     return rows
@@ -337,6 +338,8 @@ def metastability(taus, records, corner_order, kit_cell_area, plot_name):
         "A loop takes the mean of the methods that fit, and the tau of a cell is that of its worse loop, which "
         "is named in brackets. The per-period tau, 2 / (1/tau_master + 1/tau_slave), describes a flip-flop "
         f"whose loops resolve one after the other, and its ratio is taken to that of {KIT} at the same corner. "
+        f"The ratio of the cell's tau to the per-period tau of {KIT} is the figure ratio_to_kit that the "
+        "specification limits. "
         f"The area of {CELL} is that of its characterisation record, and the area of {KIT} is its SIZE in the "
         "LEF of the PDK.",
         "",
@@ -348,7 +351,7 @@ def metastability(taus, records, corner_order, kit_cell_area, plot_name):
     lines += table(
         ["corner", "cell", "master, bisection (ps)", "master, divergence (ps)", "slave, bisection (ps)",
          "slave, divergence (ps)", "tau, worse loop (ps)", "per-period tau (ps)", f"per-period tau over {KIT}",
-         "area (um^2)"],
+         f"tau over the per-period tau of {KIT} (ratio_to_kit)", "area (um^2)"],
         metastability_rows(taus, records, corner_order, kit_cell_area),
     )
 
