@@ -6,7 +6,7 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
-| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.11 (tt) and 1.42 (ss) times the kit's per-period tau |
+| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.11 (tt) and 1.42 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 
 The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. Its pitch per budget column is within the 0.71 um that the two-stage cells need to save a site against the kit's chain. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet.
