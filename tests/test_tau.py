@@ -126,10 +126,10 @@ def test_garbled_points_fail(points, message):
 # loops
 
 @pytest.mark.parametrize("loops, worse", [
-    ({"master": (70e-12, 72e-12), "slave": (60e-12, 61e-12)}, "master"),
-    ({"master": (60e-12, 61e-12), "slave": (70e-12, 72e-12)}, "slave"),
+    ({"master": 71e-12, "slave": 60.5e-12}, "master"),
+    ({"master": 60.5e-12, "slave": 71e-12}, "slave"),
 ])
-def test_worse_loop_has_the_larger_mean(loops, worse):
+def test_worse_loop_has_the_larger_tau(loops, worse):
     assert fit.worse_loop(loops) == worse
 
 

@@ -75,7 +75,7 @@ def record(cell, corner, found, cpu):
         entry["agree_pct"] = fit.disagreement(*fitted) if len(fitted) == 2 else None
         loops[loop] = entry
 
-    worse = fit.worse_loop({loop: (loops[loop]["tau_ps"], loops[loop]["tau_ps"]) for loop in LOOPS})
+    worse = fit.worse_loop({loop: loops[loop]["tau_ps"] for loop in LOOPS})
     tau = loops[worse]["tau_ps"]
     agreements = [loops[loop]["agree_pct"] for loop in LOOPS]
     master_line = lines.get(("master", "bisect"))

@@ -108,11 +108,10 @@ def disagreement(first, second):
 
 
 def worse_loop(loops):
-    """The loop name with the larger mean tau, from a mapping of loop name to (bisect tau, ic tau)."""
+    """The loop name with the larger tau, from a mapping of loop name to tau."""
     if not loops:
         raise FitError("no loops")
-    means = {name: (first + second) / 2 for name, (first, second) in loops.items()}
-    return max(means, key=lambda name: (means[name], name))
+    return max(loops, key=lambda name: (loops[name], name))
 
 
 def kit_tau(master, slave):
