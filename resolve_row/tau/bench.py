@@ -58,13 +58,15 @@ TANH_SLEW = 2 * math.atanh(0.6)
 # from the balanced state, so a long step integrates the growth itself wrongly and differently
 # from one trial to the next. The divergence runs need a hundredth of tau: with a tenth, their
 # deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, 5 ps read
-# 237, 229, 192 and 39 ps a decade, 2.5 ps read 238, 237, 242 and 249). The bisection runs take
-# a fifteenth to a tenth; at tt its master read 48.9, 79.0 and 92.8 ps a decade with 10 ps and
-# 48.8, 78.9 and 85.6 with 5 ps.
+# 237, 229, 192 and 39 ps a decade, 2 ps read 238, 237, 242 and 249). The bisection runs take
+# a fifteenth to an eighth; at tt its master read 48.9, 79.0 and 92.8 ps a decade with 10 ps and
+# 48.8, 78.9 and 85.6 with 5 ps. The steps at ss were written as 25 and 2.5 ps until the deck
+# printed them in full; the deck had rounded them to 30 and 2 ps, which are the steps every
+# figure so far was run with, and so the ones kept here.
 FIRST_STEP = 1e-12
 LARGEST_STEP = {
-    "bisect": {"tt": 5e-12, "ss": 25e-12},
-    "ic": {"tt": 1e-12, "ss": 2.5e-12},
+    "bisect": {"tt": 5e-12, "ss": 30e-12},
+    "ic": {"tt": 1e-12, "ss": 2e-12},
 }
 
 SEARCHES = (("bisect", "master"), ("bisect", "slave"), ("ic", "master"), ("ic", "slave"))
@@ -224,22 +226,51 @@ def states(cell, corner, kind, loop):
     return lines
 
 
+def at_rails(loop, settled, vdd):
+    """Breakpoints that halt a transient once the loop stands at the rails either way, after settled."""
+    a, b = loop
+    low_level, high_level = 0.05 * vdd, 0.95 * vdd
+    return [
+        "delete all",
+        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
+        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+    ]
+
+
 def search_trial(setup, loop, settled, transient, vdd):
     """Lines of one search trial, which ends once the loop stands at the rails either way.
 
     The outcome is the sign of the loop's two nodes at the last time point.
     """
     a, b = loop
-    low_level, high_level = 0.05 * vdd, 0.95 * vdd
     return [
         *setup,
-        "delete all",
-        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
-        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+        *at_rails(loop, settled, vdd),
         transient,
         f"let sidev = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
         'set side = "$&sidev"',
         "destroy all",
+    ]
+
+
+def point_run(transient, loop, settled, margin, vdd):
+    """Lines of one fit point: the transient halts once the loop stands at the rails, then runs on for margin.
+
+    Past the margin nothing moves, yet at ss the quiet circuit cost ngspice
+    about 37 iterations a time point: a master point of rr_dfxtp_tg_1 run to
+    the end of its 6 ns window took 10 to 14 CPU s, against about 0.4 s for a
+    search trial that halts at the rails. The margin lets the
+    output follow the loop; a point whose Q has not crossed by then fails in
+    read().
+    """
+    return [
+        *at_rails(loop, settled, vdd),
+        transient,
+        # a run that reached the end of the window is left as it is by resume
+        f"let until_ = time[length(time) - 1] + {number(margin)}",
+        "delete all",
+        "stop when time > $&until_",
+        "resume",
     ]
 
 
@@ -283,7 +314,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
         first, second = quanta(low, high)
         largest = process(corner, LARGEST_STEP[kind], "largest time step")
         # the run goes a little past stop, so that a level read at stop lies inside it
-        transient = f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}"
+        transient = f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {number(largest)}"
 
         # reset undoes alter, so the clock is set again after every reset
         clock = clock_wave(corner, kind, loop, stop)
@@ -304,8 +335,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
                 "setplot const",
                 f"let x = {name} + {offset:.0e}",
                 *setup,
-                "delete all",
-                transient,
+                *point_run(transient, (a, b), settled, process(corner, SETTLED_AFTER, "settling time"), vdd),
                 *timed,
                 f"let {name}_{index} = time_",
                 f"let {name}_side{index} = v(xdut.{a})[length(time) - 1] gt v(xdut.{b})[length(time) - 1]",
@@ -373,7 +403,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
                *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
                *states(cell, corner, "bisect", "master")]
     setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]
-    trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {largest:.0e}", vdd)
+    trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {number(largest)}", vdd)
     name = "window"
     control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION["bisect"]))
     end = EDGE + late_after + 2 * process(corner, SETTLED_AFTER, "settling time")
@@ -383,7 +413,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
             f"let x = {name} + {offset:.9e}",
             *setup,
             "delete all",
-            f"tran {FIRST_STEP:.0e} {number(end)} 0 {largest:.0e}",
+            f"tran {FIRST_STEP:.0e} {number(end)} 0 {number(largest)}",
             "let rising = -1",
             "let falling = -1",
             f"meas tran rising when v(q)={vdd / 2:g} rise=last td={number(EDGE)}",
