@@ -218,6 +218,37 @@ def test_split_keeps_every_digit(searched):
         assert float(f"{part:.5e}") == pytest.approx(part, rel=1e-12, abs=1e-30)
 
 
+
+def loop_deck(rails_at):
+    """Two nodes of xdut that part towards the rails, reaching them at rails_at, run by point_run."""
+    transient = "tran 1e-12 3e-9 0 1e-11"
+    return "\n".join([
+        "* a loop that parts",
+        ".subckt pair out",
+        f"va a 0 pwl(0 0.9 {rails_at!r} 0 5e-9 0)",
+        f"vb b 0 pwl(0 0.9 {rails_at!r} 1.8 5e-9 1.8)",
+        "rout b out 1k",
+        ".ends",
+        "xdut out pair",
+        "rload out 0 1k",
+        ".control",
+        *bench.point_run(transient, ("a", "b"), 0.2e-9, 0.3e-9, 1.8),
+        "let last = time[length(time) - 1]",
+        "print last",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+@pytest.mark.parametrize("rails_at, last", [(1e-9, 0.9e-9 + 0.3e-9), (4e-9, 3e-9)])
+def test_point_run_halts_at_the_rails_and_runs_on_for_the_margin(tmp_path, rails_at, last):
+    # the nodes stand at the rails (5 and 95 percent of 1.8 V) at 0.9 of rails_at; a run that does
+    # not get there by the end of the window ends with the window
+    values, _ = spice.run(loop_deck(rails_at), tmp_path, "loop")
+    assert values["last"][-1] == pytest.approx(last, abs=15e-12)
+
+
 # reading the deck's values
 
 FLOP = bench.Flop("rr_dfxtp_tg_1", Path("unused.spice"), bench.LOOPS["rr_dfxtp_tg_1"])
