@@ -310,46 +310,46 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
      - 82.2
-     - 76.2
+     - 77.7
      - 69.3
-     - 72.4
-     - 79.2 (master)
-     - 74.8
-     - 1.05
-     - 1.11
+     - 73.8
+     - 80.0 (master)
+     - 75.5
+     - 1.07
+     - 1.13
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
-     - 75.9
-     - 71.3
+     - 75.7
+     - 71.5
      - 68.8
-     - 69.0
+     - 68.1
      - 73.6 (master)
-     - 71.2
+     - 70.9
      - 1.00
-     - 1.03
+     - 1.04
      - 20.02
    * - ss_100C_1v60
      - rr_dfxtp_tg_1
      - 233.2
-     - 240.9
+     - 239.8
      - 235.9
-     - 254.2
-     - 245.0 (slave)
-     - 241.0
+     - 249.4
+     - 242.6 (slave)
+     - 239.5
+     - 1.37
      - 1.39
-     - 1.42
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
      - no fit
-     - 164.7
+     - 168.0
      - 177.2
-     - 186.6
-     - 181.9 (slave)
-     - 172.9
+     - 184.7
+     - 181.0 (slave)
+     - 174.3
      - 1.00
-     - 1.05
+     - 1.04
      - 20.02
 
 The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)".

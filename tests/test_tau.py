@@ -231,6 +231,7 @@ def loop_deck(rails_at):
         ".ends",
         "xdut out pair",
         "rload out 0 1k",
+        "vnow now 0 pwl(0 0 1 1)",
         ".control",
         *bench.point_run(transient, ("a", "b"), 0.2e-9, 0.3e-9, 1.8),
         "let last = time[length(time) - 1]",

@@ -56,13 +56,13 @@ TANH_SLEW = 2 * math.atanh(0.6)
 
 # ngspice sets its time step from the error of the node voltages, not of their small distance
 # from the balanced state, so a long step integrates the growth itself wrongly and differently
-# from one trial to the next. The divergence runs need a hundredth of tau: with a tenth, their
-# deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, 5 ps read
-# 237, 229, 192 and 39 ps a decade, 2 ps read 238, 237, 242 and 249). The bisection runs take
-# a fifteenth to an eighth; at tt its master read 48.9, 79.0 and 92.8 ps a decade with 10 ps and
-# 48.8, 78.9 and 85.6 with 5 ps. The steps at ss were written as 25 and 2.5 ps until the deck
-# printed them in full; the deck had rounded them to 30 and 2 ps, which are the steps every
-# figure so far was run with, and so the ones kept here.
+# from one trial to the next. The divergence runs need a hundredth of tau: with a fiftieth, their
+# deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, decade by
+# decade in ps a unit of ln(offset), 5 ps read 237, 229, 192 and 39, 2 ps read 238, 237, 242 and
+# 249). The bisection runs take a fifteenth to an eighth; at tt its master read 48.9, 79.0 and
+# 92.8 with 10 ps and 48.8, 78.9 and 85.6 with 5 ps. The steps at ss were written as 25 and
+# 2.5 ps until the deck printed them in full; the deck had rounded them to 30 and 2 ps, which
+# are the steps every figure so far was run with, and so the ones kept here.
 FIRST_STEP = 1e-12
 LARGEST_STEP = {
     "bisect": {"tt": 5e-12, "ss": 30e-12},
@@ -186,6 +186,8 @@ def netlist(cell, corner, header_file=None, options=None):
         # x is how long the data edge leads the clock edge, in ns as the voltage of lead; a smooth
         # edge has no breakpoint that moves with x
         "vlead lead 0 0",
+        # the time as a voltage: a breakpoint condition on time itself makes ngspice step onto it
+        "vnow now 0 pwl(0 0 1 1)",
         f"bd d 0 v = {vdd / 2:g} * (1 + tanh((time - {EDGE:.9e} + v(lead) * 1e-9) / {EDGE_SLEW / TANH_SLEW:.6e}))",
         f"cload q 0 {OUTPUT_LOAD:.3e}",
         ".ic " + " ".join(
@@ -227,13 +229,19 @@ def states(cell, corner, kind, loop):
 
 
 def at_rails(loop, settled, vdd):
-    """Breakpoints that halt a transient once the loop stands at the rails either way, after settled."""
+    """Breakpoints that halt a transient once the loop stands at the rails either way, after settled.
+
+    The time is read from the node now of the deck, whose voltage is the time:
+    a condition on time itself makes ngspice put a time point on it, which
+    restarts the integration in the middle of the hang and moved the deepest
+    divergence points of rr_dfxtp_tg_1 at ss.
+    """
     a, b = loop
     low_level, high_level = 0.05 * vdd, 0.95 * vdd
     return [
         "delete all",
-        f"stop when time > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
-        f"stop when time > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
+        f"stop when v(now) > {number(settled)} when v(xdut.{a}) < {low_level:g} when v(xdut.{b}) > {high_level:g}",
+        f"stop when v(now) > {number(settled)} when v(xdut.{a}) > {high_level:g} when v(xdut.{b}) < {low_level:g}",
     ]
 
 
@@ -269,7 +277,7 @@ def point_run(transient, loop, settled, margin, vdd):
         # a run that reached the end of the window is left as it is by resume
         f"let until_ = time[length(time) - 1] + {number(margin)}",
         "delete all",
-        "stop when time > $&until_",
+        "stop when v(now) > $&until_",
         "resume",
     ]
 
@@ -280,7 +288,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
     window = process(corner, WINDOW, "tau window")
     data_low, data_high = process(corner, DATA_BRACKET, "data bracket")
     level_low, level_high = (fraction * vdd for fraction in LEVEL_BRACKET)
-    saved = ["v(q)"] + [f"v(xdut.{node})" for node in loop_nodes(cell)]
+    saved = ["v(q)", "v(now)"] + [f"v(xdut.{node})" for node in loop_nodes(cell)]
     control = ["save " + " ".join(saved)]
 
     for kind, loop in searches:
@@ -399,7 +407,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
     settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
     a, b = cell.loops["master"]
     clock = clock_wave(corner, "bisect", "master", stop)
-    control = ["save v(q) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
+    control = ["save v(q) v(now) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
                *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
                *states(cell, corner, "bisect", "master")]
     setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]

@@ -6,7 +6,7 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
-| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.11 (tt) and 1.42 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
+| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.13 (tt) and 1.39 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 
 The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. Its pitch per budget column is within the 0.71 um that the two-stage cells need to save a site against the kit's chain. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet.
@@ -55,7 +55,7 @@ The resolution time constant tau of each loop is measured on the extracted netli
 | bisection slope | slave | the same with CLK high for 180 ps (tt) or 360 ps (ss), the slave's outcome after the falling edge | as above |
 | divergence from a balanced state | master, slave | both loop nodes started at one voltage by .ic, with CLK holding the loop closed, that voltage bisected | .ic offset 1 mV to 1 nV |
 
-Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way, and a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by a DC source, so that no breakpoint of the simulator moves with it. The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2.5 ps at ss) and a fifteenth to a tenth in the bisection runs (5 and 25 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a tenth of tau the deepest decades of the divergence stopped growing.
+Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by a DC source, so that no breakpoint of the simulator moves with it. The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and a fifteenth to an eighth in the bisection runs (5 and 30 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
 
 The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
 
