@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from resolve_row.layout import Compiler, LayoutError, Pin, RuleError, Stick, Wire, gate, magic, node
+from resolve_row.layout import Compiler, LayoutError, Pin, Stick, Via, Wire, gate, magic, node
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -60,50 +60,97 @@ def test_pfet_in_n_row_fails():
         compile_stick(inverter(p_device="XMN", n_device="XMP"))
 
 
-def two_li_wires(spacing):
-    def routes(place):
-        x = place.col("XMP") + 0.6
-        return [Wire("D", "li", [(x, 0.75), (x, 0.95)]),
-                Wire("Q", "li", [(x + 0.17 + spacing, 0.75), (x + 0.17 + spacing, 0.95)])]
-    return routes
-
-
-def test_li_spacing_at_the_rule_passes():
-    stick = inverter(routes=two_li_wires(0.17))
-    stick.strips[0][-1].extra = 1.2
-    compile_stick(stick)
-
-
-def test_li_spacing_just_under_the_rule_names_it():
-    stick = inverter(routes=two_li_wires(0.165))
-    stick.strips[0][-1].extra = 1.2
-    with pytest.raises(RuleError, match=r"li\.3") as error:
+def test_device_placed_twice_fails():
+    stick = Stick("rr_test_inv", min_gap=0.34)
+    for _ in range(2):
+        stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 1.27)), node("Q"))
+    with pytest.raises(LayoutError, match="XMN, XMP placed twice"):
         compile_stick(stick)
-    assert error.value.rule == "li.3"
 
 
-def test_met1_width_just_under_the_rule_names_it():
+def with_second_nfet(tmp_path):
+    schematic = tmp_path / "second.cdl"
+    schematic.write_text(INVERTER.read_text().replace(
+        ".ends", "XMN2 Y A Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    return schematic
+
+
+def half_column(*contacts):
+    stick = Stick("rr_test_inv", min_gap=0.34)
+    stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 1.27)), node("Q"),
+                gate(None, "XMN2", *contacts), node("Q", "Y", name="y"))
+    return stick
+
+
+def test_poly_contact_on_an_empty_half_fails(tmp_path):
+    with pytest.raises(LayoutError, match="empty p half"):
+        compile_stick(half_column(("p", 1.8)), with_second_nfet(tmp_path))
+
+
+def test_split_gate_without_poly_contact_fails(tmp_path):
+    with pytest.raises(LayoutError, match="gate of XMN2 has no poly contact"):
+        compile_stick(half_column(), with_second_nfet(tmp_path))
+
+
+def test_column_without_poly_contact_fails():
+    stick = Stick("rr_test_inv", min_gap=0.34)
+    stick.strip(node("VPWR"), gate("XMP", "XMN"), node("Q"))
+    with pytest.raises(LayoutError, match="column of XMP has no poly contact"):
+        compile_stick(stick)
+
+
+def test_no_room_for_a_diffusion_contact_fails():
+    stick = inverter()
+    stick.contact_band = (0.3, 1.915)
+    with pytest.raises(LayoutError, match="no room for a contact on .* in row n"):
+        compile_stick(stick)
+
+
+def test_poly_contact_over_diffusion_fails():
+    stick = Stick("rr_test_inv", min_gap=0.34)
+    stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 0.45)), node("Q"))
+    with pytest.raises(LayoutError, match="poly crosses diffusion outside a gate"):
+        compile_stick(stick)
+
+
+def test_mcon_half_over_a_licon_fails():
+    def routes(place):
+        bottom, top = place.contact("Q", "n")
+        return [Via("Q", place.gap("Q") + 0.05, bottom + 0.085)]
+    with pytest.raises(LayoutError, match="mcon of Q .* half covers a licon"):
+        compile_stick(inverter(routes=routes))
+
+
+def test_wire_off_the_axes_fails():
+    def routes(place):
+        return [Wire("D", "li", [(0.5, 1.2), (0.9, 1.4)])]
+    with pytest.raises(LayoutError, match="D bends off the axes at 0.5, 1.2"):
+        compile_stick(inverter(routes=routes))
+
+
+def test_unknown_routing_layer_fails():
+    def routes(place):
+        return [Wire("D", "met2", [(0.5, 1.2), (0.9, 1.2)])]
+    with pytest.raises(LayoutError, match="no routing layer met2"):
+        compile_stick(inverter(routes=routes))
+
+
+def test_port_without_pin_fails(tmp_path):
+    stick = inverter()
+    drawn = stick.pins
+    stick.pins = lambda place: [pin for pin in drawn(place) if pin.net != "D"]
+    with pytest.raises(LayoutError, match="port D has no pin"):
+        magic.write(compile_stick(stick), tmp_path / "inv.mag")
+
+
+# widths and spacings are judged by the kit's DRC in signoff
+def test_narrow_wire_is_drawn_as_given():
     def routes(place):
         x = place.col("XMP")
         return [Wire("D", "met1", [(x, 1.0), (x, 1.6)], width=0.13)]
-    with pytest.raises(RuleError, match=r"m1\.1"):
-        compile_stick(inverter(routes=routes))
-
-
-def test_poly_contact_just_too_near_diffusion_names_the_rule():
-    stick = Stick("rr_test_inv", min_gap=0.34)
-    # the contact's licon bottom is 0.185 um above the n diffusion top at 0.655
-    stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 0.925)), node("Q"))
-    with pytest.raises(RuleError, match=r"licon\.14"):
-        compile_stick(stick)
-
-
-def test_short_between_nets_fails():
-    def routes(place):
-        x = place.gap("Q")
-        return [Wire("D", "li", [(x, 0.3), (x, 0.5)])]
-    with pytest.raises(LayoutError, match="shorts"):
-        compile_stick(inverter(routes=routes))
+    met1 = [s.rect for s in compile_stick(inverter(routes=routes)).shapes
+            if s.layer == "met1" and s.net == "D"]
+    assert [rect.x1 - rect.x0 for rect in met1] == [26]
 
 
 def test_off_grid_coordinate_fails():
@@ -157,23 +204,6 @@ def test_pin_over_one_access_point_fails():
     stick.pins = pins
     with pytest.raises(LayoutError, match="pin D .* covers 1 access points"):
         compile_stick(stick)
-
-
-def test_met1_island_just_under_the_area_rule_names_it():
-    def routes(place):
-        x = place.col("XMP")
-        # 0.14 x 0.59 um is 0.0826 um2, just under m1.6
-        return [Wire("D", "met1", [(x, 1.0), (x, 1.45)])]
-    with pytest.raises(RuleError, match=r"m1\.6"):
-        compile_stick(inverter(routes=routes))
-
-
-def test_met1_island_at_the_area_rule_passes():
-    def routes(place):
-        x = place.col("XMP")
-        # 0.14 x 0.595 um is 0.0833 um2
-        return [Wire("D", "met1", [(x, 1.0), (x, 1.455)])]
-    compile_stick(inverter(routes=routes))
 
 
 def test_grid_column_follows_the_rule_table():

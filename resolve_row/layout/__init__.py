@@ -1,5 +1,5 @@
-from resolve_row.layout.compiler import Compiler, LayoutError, RuleError
+from resolve_row.layout.compiler import Compiler, LayoutError
 from resolve_row.layout import magic
 from resolve_row.layout.stick import Pin, Stick, Via, Wire, gate, node
 
-__all__ = ["Compiler", "LayoutError", "RuleError", "Pin", "Stick", "Via", "Wire", "gate", "magic", "node"]
+__all__ = ["Compiler", "LayoutError", "Pin", "Stick", "Via", "Wire", "gate", "magic", "node"]

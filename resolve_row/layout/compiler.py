@@ -27,12 +27,6 @@ class LayoutError(ValueError):
     pass
 
 
-class RuleError(LayoutError):
-    def __init__(self, rule, message):
-        super().__init__(f"{rule['name']}: {message}")
-        self.rule = rule["name"]
-
-
 @dataclass
 class Shape:
     layer: str
@@ -137,7 +131,8 @@ class Compiler:
         for pin in pins:
             self.draw_pin(pin)
         self.join_npc()
-        self.check_rules()
+        self.check_poly_contacts()
+        self.check_poly_to_diff()
         return self
 
     def check_devices(self):
@@ -395,10 +390,6 @@ class Compiler:
                 if item.p:
                     p_bottom = contacts["p"][1] - half_y
                     self.add("poly", Rect(x0, min(p_bottom, py0 - 1), x1, py0), gate_p)
-                if item.p and item.n and p_bottom - n_top < self.rule("poly_spacing"):
-                    raise RuleError(self.rules["rule"]["poly_spacing"],
-                                    f"split gate of {item.p} and {item.n} leaves "
-                                    f"{self.um(p_bottom - n_top)} um between its halves")
 
     def draw_rails(self):
         width = self.width
@@ -455,9 +446,6 @@ class Compiler:
                     raise LayoutError(f"{self.stick.name}: {item.net} bends off the axes at "
                                       f"{self.um(ax)}, {self.um(ay)}")
                 h = half[item.layer] if item.width is None else self.units(item.width) // 2
-                if 2 * h < 2 * half[item.layer]:
-                    raise RuleError(self.rules["rule"][f"{item.layer}_width"],
-                                    f"{item.net} drawn {self.um(2 * h)} um wide")
                 self.add(item.layer, Rect(min(ax, bx) - h, min(ay, by) - h,
                                           max(ax, bx) + h, max(ay, by) + h), item.net)
         elif isinstance(item, Via):
@@ -492,71 +480,10 @@ class Compiler:
                 for i in range(first_x, (rect.x1 - offset) // pitch + 1)
                 for j in range(first_y, (rect.y1 - offset) // pitch + 1)]
 
-    # own checks: widths and spacings on each drawn layer, and shorts between nets
-    def check_rules(self):
-        checks = {
-            "poly": ("poly_width", "poly_spacing"),
-            "li": ("li_width", "li_spacing"),
-            "met1": ("met1_width", "met1_spacing"),
-            "diff": ("diff_width", "diff_spacing"),
-            "licon": (None, "licon_spacing"),
-            "viali": (None, "mcon_spacing"),
-        }
-        for layer, (width_key, space_key) in checks.items():
-            shapes = [s for s in self.shapes if s.layer == layer]
-            if layer == "poly":
-                shapes += [Shape("poly", s.rect, self.devices[s.net]["g"]) for s in self.shapes
-                           if s.layer in ("scnmos", "scpmoshvt")]
-            nets = {}
-            for shape in shapes:
-                nets.setdefault(shape.net, []).append(shape.rect)
-            regions = {net: region(rects) for net, rects in nets.items()}
-            names = sorted(regions, key=str)
-            for i, first in enumerate(names):
-                for second in names[i + 1:]:
-                    touching = regions[first].interacting(regions[second])
-                    if not touching.is_empty():
-                        raise LayoutError(f"{self.stick.name}: {layer} shorts {first} to {second} "
-                                          f"at {self.where_box(touching.bbox())}")
-            merged = region([s.rect for s in shapes])
-            if width_key:
-                self.report(merged.width_check(self.rule(width_key)), width_key, layer, "narrower than")
-            self.report(merged.space_check(self.rule(space_key)), space_key, layer, "closer than")
-            if layer in ("li", "met1"):
-                self.check_area(merged, f"{layer}_area", layer)
-        self.check_poly_contacts()
-        self.check_poly_to_diff()
-
-    def check_area(self, merged, key, layer):
-        least = self.rules["rule"][key]["value"] / self.grid ** 2
-        for polygon in merged.each():
-            if polygon.area() < least - 1e-6:
-                raise RuleError(self.rules["rule"][key],
-                                f"{layer} island of {polygon.area() * self.grid ** 2:.4f} um2 "
-                                f"at {self.where_box(polygon.bbox())}")
-
-    def report(self, errors, key, layer, relation):
-        # pairs at zero distance are abutting shapes, such as field poly against its own gate
-        boxes = sorted((pair.bbox() for pair in errors.each() if pair.distance() > 0),
-                       key=lambda b: (b.left, b.bottom))
-        if not boxes:
-            return
-        rule = self.rules["rule"][key]
-        raise RuleError(rule, f"{layer} {relation} {rule['value']} um at {self.where_box(boxes[0])}"
-                              f"{f' and {len(boxes) - 1} more places' if len(boxes) > 1 else ''}")
-
     def where_box(self, box):
         return f"({self.um(box.left)}, {self.um(box.bottom)})-({self.um(box.right)}, {self.um(box.top)})"
 
     def check_poly_contacts(self):
-        diffusion = region([s.rect for s in self.shapes if s.layer == "diff"])
-        pdiff = region([s.rect for s in self.shapes if s.layer in ("pdiff", "scpmoshvt")])
-        contacts = region([s.rect for s in self.shapes if s.layer == "licon_poly"])
-        self.report(contacts.separation_check(diffusion, self.rule("polycont_diff_spacing")),
-                    "polycont_diff_spacing", "poly contact", "closer to diffusion than")
-        self.report(contacts.separation_check(pdiff, self.rule("polycont_pdiff_spacing")),
-                    "polycont_pdiff_spacing", "poly contact", "closer to p diffusion than")
-
         # Magic keeps a stacked mcon only where it covers its licon exactly
         licons = [s.rect for s in self.shapes if s.layer in ("licon", "licon_poly")]
         for via in (s for s in self.shapes if s.layer == "viali"):
@@ -572,8 +499,6 @@ class Compiler:
         if not crossing.is_empty():
             raise LayoutError(f"{self.stick.name}: poly crosses diffusion outside a gate at "
                               f"{self.where_box(crossing.bbox())}")
-        self.report(poly.separation_check(diffusion, self.rule("poly_diff_spacing")),
-                    "poly_diff_spacing", "poly", "closer to diffusion than")
 
     def port_labels(self):
         ports = self.circuit["ports"]
