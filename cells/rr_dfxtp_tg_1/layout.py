@@ -5,7 +5,7 @@ LOW, MIDDLE, HIGH = 0.93, 1.27, 1.71
 # met1 level of the wires from a node to a gate across other nodes
 UPPER = 1.70
 
-# widening of single nodes past the least contacted gap, found by the compiler's own checks
+# widening of single nodes past the least contacted gap, found while the compiler still checked rules
 EXTRA = {
     "VPWR@0.2": 0.06, "dn": 0.02, "m_p": 0.0, "m_n": 0.0, "mfb": 0.09, "VPWR@0.10": 0.03, "mb": 0.13,
     "s_n": 0.0, "s_p": 0.0, "sfb": 0.09, "VPWR@0.20": 0.03, "sb": 0.07, "VPWR@1.2": 0.0, "Q": 0.0,

@@ -23,7 +23,7 @@ Ports follow the kit's names and order.
 
 ## Layout
 
-Every cell is generated. `resolve_row/template.py` reads the well, implant, threshold and marker edges of the kit's dfxtp_1 from its GDS and the design-rule numbers from the kit's KLayout decks and Magic's tech file, and writes `resolve_row/rules.toml`. Each cell has a stick description in `cells/CELL/layout.py`: strips of diffusion with their gate columns, the gate contacts, and the wires of every net on li1 or met1. The stick compiler (`resolve_row/layout`) reads device widths from the cell's CDL, places the columns, checks widths, spacings and shorts against the rule table, and writes a Magic .mag with the rails, wells, port labels, LEF properties and mask hints (psdm, nsdm, hvtp and npc) that give the written GDS the kit's edges at the cell's sides. `magic/views.tcl` writes the GDS and the LEF, with antenna figures on the pins.
+Every cell is generated. `resolve_row/template.py` reads the well, implant, threshold and marker edges of the kit's dfxtp_1 from its GDS and the design-rule numbers from the kit's KLayout decks and Magic's tech file, and writes `resolve_row/rules.toml`. Each cell has a stick description in `cells/CELL/layout.py`: strips of diffusion with their gate columns, the gate contacts, and the wires of every net on li1 or met1. The stick compiler (`resolve_row/layout`) reads device widths from the cell's CDL, places the columns with the rule table's numbers, rejects a stick whose devices, nodes, contacts or pins do not fit together, and writes a Magic .mag with the rails, wells, port labels, LEF properties and mask hints (psdm, nsdm, hvtp and npc) that give the written GDS the kit's edges at the cell's sides. `magic/views.tcl` writes the GDS and the LEF, with antenna figures on the pins. Design rules are judged by the kit's DRC in `signoff` alone; the compiler keeps no rule checks of its own.
 
 rr_dfxtp_tg_1 keeps its gate contacts on three li1 levels: clkn at 0.93 um, the other gates at 1.27 um and clkp at 1.71 um. The two clocks run across the cell as li1 tracks on their own levels. The p and n contacts of each internal node are joined on met1. A clock device whose row partner has the other clock stands alone in its column, so the master and the slave each take one column more than the 12-column budget of the architecture.
 
