@@ -18,7 +18,7 @@ HAND_RECORDS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),b
 
 export PDK_ROOT
 
-.PHONY: all rules mag views extract char tau lib verilog docs cost update recharacterise check clean
+.PHONY: all rules mag views extract char tau lib verilog docs cost place update recharacterise check clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -28,6 +28,12 @@ rules:
 	$(PYTHON) -m resolve_row.template --out resolve_row/rules.toml
 
 # layout
+PLACED = rr_dfxtp_tg_1 rr_sync2_1 rr_sync3_1
+
+# columns of the kit's layer plan without wires, for their widths in sites
+place:
+	@for cell in $(PLACED); do $(PYTHON) -m resolve_row.layout $$cell --place --stick cells/$$cell/placement.py || exit 1; done
+
 
 mag: $(CELLS:%=build/mag/%.mag)
 

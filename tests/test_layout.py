@@ -214,3 +214,40 @@ def test_grid_column_follows_the_rule_table():
     assert place.grid_column(0.60, -1) == pytest.approx(0.51)
     assert place.grid_column(0.51, 1) == pytest.approx(0.51)
     assert place.grid_column(0.51, -1) == pytest.approx(0.51)
+
+
+# columns of the kit's layer plan, placed without wires
+
+def placed(cell):
+    stick = importlib.util.spec_from_file_location(f"placement_{cell}", ROOT / "cells" / cell / "placement.py")
+    module = importlib.util.module_from_spec(stick)
+    stick.loader.exec_module(module)
+    return Compiler(module.STICK, ROOT / "cells" / cell / f"{cell}.cdl").place()
+
+
+def test_gate_between_two_straps_keeps_room_for_its_pad():
+    nodes = placed("rr_dfxtp_tg_1").placement.nodes
+    # strap, pad and two li1 spaces between the contacts of dn and m, and of mb and s
+    assert nodes["m"] - nodes["dn"] == pytest.approx(0.68, abs=1e-9)
+    assert nodes["s"] - nodes["mb"] == pytest.approx(0.68, abs=1e-9)
+
+
+def test_gate_beside_a_rail_keeps_the_contacted_pitch():
+    nodes = placed("rr_dfxtp_tg_1").placement.nodes
+    # the input inverter has a rail on one side, so its pad can move off the dn strap
+    assert nodes["dn"] - nodes["VPWR@0.2"] < 0.68
+
+
+def test_joins_on_met1_leave_the_placement_as_it_was():
+    stick = placed("rr_dfxtp_tg_1").stick
+    stick.joins = "met1"
+    nodes = Compiler(stick, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").place().placement.nodes
+    assert nodes["m"] - nodes["dn"] < 0.68
+
+
+@pytest.mark.parametrize("cell, stages", [("rr_sync2_1", 2), ("rr_sync3_1", 3)])
+def test_synchroniser_places_in_fewer_sites_than_its_chain(cell, stages):
+    rules = placed(cell).rules
+    site = rules["template"]["site"]
+    chain = stages * round(rules["template"]["kit_dfxtp_1_width"] / site) - 1
+    assert placed(cell).placement.width / site < chain

@@ -117,9 +117,14 @@ class Compiler:
             raise LayoutError(f"{self.stick.name}: {name} is not a {kind}fet but stands in the {kind} row")
         return device
 
-    def compile(self):
+    def place(self):
+        """Columns only, without shapes, for a width in sites."""
         self.check_devices()
         self.place_columns()
+        return self
+
+    def compile(self):
+        self.place()
         self.draw_diffusion()
         self.draw_poly()
         self.draw_rails()
@@ -189,7 +194,36 @@ class Compiler:
                           if getattr(strip[i], row)}
                 if len(widths) == 2:
                     span = max(span, self.rule("diff_past_poly") + self.rule("poly_diff_spacing"))
-        return span + self.units(node.extra)
+        return max(span, self.strap_span(strip, index)) + self.units(node.extra)
+
+    def strapped(self, node):
+        """A node whose p and n contacts are joined by its own li1 strap across the gap."""
+        return (node.p == node.n and node.p not in RAILS
+                and self.contacted(node, "p") and self.contacted(node, "n"))
+
+    def strap_span(self, strip, index):
+        """Least span that keeps a strap clear of a gate pad set between two straps.
+
+        With node joins on li1, a gate whose nodes on both sides carry straps
+        takes its pad between them, so strap, pad and two li1 spaces lie
+        between the two node contacts.
+        """
+        node = strip[index]
+        if self.stick.joins != "li" or not self.strapped(node):
+            return 0
+        reach = self.rule("li_width") + self.rule("li_spacing")
+        span = 0
+        for step in (-1, 1):
+            gate, other = index + step, index + 2 * step
+            if not 0 <= other < len(strip) or not self.strapped(strip[other]):
+                continue
+            length = self.units(self.devices[strip[gate].p or strip[gate].n]["l"])
+            half = reach - length // 2
+            if index in (0, len(strip) - 1):
+                span = max(span, half + self.rule("licon_size") // 2 + self.rule("diff_licon_enclosure_end"))
+            else:
+                span = max(span, 2 * half)
+        return span
 
     def place_columns(self):
         cursor = self.rule("diff_spacing") // 2

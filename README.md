@@ -70,6 +70,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | `make update` | copies the built views to views/ and the datasheet to doc/, for a commit |
 | `make rules` | regenerates resolve_row/rules.toml from the kit |
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract`, kit cells too |
+| `make place` | places the columns of rr_dfxtp_tg_1, rr_sync2_1 and rr_sync3_1 in the kit's layer plan, without wires, and prints their widths in sites |
 | `make tau` | measures tau of every cell and of the kit's flip-flop, and the hand calculation of each loop |
 
 `signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs the characterisation, `make` and `make check`, and prints the time of each step.
