@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of Resolve-Row was examined before design work began, and twelve faults were found, each with a failing case. Every fault changed the architecture. The table below keeps, for each one, the case that fails without the fix, the fix adopted, and what covers it on the current tree. A key such as ``resolve_row:spec:...`` or ``project:...`` is a row of ``signoff/pending``, which stands until the test or run that covers the fault exists and passes.
+The architecture of Resolve-Row was examined before design work began, and twelve faults were found, each with a failing case. A later review of the layer plan added R13 to R15. Every fault changed the architecture. The table below keeps, for each one, the case that fails without the fix, the fix adopted, and what covers it on the current tree. A key such as ``resolve_row:spec:...`` or ``project:...`` is a row of ``signoff/pending``, which stands until the test or run that covers the fault exists and passes.
 
 rr_dfxtp_tg_1 is drawn by the stick compiler and characterised at tt_025C_1v80 and ss_100C_1v60. It passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff run signoff/resolve_row.toml`` (``make check``), and the faults check catches the planted wrong-edge characterisation.
 
@@ -77,6 +77,21 @@ Architecture faults
      - The combined models have no nfet_01v8 bin below W 0.42 um, so a W 0.36 nfet in a schematic stops ngspice with "could not find a valid modelname". Magic extracts such a device as special_nfet_01v8.
      - nfets narrower than 0.42 um are written as sky130_fd_pr__special_nfet_01v8 in the CDL, as in the kit's cells.
      - tests/test_schematics.py, an operating point on every schematic
+   * - R13
+     - high
+     - One straight li1 strap per node cannot reach 16 sites. Around m the four clock gates of the master transmission gate and the master feedback cross, so the transmission gate's pad needs its own slot between the straps of dn and m. Pad and two straps need 0.68 um between strap centres against the kit's 0.613 um column pitch, and the p row grows to 7.79 um (17 sites). The kit's m and s joins leave their contacts along the contact rows and rise 0.5 to 0.6 um away, with the clock pads over the contacts.
+     - A node's join is one li1 island that may run along the contact rows before it rises. The one-contact property needs one island, not a straight strap.
+     - Open. The compiler places the columns of this layer plan without wires and keeps 0.68 um between the contacts of two strapped nodes on either side of a gate (tests/test_layout.py). rr_dfxtp_tg_1 then places in 7.36 um (16 sites, ``make place``). It is not yet drawn in this plan (``project:stick_style``).
+   * - R14
+     - high
+     - Chains of rr_dfxtp_tg_1 as placeholder synchronisers in the proof block drop RESET_B and SET_B and count 16 sites a stage where the replaced chains count 20 or 21. The write pointer's four rr_sync2r_1 places read 128 sites against 160 for dfrtp_1 chains, so merged cells at 35 sites would read 12 sites worse than the baseline while saving 20 against the chain they replace, and the testbench would change with the reset.
+     - The placeholder is the chain of kit flip-flops of the same function (dfxtp_1, dfrtp_1, dfstp_1, dfrtp_2).
+     - Open until the proof block is built (``resolve_row:routed``).
+   * - R15
+     - medium
+     - Pin access was counted at met1 grid points in the cell's own frame, but the platform's met1 columns start at the die origin and shift 0.12 um a site, so a pin that holds two points in one row at x 0.17 and 0.51 um holds one when placed a site to the right. The kit's CLK of dfxtp_1 fails that count and is still routable, because it spans two rows.
+     - A signal pin spans two met1 rows, each holding an mcon wholly inside the pin and clear of other met1 at some x, and the compiler tests exactly that.
+     - resolve_row/layout/pins.py tests the rule, with cases just past each limit (tests/test_pins.py). On the drawn rr_dfxtp_tg_1, Q passes and CLK and D fail (strict expected failures), so the compiler does not call it until the cell is redrawn, and its own count of grid points stays meanwhile (``project:pin_access``).
 
 Second reading
 --------------
@@ -185,8 +200,8 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
      - Fixed. magic/views.tcl writes the LEF without ``-hide``, so the abstract keeps the rails as pins and obstructs only the metal that is drawn. signoff lef passes on it. No pin access run is part of ``make check`` yet.
      - signoff lef (``make check``), ``project:pin_access``
    * - L5
-     - Q has an li1 tab out to the next met1 grid column, and CLK fills the corner left of the clkp track, so that an mcon fits whole on the grid row at 1.53 um in two columns. The stick compiler refuses a pin that covers fewer than two grid points (tests/test_layout.py). D still meets its grid row 0.005 um inside its edge.
-     - tests/test_layout.py, ``project:pin_access``
+     - Q has an li1 tab out to the next met1 grid column, and CLK fills the corner left of the clkp track, so that an mcon fits whole on the grid row at 1.53 um in two columns. The stick compiler refuses a pin that covers fewer than two grid points. D still meets its grid row 0.005 um inside its edge. By the rule of R15, which counts rows and not points, Q passes and CLK and D fail.
+     - tests/test_layout.py, tests/test_pins.py, ``project:pin_access``
    * - L6
      - Open. The loops are to be sized for resolution with the tau bench, which now reads the cell's tau at 1.13 times the kit's per-period tau at tt and 1.39 times at ss (ratio_to_kit in the last ``signoff run``). The compacted cell has the master forward pfet at 0.55 um, one step further in the wrong direction.
      - ``project:loop_sizing``, the bench tau_dfxtp_tg
@@ -196,6 +211,38 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
    * - L8
      - None needed.
      - the hold simulation of each synchroniser
+
+Layer plan of the kit's dfxtp_1
+-------------------------------
+
+The layer plan carries the two clock phases on met1 tracks and joins the p and n contacts of each node with one li1 island. The stick compiler places the columns of this plan without wires (``make place``, cells/CELL/placement.py, resolve_row/layout/stages.py). Each cell has one diffusion strip from the first clock inverter through the input inverter and every stage, in which each later stage's master gate shares its diffusion with the previous stage's slave node, and a second strip holds the second clock inverter and the output inverter. A gate with a strapped node on each side keeps 0.68 um between the two contacts for its pad (R13). The widths below are those printed by ``make place`` on the tree that carries this table, with the device widths of each cell's CDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 25
+
+   * - cell
+     - columns
+     - placed width
+     - sites
+     - against
+   * - rr_dfxtp_tg_1
+     - 12
+     - 7.36 um
+     - 16
+     - 16 (dfxtp_1), goal 15
+   * - rr_sync2_1
+     - 20
+     - 11.96 um
+     - 26
+     - 31 (two dfxtp_1 less one)
+   * - rr_sync3_1
+     - 28
+     - 16.10 um
+     - 35
+     - 47 (three dfxtp_1 less one)
+
+These are widths without wires, so they hold only if the islands, pads and clock drops fit in the placed columns. Two things are known to hold the flip-flop at 16 sites rather than 15. Without the 0.68 um rule the diffusion alone places in 6.9 um (15 sites), and the rule adds its room on both sides of each strapped node, where the pad needs it on one. The master feedback column (XMPMB2 on clkn, XMNMB2 on clkp) and the slave gate column take the clocks in the opposite order from the master gate column beside them. With the n half's pad on one clock row and the p half's pad on the other, one of the two columns must cross its clocks, either by a poly jog that sets its two pads side by side (about 0.42 um apart for poly spacing) or by an li1 pad that rises past the other half's pad. Whether that fits beside the uncontacted feedback node and the data-gate pad of XMPMB1 is not yet shown, because the cell is not drawn in this plan. Until it is, the synchronisers are not drawn either (``project:stick_style``).
 
 Review of the characterisation flow
 -----------------------------------

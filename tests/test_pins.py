@@ -118,3 +118,26 @@ def test_pin_read_from_a_compiled_cell():
     assert rows(check_access("Q", *cell_shapes(compiled, "Q"))) == [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]
     with pytest.raises(PinAccessError, match="pin D"):
         check_access("D", *cell_shapes(compiled, "D"))
+
+
+# the signal pins of rr_dfxtp_tg_1 as drawn, listed in signoff/pending as project:pin_access until the redraw
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN_MISSES = {"CLK", "D"}
+
+
+def drawn_flop():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("stick_flop", ROOT / "cells" / "rr_dfxtp_tg_1" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return Compiler(module.STICK, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").compile()
+
+
+@pytest.mark.parametrize("net", [
+    pytest.param(net, marks=[pytest.mark.xfail(strict=True, raises=PinAccessError, reason="listed in signoff/pending")]
+                 if net in DRAWN_MISSES else []) for net in ("CLK", "D", "Q")
+])
+def test_drawn_flop_pin_has_two_access_rows(net):
+    pin, met1 = cell_shapes(drawn_flop(), net)
+    assert len(check_access(net, pin, met1)) >= 2
