@@ -242,7 +242,15 @@ The layer plan carries the two clock phases on met1 tracks and joins the p and n
      - 35
      - 47 (three dfxtp_1 less one)
 
-These are widths without wires, so they hold only if the islands, pads and clock drops fit in the placed columns. Two things are known to hold the flip-flop at 16 sites rather than 15. Without the 0.68 um rule the diffusion alone places in 6.9 um (15 sites), and the rule adds its room on both sides of each strapped node, where the pad needs it on one. The master feedback column (XMPMB2 on clkn, XMNMB2 on clkp) and the slave gate column take the clocks in the opposite order from the master gate column beside them. With the n half's pad on one clock row and the p half's pad on the other, one of the two columns must cross its clocks, either by a poly jog that sets its two pads side by side (about 0.42 um apart for poly spacing) or by an li1 pad that rises past the other half's pad. Whether that fits beside the uncontacted feedback node and the data-gate pad of XMPMB1 is not yet shown, because the cell is not drawn in this plan. Until it is, the synchronisers are not drawn either (``project:stick_style``).
+These are widths without wires, so they hold only if the islands, pads and clock drops fit in the placed columns. The flip-flop's wiring was then worked by hand on its placed columns with the rule table's numbers. No layout was drawn and no DRC was run, so the cases below are arithmetic, not checked shapes.
+
+* Without the 0.68 um rule the diffusion alone places in 6.9 um (15 sites). The rule adds its room on both sides of every strapped node, which is where the transmission gates and the feedback clock pads need it in this cell.
+* The master gate and the master feedback take the two clocks in opposite orders, and so do the slave gate and the slave feedback. One clock pair of each (XMNTM with XMPMB2 on clkn) can be one bent gate with a jog in the gap, and the other two halves keep their own contacts, one low and one high. Between the 0.36 um nfets and the 0.42 um pfets of these columns the gap is 1.47 um, and the low pad, the jog and the high pad need 1.435 um (0.14 to the n diffusion, 0.27 pad, 0.21, 0.15 jog, 0.21, 0.27 pad, 0.185 to the p diffusion). That fits only with pads 0.27 um tall, and so 0.33 um wide.
+* A pad 0.33 um wide on the feedback clock column stands 0.36 um from the gate of XMPMB1 (or XMPSB1) across the uncontacted node, where 0.45 um is needed (0.165 pad, 0.21 spacing, 0.075 gate). mfb and sfb each need 0.09 um more.
+* The pad of XMPSF must keep 0.34 um from the sb strap at the strip's end and 0.21 um of poly from XMPSB1, which needs 0.07 um more between them.
+* The input pins need their own corner. With the clkn strap pushed to the cell's left edge in the gap, CK1's pad clears it and IN's gate, and CLK and D can each be a vertical li1 strap over the rows at 0.85, 1.53 and 1.87 um, clear of a clkn track at 1.19 um.
+
+With the three additions the two-strip plan needs about 7.57 um, which is 17 sites. The kit's dfxtp_1 reaches 7.36 um with three strips because its p and n contacts of a node need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. Reaching 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do. Until the cell is drawn in this plan, the synchronisers are not drawn either (``project:stick_style``).
 
 Review of the characterisation flow
 -----------------------------------
