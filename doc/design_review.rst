@@ -91,7 +91,7 @@ Architecture faults
      - medium
      - Pin access was counted at met1 grid points in the cell's own frame, but the platform's met1 columns start at the die origin and shift 0.12 um a site, so a pin that holds two points in one row at x 0.17 and 0.51 um holds one when placed a site to the right. The kit's CLK of dfxtp_1 fails that count and is still routable, because it spans two rows.
      - A signal pin spans two met1 rows, each holding an mcon wholly inside the pin and clear of other met1 at some x, and the compiler tests exactly that.
-     - resolve_row/layout/pins.py tests the rule, with cases just past each limit (tests/test_pins.py). On the drawn rr_dfxtp_tg_1, Q passes and CLK and D fail (strict expected failures), so the compiler does not call it until the cell is redrawn, and its own count of grid points stays meanwhile (``project:pin_access``).
+     - resolve_row/layout/pins.py tests the rule, with cases just past each limit (tests/test_pins.py). The compiler applies it to every stick of the layer plan (joins on li1), with a case just past it in tests/test_pins.py. On the drawn rr_dfxtp_tg_1, which is still of the older style, Q passes and CLK and D fail (strict expected failures), so that stick keeps the older count of grid points until the cell is redrawn (``project:pin_access``).
 
 Second reading
 --------------

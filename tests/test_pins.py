@@ -141,3 +141,27 @@ def drawn_flop():
 def test_drawn_flop_pin_has_two_access_rows(net):
     pin, met1 = cell_shapes(drawn_flop(), net)
     assert len(check_access(net, pin, met1)) >= 2
+
+
+# the compiler's own use of the rule, for sticks of the kit's layer plan
+
+def layer_plan_inverter(d_top):
+    stick = Stick("rr_test_inv", min_gap=0.34, contact_band=(0.565, 1.915), joins="li")
+    stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 1.27)), node("Q", extra=0.21))
+
+    def pins(place):
+        x = place.gap("Q")
+        return [Pin("D", 0.085, 1.105, place.col("XMP") + 0.085, d_top),
+                Pin("Q", x - 0.085, 0.255, x + 0.085, 2.465)]
+
+    stick.pins = pins
+    return stick
+
+
+def test_compiler_takes_a_pin_over_two_rows():
+    Compiler(layer_plan_inverter(1.615), ROOT / "tests" / "cases" / "stick_inv.cdl").compile()
+
+
+def test_compiler_refuses_a_pin_just_short_of_its_second_row():
+    with pytest.raises(PinAccessError, match="rr_test_inv: pin D"):
+        Compiler(layer_plan_inverter(1.61), ROOT / "tests" / "cases" / "stick_inv.cdl").compile()

@@ -135,6 +135,8 @@ class Compiler:
         pins = self.stick.pins(self.placement) if self.stick.pins else []
         for pin in pins:
             self.draw_pin(pin)
+        if self.stick.joins == "li":
+            self.check_pin_access()
         self.join_npc()
         self.check_poly_contacts()
         self.check_poly_to_diff()
@@ -500,10 +502,22 @@ class Compiler:
         rect = Rect(self.units(pin.x0), self.units(pin.y0), self.units(pin.x1), self.units(pin.y1))
         self.add("li", rect, pin.net)
         self.labels.append((pin.net, "locali", rect))
+        if self.stick.joins == "li":
+            return
         points = self.grid_points(rect)
         if len(points) < 2:
             raise LayoutError(f"{self.stick.name}: pin {pin.net} at {self.where(rect)} covers "
                               f"{len(points)} access points of the met1 track grid, not two")
+
+    def check_pin_access(self):
+        """Two met1 rows of access for every signal pin, wherever the cell is placed on its row."""
+        # pins imports this module for its error class
+        from resolve_row.layout import pins as access
+        for net in sorted({name for name, _, _ in self.labels}):
+            try:
+                access.check_access(net, *access.cell_shapes(self, net), self.rules)
+            except access.PinAccessError as error:
+                raise access.PinAccessError(f"{self.stick.name}: {error}") from None
 
     def grid_points(self, rect):
         pitch = self.units(self.rules["template"]["track_pitch"])
