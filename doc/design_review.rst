@@ -81,7 +81,7 @@ Architecture faults
      - high
      - One straight li1 strap per node cannot reach 16 sites. Around m the four clock gates of the master transmission gate and the master feedback cross, so the transmission gate's pad needs its own slot between the straps of dn and m. Pad and two straps need 0.68 um between strap centres against the kit's 0.613 um column pitch, and the p row grows to 7.79 um (17 sites). The kit's m and s joins leave their contacts along the contact rows and rise 0.5 to 0.6 um away, with the clock pads over the contacts.
      - A node's join is one li1 island that may run along the contact rows before it rises. The one-contact property needs one island, not a straight strap.
-     - Open. The compiler places the columns of this layer plan without wires and keeps 0.68 um between the contacts of two strapped nodes on either side of a gate (tests/test_layout.py). rr_dfxtp_tg_1 then places in 7.36 um (16 sites, ``make place``). It is not yet drawn in this plan (``project:stick_style``).
+     - Open. The compiler places the columns of this layer plan without wires and keeps 0.68 um between the contacts of two strapped nodes on either side of a gate (tests/test_layout.py). With the split gates' pads counted as well (P4), rr_dfxtp_tg_1 places in 7.82 um (17 sites, ``make place``), and a sketch of the wired cell spans 7.395 um. It is not yet drawn in this plan (``project:stick_style``).
    * - R14
      - high
      - Chains of rr_dfxtp_tg_1 as placeholder synchronisers in the proof block drop RESET_B and SET_B and count 16 sites a stage where the replaced chains count 20 or 21. The write pointer's four rr_sync2r_1 places read 128 sites against 160 for dfrtp_1 chains, so merged cells at 35 sites would read 12 sites worse than the baseline while saving 20 against the chain they replace, and the testbench would change with the reset.
@@ -215,7 +215,7 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
 Layer plan of the kit's dfxtp_1
 -------------------------------
 
-The layer plan carries the two clock phases on met1 tracks and joins the p and n contacts of each node with one li1 island. The stick compiler places the columns of this plan without wires (``make place``, cells/CELL/placement.py, resolve_row/layout/stages.py). Each cell has one diffusion strip from the first clock inverter through the input inverter and every stage, in which each later stage's master gate shares its diffusion with the previous stage's slave node, and a second strip holds the second clock inverter and the output inverter. A gate with a strapped node on each side keeps 0.68 um between the two contacts for its pad (R13). The widths below are those printed by ``make place`` on the tree that carries this table, with the device widths of each cell's CDL.
+The layer plan carries the two clock phases on met1 tracks and joins the p and n contacts of each node with one li1 island. The stick compiler places the columns of this plan without wires (``make place``, cells/CELL/placement.py, resolve_row/layout/stages.py). The flip-flop has one diffusion strip from the first clock inverter through the input inverter and both latches, and a second strip for the second clock inverter and the output inverter. A synchroniser starts a new strip for each later stage at an island of the previous stage's slave node, so that a met1 link reaches stage 2 through exactly one contact (P6 below). The compiler keeps 0.68 um between the contacts of two strapped nodes on either side of a gate, for the gate's pad (R13), and 0.42 um between a split clock gate and the next gate across an uncontacted node, for the split gate's pad (P4 below). The widths below are those printed by ``make place`` on the tree that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -228,29 +228,78 @@ The layer plan carries the two clock phases on met1 tracks and joins the p and n
      - against
    * - rr_dfxtp_tg_1
      - 12
-     - 7.36 um
-     - 16
+     - 7.82 um
+     - 17
      - 16 (dfxtp_1), goal 15
    * - rr_sync2_1
      - 20
-     - 11.96 um
-     - 26
+     - 12.42 um
+     - 27
      - 31 (two dfxtp_1 less one)
    * - rr_sync3_1
      - 28
-     - 16.10 um
-     - 35
+     - 17.48 um
+     - 38
      - 47 (three dfxtp_1 less one)
 
-These are widths without wires, so they hold only if the islands, pads and clock drops fit in the placed columns. The flip-flop's wiring was then worked by hand on its placed columns with the rule table's numbers. No layout was drawn and no DRC was run, so the cases below are arithmetic, not checked shapes.
+Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. A reviewer who had no part in the plan drew the whole flip-flop in it by hand, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do, and the cell is not yet drawn in this plan (``project:stick_style``).
 
-* Without the 0.68 um rule the diffusion alone places in 6.9 um (15 sites). The rule adds its room on both sides of every strapped node, which is where the transmission gates and the feedback clock pads need it in this cell.
-* The master gate and the master feedback take the two clocks in opposite orders, and so do the slave gate and the slave feedback. One clock pair of each (XMNTM with XMPMB2 on clkn) can be one bent gate with a jog in the gap, and the other two halves keep their own contacts, one low and one high. Between the 0.36 um nfets and the 0.42 um pfets of these columns the gap is 1.47 um, and the low pad, the jog and the high pad need 1.435 um (0.14 to the n diffusion, 0.27 pad, 0.21, 0.15 jog, 0.21, 0.27 pad, 0.185 to the p diffusion). That fits only with pads 0.27 um tall, and so 0.33 um wide.
-* A pad 0.33 um wide on the feedback clock column stands 0.36 um from the gate of XMPMB1 (or XMPSB1) across the uncontacted node, where 0.45 um is needed (0.165 pad, 0.21 spacing, 0.075 gate). mfb and sfb each need 0.09 um more.
-* The pad of XMPSF must keep 0.34 um from the sb strap at the strip's end and 0.21 um of poly from XMPSB1, which needs 0.07 um more between them.
-* The input pins need their own corner. With the clkn strap pushed to the cell's left edge in the gap, CK1's pad clears it and IN's gate, and CLK and D can each be a vertical li1 strap over the rows at 0.85, 1.53 and 1.87 um, clear of a clkn track at 1.19 um.
+The reviewer's findings on the plan and the placement follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
 
-With the three additions the two-strip plan needs about 7.57 um, which is 17 sites. The kit's dfxtp_1 reaches 7.36 um with three strips because its p and n contacts of a node need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. Reaching 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do. Until the cell is drawn in this plan, the synchronisers are not drawn either (``project:stick_style``).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - state and coverage
+   * - P1
+     - medium
+     - The vertical stack of a split clock pair (low pad, bent-gate jog, high pad) needs 1.435 um of the 1.47 um between the 0.36 um nfets and 0.42 um pfets with pads 0.27 um tall, but one pad of the unbent pair may be 0.33 um tall and 0.27 um wide (1.465 um). In the slave the bent half must be XMNTS, because a low pad over the 0.42 um XMNTS leaves 1.41 um.
+     - Keep the clock devices at 0.36 um (n) and 0.42 um (p) under unbent pads.
+     - Taken into the placement rule of P4. No drawn cell yet.
+   * - P2
+     - medium
+     - An earlier count here gave 7.57 um for aligned rows. It left out the bent gate's own pad, the drops to the track rows and the runs from m to XMPMF, mb to XMPMB1, s to XMPSF and sb to XMPSB1, and it counted 0.07 um at XMPSF that an island rising between the strips makes unneeded. The sketch with all of them drawn spans 7.395 um.
+     - Quote the sketch.
+     - Fixed in the text above.
+   * - P3
+     - medium
+     - With the second strip as placed (clkp, CK2, VPWR, Q inverter, Q), sb cannot reach the output inverter's gate, because the clkp island blocks every li1 path and CK2's poly every poly path.
+     - Reverse the second strip and run the output gate's poly under the Q island to a pad on sb's island, at no cost in width (sketch).
+     - Open until the cell is drawn (``project:stick_style``).
+   * - P4
+     - high
+     - The 0.68 um rule alone let XMPMB1 stand 0.36 um from XMPMB2 (and XMPSB1 from XMPSB2), 0.15 um of poly from the split gate's pad where 0.21 um is needed, so ``make place`` reported 16 sites for a placement that cannot be wired.
+     - Keep half the pad, the poly spacing and half the gate between a split gate and the next gate across an uncontacted node (0.42 um from the rule numbers, 0.425 um with XMPMB1's own pad in the sketch).
+     - Fixed. tests/test_layout.py checks 0.42 um, and the flip-flop places in 17 sites.
+   * - P5
+     - low
+     - Every strapped contact is centred in its node, so dn stays 0.34 um from the input gate where 0.26 um is enough, 0.055 um lost.
+     - Apply the 0.68 um rule side by side, only toward a gate whose pad lies level with the strap.
+     - Open. It does not reach 16 sites alone.
+   * - P6
+     - high
+     - With diffusion shared between stage 1's slave inverter and stage 2's master gate, each device of that gate is fed through the diffusion of its own row, so no single contact serves both. A fault that removes one contact would fail LVS and not logic, as L2 found for dn.
+     - Break the strip there and feed stage 2's input island from stage1_q by a met1 link on a free row. The mcon on the island is the single contact.
+     - Fixed in the placement (tests/test_layout.py). rr_sync2_1 places in 27 sites and rr_sync3_1 in 38.
+   * - P7
+     - low
+     - In the sketch the master gate and slave feedback columns each carry a clkn and a clkp mcon at the same x, so the clock tracks must lie two rows apart (1.19 and 1.87 um). On adjacent rows those mcons stand 0.17 um apart against 0.19 um. The rows at 0.51, 0.85, 1.53 and 2.21 um remain for RESET_B.
+     - Put clkn on the row at 1.19 um and clkp on the row at 1.87 um.
+     - Open until the cell is drawn.
+   * - P8
+     - none
+     - With the clock tracks of the sketch, CLK and D have the rows at 0.85, 1.53 and 1.87 um and Q four rows (resolve_row/layout/pins.py on the sketch). With a RESET_B track across the whole cell at 0.85 or 1.53 um, CLK and D keep two rows only if their li1 reaches 1.955 um.
+     - Draw CLK and D up to the row at 1.87 um.
+     - The compiler's pin rule, once the cell is drawn.
+   * - P9
+     - none
+     - A C2MOS latch of five columns fits in 0.604 um a column by the same numbers, and rr_sync2_c2_1 comes to about 14.02 um (31 sites against 31), while the devices under unbent pads stay 0.36 um (n) and 0.42 um (p).
+     - Keep those sizes.
+     - A placement of rr_sync2_c2_1 when its schematic exists.
 
 Review of the characterisation flow
 -----------------------------------

@@ -251,3 +251,23 @@ def test_synchroniser_places_in_fewer_sites_than_its_chain(cell, stages):
     site = rules["template"]["site"]
     chain = stages * round(rules["template"]["kit_dfxtp_1_width"] / site) - 1
     assert placed(cell).placement.width / site < chain
+
+
+def test_split_gate_keeps_its_pad_clear_of_the_next_gate():
+    columns = placed("rr_dfxtp_tg_1").placement.columns
+    # pad half 0.135, poly spacing 0.21, gate half 0.075, across the uncontacted feedback node
+    assert columns["XMPMB1"] - columns["XMPMB2"] == pytest.approx(0.42, abs=1e-9)
+    assert columns["XMPSB1"] - columns["XMPSB2"] == pytest.approx(0.42, abs=1e-9)
+
+
+def test_uncontacted_node_between_whole_gates_keeps_the_poly_spacing():
+    stick = placed("rr_dfxtp_tg_1").stick
+    stick.joins = "met1"
+    columns = Compiler(stick, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").place().placement.columns
+    assert columns["XMPMB1"] - columns["XMPMB2"] == pytest.approx(0.36, abs=1e-9)
+
+
+def test_later_stage_starts_at_its_own_island():
+    compiled = placed("rr_sync2_1")
+    assert len(compiled.stick.strips) == 3
+    assert compiled.stick.strips[1][0].key == "stage1_q_in"

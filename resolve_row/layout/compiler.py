@@ -198,6 +198,26 @@ class Compiler:
                     span = max(span, self.rule("diff_past_poly") + self.rule("poly_diff_spacing"))
         return max(span, self.strap_span(strip, index)) + self.units(node.extra)
 
+    def pad_span(self, strip, index):
+        """Least span of an uncontacted node beside a split gate, whose pads keep clear of the next gate.
+
+        A split gate has a pad for each half, and a pad stands half its poly
+        (licon plus enclosure) beside the gate's centre line.
+        """
+        node = strip[index]
+        if index in (0, len(strip) - 1) or self.contacted(node, "p") or self.contacted(node, "n"):
+            return 0
+        left, right = strip[index - 1], strip[index + 1]
+        if not any(self.split(gate) for gate in (left, right)):
+            return 0
+        pad = self.rule("licon_size") // 2 + self.rule("poly_licon_enclosure")
+        lengths = [self.units(self.devices[gate.p or gate.n]["l"]) for gate in (left, right)]
+        return pad + self.rule("poly_spacing") - min(lengths) // 2
+
+    def split(self, gate):
+        """A column whose p and n gates are driven by different nets."""
+        return bool(gate.p and gate.n and self.devices[gate.p]["g"] != self.devices[gate.n]["g"])
+
     def strapped(self, node):
         """A node whose p and n contacts are joined by its own li1 strap across the gap."""
         return (node.p == node.n and node.p not in RAILS
@@ -211,8 +231,10 @@ class Compiler:
         between the two node contacts.
         """
         node = strip[index]
-        if self.stick.joins != "li" or not self.strapped(node):
+        if self.stick.joins != "li":
             return 0
+        if not self.strapped(node):
+            return self.pad_span(strip, index)
         reach = self.rule("li_width") + self.rule("li_spacing")
         span = 0
         for step in (-1, 1):

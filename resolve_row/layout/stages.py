@@ -48,13 +48,18 @@ def clock_and_output():
 def chain(name, outputs):
     """Columns of a cell of stages in the kit's layer plan, without wires.
 
-    One clock buffer serves every stage, and each later stage's master gate
-    shares its diffusion with the previous stage's slave node.
+    One clock buffer serves every stage. Each later stage starts a strip of
+    its own at an island of the previous stage's slave node, which a met1
+    link reaches through exactly one contact.
     """
     stick = Stick(name, joins="li")
     suffixes = [""] if len(outputs) == 1 else [str(number) for number in range(1, len(outputs) + 1)]
     items = clock_and_input()
-    for suffix, out in zip(suffixes, outputs):
+    for number, (suffix, out) in enumerate(zip(suffixes, outputs)):
+        if number:
+            # a later stage starts its own strip, so that its input island takes the one contact
+            stick.strip(*items)
+            items = [node(outputs[number - 1], name=f"{outputs[number - 1]}_in")]
         items += stage(suffix, out)
     stick.strip(*items)
     stick.strip(*clock_and_output())
