@@ -242,9 +242,9 @@ The layer plan carries the two clock phases on met1 tracks and joins the p and n
      - 38
      - 47 (three dfxtp_1 less one)
 
-Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. A reviewer who had no part in the plan drew the whole flip-flop in it by hand, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do, and the cell is not yet drawn in this plan (``project:stick_style``).
+Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. For the review of the plan, the whole flip-flop was drawn in it as a sketch outside the compiler, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do, and the cell is not yet drawn in this plan (``project:stick_style``).
 
-The reviewer's findings on the plan and the placement follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
+The findings of that review, made without any part in the plan, follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
 
 .. list-table::
    :header-rows: 1
