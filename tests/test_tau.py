@@ -457,3 +457,38 @@ def test_record_lists_a_search_without_straddle():
     assert result["missing"] == ["slave loop by ic: the bracket does not straddle the boundary"]
     assert result["loops"]["slave"]["tau_ps"] == pytest.approx(60.0, rel=1e-6)
     assert result["agree_pct"] is None
+
+
+# divergence about the balanced state
+
+def test_divergence_starts_on_the_line_through_the_balance():
+    lines = bench.states(FLOP, CORNER, "ic", "master", (0.79, 0.76))
+    assert "alterparam level_m = 0.03" in lines
+    for node in ("mb", "s", "sb"):
+        assert f"alterparam level_{node} = 0" in lines
+    for node in ("m", "mb", "s", "sb"):
+        assert f"alterparam free_{node} = 1" in lines
+
+
+def test_divergence_of_the_slave_keeps_the_master_at_its_levels():
+    lines = bench.states(FLOP, CORNER, "ic", "slave", (0.80, 0.76))
+    assert "alterparam level_s = 0.04" in lines and "alterparam free_m = 0" in lines
+    assert f"alterparam level_m = {CORNER.vdd:g}" in lines
+
+
+def test_divergence_without_a_balance_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(SimulationError, match="needs its balanced state"):
+        bench.tau_deck(bench.flop("rr_dfxtp_tg_1", netlist), CORNER, searches=(("ic", "slave"),),
+                       balance={"master": (0.79, 0.76)})
+
+
+def test_divergence_bracket_is_centred_on_the_balance(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    deck = bench.tau_deck(bench.flop("rr_dfxtp_tg_1", netlist), CORNER, searches=(("ic", "master"),),
+                          balance={"master": (0.79, 0.76)})
+    low = float(next(line for line in deck if line.startswith("let lo_ic_master")).split("=")[1])
+    high = float(next(line for line in deck if line.startswith("let hi_ic_master")).split("=")[1])
+    assert (low, high) == pytest.approx((0.76 - bench.BALANCE_BRACKET, 0.76 + bench.BALANCE_BRACKET), abs=1e-12)

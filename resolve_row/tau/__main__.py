@@ -7,7 +7,7 @@ from pathlib import Path
 
 from resolve_row.char import spice
 from resolve_row.char.spice import SimulationError
-from resolve_row.tau import bench, fit
+from resolve_row.tau import bench, fit, hand
 from resolve_row.tau.fit import FitError
 
 LOOPS = ("master", "slave")
@@ -35,7 +35,7 @@ def window(points, tau):
     return math.exp(centre + time / tau)
 
 
-def record(cell, corner, found, cpu):
+def record(cell, corner, found, cpu, balance=None):
     """The tau figures of one flip-flop at one corner, from the points of every search.
 
     A method whose points hold no deep region is kept with its reason under
@@ -72,6 +72,8 @@ def record(cell, corner, found, cpu):
         if not fitted:
             raise SimulationError(f"{where}: {loop} loop has no fit by either method")
         entry["tau_ps"] = sum(fitted) / len(fitted)
+        if balance:
+            entry["balance_v"] = list(balance[loop])
         entry["agree_pct"] = fit.disagreement(*fitted) if len(fitted) == 2 else None
         loops[loop] = entry
 
@@ -100,10 +102,13 @@ def record(cell, corner, found, cpu):
 
 
 def measure(cell, corner, run_dir, header_file=None):
-    deck = "\n".join(bench.tau_deck(cell, corner, header_file))
+    # the divergence searches start about each loop's balanced state, which the hand calculation finds
+    loops = hand.hand_tau(cell, corner, Path(run_dir) / "balance", header_file)
+    balance = {loop: loops[loop]["balance_v"] for loop in LOOPS}
+    deck = "\n".join(bench.tau_deck(cell, corner, header_file, balance=balance))
     values, cpu = spice.run(deck, run_dir, "tau", may_fail=("tout",))
     found = bench.read(values, cell, f"{run_dir}/tau.sp")
-    return record(cell, corner, found, cpu)
+    return record(cell, corner, found, cpu + loops["cpu_seconds"], balance)
 
 
 def kit_figure(path, corner):

@@ -45,6 +45,14 @@ SLAVE_HIGH = {"tt": 0.18e-9, "ss": 0.36e-9}
 WINDOW = {"tt": 2.0e-9, "ss": 6.0e-9}
 DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
 LEVEL_BRACKET = (0.0, 1.0)
+
+# The divergence starts the loop's second node at x and its latch node at x plus their offset
+# at the balanced state, so that the line through the starting states passes through that
+# state. It crosses the separatrix again near either rail, which is why x keeps within this
+# much of the balance: on rr_dfxtp_tg_1 drawn in the kit's layer plan, with every node at x
+# over the whole supply, the master's boundary came out at 1.31 V against a balance of 0.79 V
+# at tt and its decades scattered from 60 to 81 ps.
+BALANCE_BRACKET = 0.04
 EDGE = 0.4e-9
 
 # time after the clock edge, the falling edge or the release by which every gate of the loop
@@ -212,8 +220,12 @@ def clock_wave(corner, kind, loop, stop):
     return "alter @vclk[pwl] = [ " + " ".join(f"{number(time)} {value:g}" for time, value in points) + " ]"
 
 
-def states(cell, corner, kind, loop):
-    """.ic parameters: the tested loop starts at x, the rest at the levels that D low and Q low give."""
+def states(cell, corner, kind, loop, balance=None):
+    """.ic parameters: the tested loop starts at x, the rest at the levels that D low and Q low give.
+
+    For the divergence the latch node starts at x plus its offset from the
+    other node at the balanced state (balance, the two node voltages).
+    """
     vdd = corner.vdd
     m, mb, s, sb = loop_nodes(cell)
     levels = {m: vdd, mb: 0.0, s: 0.0, sb: vdd}
@@ -221,9 +233,12 @@ def states(cell, corner, kind, loop):
     if kind == "ic":
         # with CLK high the slave gate joins mb to s, so the slave starts at x too
         free = {m, mb, s, sb} if loop == "master" else {s, sb}
+        latch, other = balance
+        levels.update({node: 0.0 for node in free})
+        levels[cell.loops[loop][0]] = latch - other
     lines = []
     for node in loop_nodes(cell):
-        lines.append(f"alterparam level_{node} = {0 if node in free else levels[node]:g}")
+        lines.append(f"alterparam level_{node} = {levels[node]:.6g}")
         lines.append(f"alterparam free_{node} = {1 if node in free else 0}")
     return lines
 
@@ -282,8 +297,12 @@ def point_run(transient, loop, settled, margin, vdd):
     ]
 
 
-def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
-    """Every search and fit point of both methods and both loops, in one ngspice process."""
+def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, balance=None):
+    """Every search and fit point of both methods and both loops, in one ngspice process.
+
+    balance gives the two node voltages of each loop at its balanced state,
+    which the divergence searches start from.
+    """
     vdd = corner.vdd
     window = process(corner, WINDOW, "tau window")
     data_low, data_high = process(corner, DATA_BRACKET, "data bracket")
@@ -315,7 +334,10 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
                     f"let {name}_q = (tout gt 0) * (tout - {number(EDGE)}) - (tout le 0)",
                 ]
         else:
-            low, high, prefix = level_low, level_high, "v"
+            if not balance or loop not in balance:
+                raise SimulationError(f"the divergence of the {loop} loop needs its balanced state")
+            centre = balance[loop][1]
+            low, high, prefix = centre - BALANCE_BRACKET, centre + BALANCE_BRACKET, "v"
             stop = window
             settled = process(corner, SETTLED_AFTER, "settling time")
             timed += [f"meas tran tq when spread={RESOLVED * vdd:g} rise=last", "let time_ = tq"]
@@ -326,7 +348,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES):
 
         # reset undoes alter, so the clock is set again after every reset
         clock = clock_wave(corner, kind, loop, stop)
-        control += states(cell, corner, kind, loop)
+        control += states(cell, corner, kind, loop, balance.get(loop) if kind == "ic" else None)
         if kind == "ic":
             # data stays low for the whole window
             setup = [*split(prefix, first, second), "reset", clock, "alter vlead dc = -1e3"]

@@ -141,13 +141,13 @@ def loop_control(flop, corner, loop):
     return lines + ["end"]
 
 
-def deck(flop, corner, copy):
+def deck(flop, corner, copy, header_file=None):
     vdd = corner.vdd
     nodes = {"CLK": "clk", "D": "0", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q"}
     loop_nodes = bench.loop_nodes(flop)
     lines = [
         f"* hand tau of {flop.name} at {corner.name}: balance, transconductances and capacitances of each loop",
-        *spice.header(corner),
+        *(spice.header(corner) if header_file is None else [f".include {header_file}"]),
         f".include {copy}",
         f"xdut {' '.join(nodes[port] for port in bench.PORTS)} {' '.join(loop_nodes)} {flop.name}",
         f"vvdd vdd 0 {vdd:g}",
@@ -197,13 +197,13 @@ def read_loop(values, loop, corner):
     }
 
 
-def hand_tau(flop, corner, run_dir):
+def hand_tau(flop, corner, run_dir, header_file=None):
     """Hand tau of the master and slave loops of a flip-flop, from one ngspice run."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / f"{flop.name}.loops.spice"
     copy.write_text(loop_netlist(flop))
-    values, cpu = spice.run("\n".join(deck(flop, corner, copy)), run_dir, "hand")
+    values, cpu = spice.run("\n".join(deck(flop, corner, copy, header_file)), run_dir, "hand")
     return {
         "master": read_loop(values, "master", corner),
         "slave": read_loop(values, "slave", corner),
