@@ -244,6 +244,11 @@ The layer plan carries the two clock phases on met1 tracks and joins the p and n
 
 Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. For the review of the plan, the whole flip-flop was drawn in it as a sketch outside the compiler, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do, and the cell is not yet drawn in this plan (``project:stick_style``).
 
+The compiler now draws the flip-flop in this plan from the sketch's scheme (cells/rr_dfxtp_tg_1/layout_plan.py, with the stage in resolve_row/layout/stages.py): clkn on the met1 row at 1.19 um and clkp at 1.87 um, one bent clkp gate in each latch, the islands and li1 runs of the sketch, and CLK, D and Q with three or more access rows each by the compiler's own pin rule. It is 17 sites, the same as the drawn cell. In a copy of the tree where it replaced the drawn cell, ``signoff run signoff/resolve_row.toml`` passed drc, abutment, lvs, pex, lef, original, logic, liberty and faults. Two checks failed there, so the drawn cell keeps the older style for now (``project:layer_plan_cell``):
+
+* arcs, on one item: the minimum pulse width of CLK low at ss_100C_1v60, 368.1 ps in the table, where ngspice still found the cell failing at 386.5 ps;
+* tau_agree_dfxtp_tg at tt_025C_1v80, because the master's bisection slope had no three decades that agree (39.1, 77.3 and 63.7 ps a unit of ln, with ngspice's own sparse solver). With KLU, as sign-off runs ngspice, one bisection trial stopped 49 ps in with "timestep too small" at a VGND piece of the output inverter for every tolerance tried.
+
 The findings of that review, made without any part in the plan, follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
 
 .. list-table::

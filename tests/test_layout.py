@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from resolve_row.layout import Compiler, LayoutError, Pin, Stick, Via, Wire, gate, magic, node
+from resolve_row.layout import Box, Compiler, LayoutError, Pin, Stick, Via, Wire, gate, magic, node
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -253,17 +253,26 @@ def test_synchroniser_places_in_fewer_sites_than_its_chain(cell, stages):
     assert placed(cell).placement.width / site < chain
 
 
+def without_extras(cell, joins="li"):
+    """Columns placed by the compiler's own rules, without the stick's widening of single nodes."""
+    stick = placed(cell).stick
+    stick.joins = joins
+    for strip in stick.strips:
+        for item in strip:
+            if hasattr(item, "extra"):
+                item.extra = 0.0
+    return Compiler(stick, ROOT / "cells" / cell / f"{cell}.cdl").place().placement
+
+
 def test_split_gate_keeps_its_pad_clear_of_the_next_gate():
-    columns = placed("rr_dfxtp_tg_1").placement.columns
+    columns = without_extras("rr_dfxtp_tg_1").columns
     # pad half 0.135, poly spacing 0.21, gate half 0.075, across the uncontacted feedback node
     assert columns["XMPMB1"] - columns["XMPMB2"] == pytest.approx(0.42, abs=1e-9)
     assert columns["XMPSB1"] - columns["XMPSB2"] == pytest.approx(0.42, abs=1e-9)
 
 
 def test_uncontacted_node_between_whole_gates_keeps_the_poly_spacing():
-    stick = placed("rr_dfxtp_tg_1").stick
-    stick.joins = "met1"
-    columns = Compiler(stick, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").place().placement.columns
+    columns = without_extras("rr_dfxtp_tg_1", joins="met1").columns
     assert columns["XMPMB1"] - columns["XMPMB2"] == pytest.approx(0.36, abs=1e-9)
 
 
@@ -271,3 +280,46 @@ def test_later_stage_starts_at_its_own_island():
     compiled = placed("rr_sync2_1")
     assert len(compiled.stick.strips) == 3
     assert compiled.stick.strips[1][0].key == "stage1_q_in"
+
+
+# the flip-flop drawn in the kit's layer plan
+
+def drawn_plan():
+    spec = importlib.util.spec_from_file_location("plan_flop", ROOT / "cells" / "rr_dfxtp_tg_1" / "layout_plan.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.STICK
+
+
+def test_layer_plan_flop_compiles_in_17_sites_with_pin_access():
+    compiled = Compiler(drawn_plan(), ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").compile()
+    assert round(compiled.placement.width / 0.46) == 17
+    nets = {shape.net for shape in compiled.shapes if shape.layer == "met1"}
+    assert {"clkn", "clkp"} <= nets and not nets & {"m", "mb", "s", "sb", "dn"}
+
+
+def test_bent_gate_half_is_plain_poly():
+    compiled = Compiler(drawn_plan(), ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").compile()
+    assert "XMNMB2" not in compiled.placement.poly_contacts
+    assert "XMPMB2" in compiled.placement.poly_contacts
+
+
+def test_li_pad_short_of_its_contact_fails():
+    stick = inverter()
+    stick.strips[0][1].contacts[0].li = (1.19, 1.40)
+    with pytest.raises(LayoutError, match="does not cover its contact"):
+        compile_stick(stick)
+
+
+def test_unknown_pad_shape_fails():
+    stick = inverter()
+    stick.strips[0][1].contacts[0].pad = "round"
+    with pytest.raises(LayoutError, match="no poly pad shape round"):
+        compile_stick(stick)
+
+
+def test_empty_box_fails():
+    def routes(place):
+        return [Box("Q", "li", 1.0, 1.0, 1.0, 1.2)]
+    with pytest.raises(LayoutError, match="an empty li box of Q"):
+        compile_stick(inverter(routes=routes))

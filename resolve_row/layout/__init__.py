@@ -1,5 +1,5 @@
 from resolve_row.layout.compiler import Compiler, LayoutError
 from resolve_row.layout import magic
-from resolve_row.layout.stick import Pin, Stick, Via, Wire, gate, node
+from resolve_row.layout.stick import Box, Pin, Stick, Via, Wire, gate, node, pad
 
-__all__ = ["Compiler", "LayoutError", "Pin", "Stick", "Via", "Wire", "gate", "magic", "node"]
+__all__ = ["Box", "Compiler", "LayoutError", "Pin", "Stick", "Via", "Wire", "gate", "magic", "node", "pad"]

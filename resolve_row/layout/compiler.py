@@ -5,7 +5,7 @@ import klayout.db as kdb
 
 from resolve_row import cdl, template
 from resolve_row.layout.geometry import Rect
-from resolve_row.layout.stick import Gate, Node, Pin, Via, Wire
+from resolve_row.layout.stick import Box, Gate, Node, Pin, Via, Wire
 
 RAILS = {"VPWR": "p", "VGND": "n"}
 PORT_CLASS = {
@@ -423,13 +423,30 @@ class Compiler:
                     if net is None:
                         raise LayoutError(f"{self.stick.name}: a poly contact names the empty "
                                           f"{contact.half} half of a column")
+                    if contact.pad not in ("tall", "wide", "stub"):
+                        raise LayoutError(f"{self.stick.name}: no poly pad shape {contact.pad}")
+                    if contact.pad == "stub":
+                        # the half ends in plain poly, for a bent gate that a poly wire continues
+                        reach = self.rule("poly_width") // 2
+                        for half in halves:
+                            contacts[half] = (cx, cy, reach)
+                        continue
+                    pad_x, pad_y = (half_x, half_y) if contact.pad == "tall" else (half_y, half_x)
                     for half in halves:
-                        contacts[half] = (cx, cy)
+                        contacts[half] = (cx, cy, pad_y)
                     licon = Rect(cx - size // 2, cy - size // 2, cx + size // 2, cy + size // 2)
                     self.add("polycont", licon, net)
                     self.add("licon_poly", licon, net)
-                    self.add("poly", Rect(cx - half_x, cy - half_y, cx + half_x, cy + half_y), net)
-                    self.add("li", Rect(cx - li_x, cy - size // 2, cx + li_x, cy + size // 2), net)
+                    self.add("poly", Rect(cx - pad_x, cy - pad_y, cx + pad_x, cy + pad_y), net)
+                    if contact.li is None:
+                        self.add("li", Rect(cx - li_x, cy - size // 2, cx + li_x, cy + size // 2), net)
+                    else:
+                        low, high = (self.units(value) for value in contact.li)
+                        if low > cy - size // 2 - self.rule("li_licon_enclosure_end") or \
+                                high < cy + size // 2 + self.rule("li_licon_enclosure_end"):
+                            raise LayoutError(f"{self.stick.name}: the li1 pad of {net} at "
+                                              f"{self.um(cx)}, {self.um(cy)} does not cover its contact")
+                        self.add("li", Rect(cx - size // 2, low, cx + size // 2, high), net)
                     for half in halves:
                         device = item.p if half == "p" else item.n
                         if device:
@@ -443,10 +460,10 @@ class Compiler:
                     if device and half not in contacts:
                         raise LayoutError(f"{self.stick.name}: the gate of {device} has no poly contact")
                 if item.n:
-                    n_top = contacts["n"][1] + half_y
+                    n_top = contacts["n"][1] + contacts["n"][2]
                     self.add("poly", Rect(x0, ny1, x1, max(n_top, ny1 + 1)), gate_n)
                 if item.p:
-                    p_bottom = contacts["p"][1] - half_y
+                    p_bottom = contacts["p"][1] - contacts["p"][2]
                     self.add("poly", Rect(x0, min(p_bottom, py0 - 1), x1, py0), gate_p)
 
     def draw_rails(self):
@@ -484,6 +501,9 @@ class Compiler:
         """
         band = self.hints["NPC"][0]
         grow = self.rule("npc_polycont_enclosure")
+        if self.stick.joins == "li":
+            self.merge_npc(band, grow)
+            return
         for shape in (s for s in self.shapes if s.layer == "licon_poly"):
             area = shape.rect.grow(grow)
             if area.y0 >= band.y1:
@@ -491,9 +511,25 @@ class Compiler:
             elif area.y1 <= band.y0:
                 self.hints["NPC"].append(Rect(area.x0, area.y1 - grow, area.x1, band.y0 + grow))
 
+    def merge_npc(self, band, grow):
+        """Hints for the band and every poly contact's npc, with each gap under npc.2 filled.
+
+        Pads of the layer plan stand on several levels, and the npc of one can
+        come closer than 0.27 um to the npc or hint of the next.
+        """
+        npc = region([band] + [s.rect.grow(grow) for s in self.shapes if s.layer == "licon_poly"])
+        half = self.rule("npc_spacing") // 2
+        npc = npc.sized(half).sized(-half)
+        rects = []
+        for piece in npc.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+            box = piece.bbox()
+            rects.append(Rect(box.left, box.bottom, box.right, box.top))
+        self.hints["NPC"] = sorted(rects)
+
     def draw_route(self, item):
         if isinstance(item, Wire):
-            half = {"li": self.rule("li_width") // 2, "met1": self.rule("met1_width") // 2}
+            half = {"li": self.rule("li_width") // 2, "met1": self.rule("met1_width") // 2,
+                    "poly": self.rule("poly_width") // 2}
             if item.layer not in half:
                 raise LayoutError(f"{self.stick.name}: no routing layer {item.layer}")
             points = [(self.units(x), self.units(y)) for x, y in item.points]
@@ -506,6 +542,13 @@ class Compiler:
                 h = half[item.layer] if item.width is None else self.units(item.width) // 2
                 self.add(item.layer, Rect(min(ax, bx) - h, min(ay, by) - h,
                                           max(ax, bx) + h, max(ay, by) + h), item.net)
+        elif isinstance(item, Box):
+            if item.layer not in ("poly", "li", "met1"):
+                raise LayoutError(f"{self.stick.name}: no routing layer {item.layer}")
+            x0, y0, x1, y1 = (self.units(value) for value in (item.x0, item.y0, item.x1, item.y1))
+            if x0 >= x1 or y0 >= y1:
+                raise LayoutError(f"{self.stick.name}: an empty {item.layer} box of {item.net}")
+            self.add(item.layer, Rect(x0, y0, x1, y1), item.net)
         elif isinstance(item, Via):
             x, y = self.units(item.x), self.units(item.y)
             size = self.rule("mcon_size") // 2

@@ -26,6 +26,8 @@ class PolyContact:
     half: str
     y: float
     dx: float = 0.0
+    pad: str = "tall"
+    li: tuple | None = None
 
 
 def node(p, n=None, contact=True, extra=0.0, name=None):
@@ -36,8 +38,14 @@ def node(p, n=None, contact=True, extra=0.0, name=None):
 
 
 def gate(p, n, *contacts):
-    """A gate column. Each contact is (half, y) or (half, y, dx); half is 'p', 'n' or 'pn'."""
-    return Gate(p, n, [PolyContact(*c) for c in contacts])
+    """A gate column. Each contact is (half, y), (half, y, dx) or a PolyContact; half is 'p', 'n' or 'pn'."""
+    return Gate(p, n, [c if isinstance(c, PolyContact) else PolyContact(*c) for c in contacts])
+
+
+def pad(half, y, dx=0.0, shape="tall", li=None):
+    """A poly contact whose poly is 'tall' (0.27 x 0.33 um about a licon) or 'wide' (0.33 x 0.27), with an
+    li1 pad from li[0] to li[1] in y; shape 'stub' takes the half's poly to y without a contact."""
+    return PolyContact(half, y, dx, shape, li)
 
 
 @dataclass
@@ -46,6 +54,16 @@ class Wire:
     layer: str
     points: list
     width: float | None = None
+
+
+@dataclass
+class Box:
+    net: str
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
 
 
 @dataclass
