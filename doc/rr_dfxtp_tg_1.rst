@@ -310,22 +310,22 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
      - 82.2
-     - 77.7
+     - 77.4
      - 69.3
-     - 73.8
-     - 80.0 (master)
-     - 75.5
-     - 1.07
+     - 73.0
+     - 79.8 (master)
+     - 75.2
+     - 1.06
      - 1.13
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
      - 75.7
-     - 71.5
+     - 71.0
      - 68.8
-     - 68.1
-     - 73.6 (master)
-     - 70.9
+     - 68.2
+     - 73.3 (master)
+     - 70.8
      - 1.00
      - 1.04
      - 20.02
@@ -334,19 +334,19 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - 233.2
      - 239.8
      - 235.9
-     - 249.4
-     - 242.6 (slave)
-     - 239.5
+     - 247.1
+     - 241.5 (slave)
+     - 239.0
      - 1.37
      - 1.39
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
      - no fit
-     - 168.0
+     - 167.9
      - 177.2
-     - 184.7
-     - 181.0 (slave)
+     - 185.1
+     - 181.2 (slave)
      - 174.3
      - 1.00
      - 1.04
