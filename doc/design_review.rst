@@ -388,6 +388,9 @@ The findings were then taken up as follows. Figures are those of ``make`` and ``
    * - C6
      - Fixed. Q carries max_transition 1.5 ns and max_capacitance where the slower edge at the fastest clock reaches 1.5 ns, interpolated between grid points.
      - tests/test_char.py
+   * - C7
+     - Found later, when the flip-flop drawn in the layer plan failed signoff's arcs on the low pulse of CLK at ss (368.1 ps in its table, a failure at 386.5 ps in ngspice from CLK=1 D=0 Q=1). The pulse searches moved Q from 0 to 1 only. They now run for D rising and for D falling and keep the wider pulse. The drawn cell's low pulse rose from 383.8 to 448.8 ps at ss and from 235.4 to 245.2 ps at tt, and the layer-plan cell's from 368.1 to 432.8 ps at ss, in the runs of ``make`` on the tree that carries this table and on its copy.
+     - tests/test_char.py, signoff arcs
 
 
 Review of the tau measurement

@@ -272,8 +272,8 @@ The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 character
      - 179.6
      - 300.5
    * - CLK low pulse (ps), same slew
-     - 235.4
-     - 383.8
+     - 245.2
+     - 448.8
    * - CLK capacitance (fF)
      - 1.90
      - 1.85

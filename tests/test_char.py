@@ -672,6 +672,22 @@ def test_read_pulses(pulse_searches, widths):
         assert found[level] == pytest.approx(widths[level])
 
 
+@pytest.mark.parametrize("wider", ["r", "f"])
+def test_pulse_takes_the_wider_of_the_two_data_edges(pulse_searches, wider):
+    values = pulse_values(pulse_searches, WIDTHS)
+    for name, level, i in pulse_searches:
+        if name[2] == wider:
+            values[name] = (WIDTHS[level][i] + 0.05) * 1e-9
+    found = timing.read_pulses(listed(values), pulse_searches, "pulses")
+    for level in WIDTHS:
+        assert found[level] == pytest.approx([width + 0.05 for width in WIDTHS[level]])
+
+
+def test_pulse_searches_cover_both_data_edges(pulse_searches):
+    names = {name for name, _, _ in pulse_searches}
+    assert {"whr0", "whf0", "wlr1", "wlf1"} <= names and len(names) == 4 * len(timing.PULSE_SLEWS)
+
+
 def test_narrowest_pulse_that_passes(pulse_searches):
     narrowest = [name for name, level, i in pulse_searches if (level, i) == ("low", 1)]
     found = timing.read_pulses(listed(pulse_values(pulse_searches, WIDTHS, narrowest)), pulse_searches, "pulses")

@@ -404,7 +404,11 @@ def pulse_bracket(slew, scale):
 
 
 def pulse_deck(cell, corner):
-    """Least high and low CLK pulse that still moves Q within the push-out."""
+    """Least high and low CLK pulse that still moves Q within the push-out, for D rising and falling.
+
+    The two data edges leave the latches in opposite states, and either can
+    need the wider pulse.
+    """
     deck = Deck(cell, corner, "pulse width search")
     clock, data, out = cell.clock.lower(), cell.data.lower(), cell.output.lower()
     vdd = deck.vdd
@@ -415,45 +419,48 @@ def pulse_deck(cell, corner):
         low, high = pulse_bracket(slew, deck.scale)
         first = 0.05 + half
         for level in ("high", "low"):
-            name = f"w{level[0]}{i}"
-            if level == "high":
-                # D rises while CLK is low, then a high pulse of width x must carry it to Q
-                clock_fall = first + full + 0.3 * deck.scale
-                edge = clock_fall + full + 0.3 * deck.scale
-                deck.control.append(Timeline(vdd, 0).edge(clock_fall + half + 0.1, 0.01, 1).alter(f"v{data}"))
-                body = [
-                    f"let t2 = {number(edge * 1e-9)} + x - {number(half * 1e-9)}",
-                    f"let t3 = {number(edge * 1e-9)} + x + {number(half * 1e-9)}",
-                    f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
-                    f" {number((clock_fall - half) * 1e-9)} {vdd:g} {number((clock_fall + half) * 1e-9)} 0"
-                    f" {number((edge - half) * 1e-9)} 0 {number((edge + half) * 1e-9)} {vdd:g} $&t2 {vdd:g} $&t3 0 1000 0 ]",
-                ]
-                measured = edge
-            else:
-                # D rises while CLK is high, then a low pulse of width x must let the master take it
-                fall = first + full + 0.3 * deck.scale
-                deck.control.append(Timeline(vdd, 0).edge(first + half + 0.1, 0.01, 1).alter(f"v{data}"))
-                body = [
-                    f"let t2 = {number(fall * 1e-9)} + x - {number(half * 1e-9)}",
-                    f"let t3 = {number(fall * 1e-9)} + x + {number(half * 1e-9)}",
-                    f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
-                    f" {number((fall - half) * 1e-9)} {vdd:g} {number((fall + half) * 1e-9)} 0 $&t2 0 $&t3 {vdd:g} 1000 {vdd:g} ]",
-                ]
-                measured = None
-            deck.control.append("alter cload = 1e-15")
-            stop = (measured if measured is not None else fall) + high + half + deck.scale * 0.8
-            body.append(f"tran {number(min(0.01, stop / 400) * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 1e-10")
-            if measured is not None:
-                body += trial_score(name, 1, measured - half, measured, stop, out, vdd, "rise")
-            else:
-                # the delay counts from the rising edge that ends the pulse
-                body += trial_score(name, 1, fall, f"t2 + {number(half * 1e-9)}", stop, out, vdd, "rise")
-            deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
-            searches.append((name, level, i))
+            for edge_of_d in ("rise", "fall"):
+                name = f"w{level[0]}{edge_of_d[0]}{i}"
+                start, end = (0, 1) if edge_of_d == "rise" else (1, 0)
+                if level == "high":
+                    # D changes while CLK is low, then a high pulse of width x must carry it to Q
+                    clock_fall = first + full + 0.3 * deck.scale
+                    edge = clock_fall + full + 0.3 * deck.scale
+                    deck.control.append(Timeline(vdd, start).edge(clock_fall + half + 0.1, 0.01, end).alter(f"v{data}"))
+                    body = [
+                        f"let t2 = {number(edge * 1e-9)} + x - {number(half * 1e-9)}",
+                        f"let t3 = {number(edge * 1e-9)} + x + {number(half * 1e-9)}",
+                        f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
+                        f" {number((clock_fall - half) * 1e-9)} {vdd:g} {number((clock_fall + half) * 1e-9)} 0"
+                        f" {number((edge - half) * 1e-9)} 0 {number((edge + half) * 1e-9)} {vdd:g} $&t2 {vdd:g} $&t3 0 1000 0 ]",
+                    ]
+                    measured = edge
+                else:
+                    # D changes while CLK is high, then a low pulse of width x must let the master take it
+                    fall = first + full + 0.3 * deck.scale
+                    deck.control.append(Timeline(vdd, start).edge(first + half + 0.1, 0.01, end).alter(f"v{data}"))
+                    body = [
+                        f"let t2 = {number(fall * 1e-9)} + x - {number(half * 1e-9)}",
+                        f"let t3 = {number(fall * 1e-9)} + x + {number(half * 1e-9)}",
+                        f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
+                        f" {number((fall - half) * 1e-9)} {vdd:g} {number((fall + half) * 1e-9)} 0 $&t2 0 $&t3 {vdd:g} 1000 {vdd:g} ]",
+                    ]
+                    measured = None
+                deck.control.append("alter cload = 1e-15")
+                stop = (measured if measured is not None else fall) + high + half + deck.scale * 0.8
+                body.append(f"tran {number(min(0.01, stop / 400) * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 1e-10")
+                if measured is not None:
+                    body += trial_score(name, end, measured - half, measured, stop, out, vdd, edge_of_d)
+                else:
+                    # the delay counts from the rising edge that ends the pulse
+                    body += trial_score(name, end, fall, f"t2 + {number(half * 1e-9)}", stop, out, vdd, edge_of_d)
+                deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
+                searches.append((name, level, i))
     return deck, searches
 
 
 def read_pulses(values, searches, where):
+    """The wider pulse of the two data edges, for each level and slew."""
     widths = {"high": [None] * len(PULSE_SLEWS), "low": [None] * len(PULSE_SLEWS)}
     for name, level, i in searches:
         delay = spice.require(values, [f"d0_{name}"], where)[f"d0_{name}"]
@@ -462,9 +469,10 @@ def read_pulses(values, searches, where):
         narrowest = spice.require(values, [f"pass_lo_{name}"], where)[f"pass_lo_{name}"]
         if narrowest == 1:
             # the narrowest pulse this ramp can make still works
-            widths[level][i] = pulse_bracket(PULSE_SLEWS[i], 1.0)[0]
+            width = pulse_bracket(PULSE_SLEWS[i], 1.0)[0]
         else:
-            widths[level][i] = search.result(values, name, where) * 1e9
+            width = search.result(values, name, where) * 1e9
+        widths[level][i] = width if widths[level][i] is None else max(widths[level][i], width)
     return widths
 
 

@@ -66,7 +66,7 @@ module rr_dfxtp_tg_1 (
         $setuphold(posedge CLK, posedge D, 0.1081847644, -0.05114451251, notifier);
         $setuphold(posedge CLK, negedge D, 0.1374711977, -0.05467898406, notifier);
         $width(posedge CLK, 0.1796020823, 0, clock_notifier);
-        $width(negedge CLK, 0.2353880711, 0, clock_notifier);
+        $width(negedge CLK, 0.2452311403, 0, clock_notifier);
     endspecify
 
 endmodule
