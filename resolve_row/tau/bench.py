@@ -67,13 +67,16 @@ TANH_SLEW = 2 * math.atanh(0.6)
 # from one trial to the next. The divergence runs need a hundredth of tau: with a fiftieth, their
 # deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, decade by
 # decade in ps a unit of ln(offset), 5 ps read 237, 229, 192 and 39, 2 ps read 238, 237, 242 and
-# 249). The bisection runs take a fifteenth to an eighth; at tt its master read 48.9, 79.0 and
-# 92.8 with 10 ps and 48.8, 78.9 and 85.6 with 5 ps. The steps at ss were written as 25 and
-# 2.5 ps until the deck printed them in full; the deck had rounded them to 30 and 2 ps, which
-# are the steps every figure so far was run with, and so the ones kept here.
+# 249). The bisection runs take a thirtieth of tau at tt: its master read 48.9, 79.0 and 92.8
+# with 10 ps, 48.8, 78.9 and 85.6 with 5 ps, and 49.1, 77.7, 77.9 and 77.8 with 2.5 ps, where the
+# flip-flop drawn in the layer plan also found its three decades (77.9, 73.7, 74.3 against 77.3
+# and 63.7 with 5 ps). At ss they keep 30 ps, about an eighth: with 10 ps the master's deepest
+# two points fell on the other side of the boundary and its bisection had no fit. The steps at
+# ss were written as 25 and 2.5 ps until the deck printed them in full; the deck had rounded
+# them to 30 and 2 ps, which are the steps the figures were run with, and so the ones kept here.
 FIRST_STEP = 1e-12
 LARGEST_STEP = {
-    "bisect": {"tt": 5e-12, "ss": 30e-12},
+    "bisect": {"tt": 2.5e-12, "ss": 30e-12},
     "ic": {"tt": 1e-12, "ss": 2e-12},
 }
 
@@ -128,6 +131,11 @@ def split(prefix, first, second):
         f"alterparam {prefix}b = $&{prefix}b_",
         f"alterparam {prefix}c = $&{prefix}c_",
     ]
+
+
+def fixed_lead(seconds):
+    """Parameter lines that put the data edge at a lead of seconds, which no search varies."""
+    return [f"alterparam lead_a = {seconds:.6e}", "alterparam lead_b = 0", "alterparam lead_c = 0"]
 
 
 def steps_for(low, high, resolution):
@@ -185,18 +193,19 @@ def netlist(cell, corner, header_file=None, options=None):
     lines = [
         f"* tau of {cell.name} at {corner.name}, by bisection slope and by divergence from a balanced state",
         *header(corner, header_file, options),
-        ".param va=0 vb=0 vc=0",
+        ".param va=0 vb=0 vc=0 lead_a=0 lead_b=0 lead_c=0",
         ".param " + " ".join(f"level_{node}=0 free_{node}=0" for node in loop_nodes(cell)),
         f".include {cell.netlist}",
         f"xdut {' '.join(nodes[port] for port in PORTS)} {cell.name}",
         f"vvdd vdd 0 {vdd:g}",
         "vclk clk 0 pwl(0 0 1 0)",
-        # x is how long the data edge leads the clock edge, in ns as the voltage of lead; a smooth
-        # edge has no breakpoint that moves with x
-        "vlead lead 0 0",
         # the time as a voltage: a breakpoint condition on time itself makes ngspice step onto it
         "vnow now 0 pwl(0 0 1 1)",
-        f"bd d 0 v = {vdd / 2:g} * (1 + tanh((time - {EDGE:.9e} + v(lead) * 1e-9) / {EDGE_SLEW / TANH_SLEW:.6e}))",
+        # x is how long the data edge leads the clock edge, split over three parameters; a smooth
+        # edge has no breakpoint that moves with x. A node carrying x instead gave KLU matrix entries
+        # of 1e-19, and one trial of the flip-flop drawn in the layer plan stopped with "timestep too
+        # small" on a quiet circuit 49 ps in.
+        f"bd d 0 v = {vdd / 2:g} * (1 + tanh((time - {EDGE:.9e} + lead_a + lead_b + lead_c) / {EDGE_SLEW / TANH_SLEW:.6e}))",
         f"cload q 0 {OUTPUT_LOAD:.3e}",
         ".ic " + " ".join(
             f"v(xdut.{piece})={{level_{node}+free_{node}*(va+vb+vc)}}"
@@ -317,7 +326,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
         # stand past its threshold while the loop still hangs
         timed = [f"let spread = abs(v(xdut.{a}) - v(xdut.{b}))"]
         if kind == "bisect":
-            low, high, prefix = data_low, data_high, "t"
+            low, high, prefix = data_low, data_high, "lead_"
             stop = EDGE + window
             settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
             if loop == "slave":
@@ -351,11 +360,11 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
         control += states(cell, corner, kind, loop, balance.get(loop) if kind == "ic" else None)
         if kind == "ic":
             # data stays low for the whole window
-            setup = [*split(prefix, first, second), "reset", clock, "alter vlead dc = -1e3"]
+            setup = [*split(prefix, first, second), *fixed_lead(-1e-6), "reset", clock]
         else:
             control += ["let x = 0", *split("v", *quanta(level_low, level_high))]
             # a transient halted by stop is resumed by the next tran, so every trial starts from a reset
-            setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]
+            setup = [*split(prefix, first, second), "reset", clock]
 
         trial = search_trial(setup, (a, b), settled, transient, vdd)
         control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
@@ -432,7 +441,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
     control = ["save v(q) v(now) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
                *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
                *states(cell, corner, "bisect", "master")]
-    setup = ["let lead_ = x * 1e9", "reset", clock, "alter vlead dc = lead_"]
+    setup = [*split("lead_", *quanta(low, high)), "reset", clock]
     trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {number(largest)}", vdd)
     name = "window"
     control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION["bisect"]))
