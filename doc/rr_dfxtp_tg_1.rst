@@ -57,24 +57,24 @@ The table has the layout of Table 1 of Design of Memory Elements for High-Speed 
      - PDP (fJ)
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 129.7
-     - -49.0
-     - 415.2
-     - 2.21
-     - 3.04
-     - 14.08
-     - 19.33
-     - 8.03
+     - 124.5
+     - -50.0
+     - 424.7
+     - 2.24
+     - 3.14
+     - 14.41
+     - 19.79
+     - 8.40
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 248.9
-     - -75.8
-     - 658.0
-     - 1.74
-     - 2.48
-     - 11.16
-     - 15.38
-     - 10.12
+     - 232.0
+     - -83.4
+     - 676.7
+     - 1.76
+     - 2.56
+     - 11.44
+     - 15.76
+     - 10.67
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
      - 124.0
@@ -115,22 +115,22 @@ Setup and hold are given for each direction of D at the 4-inverter load. The opt
      - least D-to-Q, worse direction (ps)
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 121.5
-     - 129.7
-     - -68.1
-     - -49.0
-     - 103.0
-     - 139.0
-     - 584.7
+     - 109.5
+     - 124.5
+     - -67.7
+     - -50.0
+     - 105.0
+     - 134.0
+     - 583.9
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 235.9
-     - 248.9
-     - -134.7
-     - -75.8
-     - 231.1
-     - 266.7
-     - 962.9
+     - 212.5
+     - 232.0
+     - -127.6
+     - -83.4
+     - 221.7
+     - 263.7
+     - 956.0
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
      - 92.1
@@ -166,16 +166,16 @@ Total power in uW at the 4-inverter load.
      - zeros (activity 0)
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 26.26
-     - 19.33
-     - 12.37
-     - 12.41
+     - 26.47
+     - 19.79
+     - 13.07
+     - 13.11
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 20.84
-     - 15.38
-     - 9.90
-     - 9.93
+     - 21.03
+     - 15.76
+     - 10.46
+     - 10.50
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
      - 27.78
@@ -206,18 +206,18 @@ PDP in fJ with the pseudo-random pattern, against the count of inv_1 inputs on Q
      - 32 loads
    * - rr_dfxtp_tg_1
      - tt_025C_1v80
-     - 8.03 (415.2)
-     - 9.91 (514.9)
-     - 11.96 (622.6)
-     - 14.17 (739.1)
-     - 23.43 (1225.5)
+     - 8.40 (424.7)
+     - 10.34 (524.7)
+     - 12.43 (632.6)
+     - 14.70 (749.3)
+     - 24.16 (1236.2)
    * - rr_dfxtp_tg_1
      - ss_100C_1v60
-     - 10.12 (658.0)
-     - 12.00 (782.7)
-     - 13.93 (909.4)
-     - 15.88 (1037.5)
-     - 24.30 (1587.7)
+     - 10.67 (676.7)
+     - 12.59 (801.6)
+     - 14.56 (928.6)
+     - 16.56 (1056.8)
+     - 25.19 (1607.8)
    * - sky130_fd_sc_hd__dfxtp_1
      - tt_025C_1v80
      - 7.37 (355.1)
@@ -245,41 +245,41 @@ The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 character
      - tt_025C_1v80
      - ss_100C_1v60
    * - CLK to Q rising (ps), CLK slew 40 ps, load 8 fF
-     - 399.2
-     - 634.5
+     - 406.6
+     - 651.9
    * - CLK to Q falling (ps), same point
-     - 386.1
-     - 605.3
+     - 387.4
+     - 609.6
    * - Q rise transition (ps), same point
-     - 136.4
-     - 185.8
+     - 136.6
+     - 186.0
    * - Q fall transition (ps), same point
-     - 64.4
-     - 94.7
+     - 63.5
+     - 93.0
    * - setup, D rising (ps), CLK and D slews 10 ps
-     - 115.1
-     - 200.6
+     - 99.3
+     - 175.0
    * - setup, D falling (ps), same slews
-     - 122.7
-     - 233.7
+     - 116.9
+     - 224.2
    * - hold, D rising (ps), same slews
-     - -25.1
-     - -54.4
+     - -24.7
+     - -51.4
    * - hold, D falling (ps), same slews
-     - -33.1
-     - -43.9
+     - -34.1
+     - -47.0
    * - CLK high pulse (ps), CLK slew 10 ps
-     - 179.6
-     - 300.5
+     - 178.9
+     - 312.2
    * - CLK low pulse (ps), same slew
-     - 245.2
-     - 448.8
+     - 242.4
+     - 432.8
    * - CLK capacitance (fF)
-     - 1.90
-     - 1.85
+     - 2.01
+     - 1.97
    * - D capacitance (fF)
-     - 1.64
-     - 1.59
+     - 1.77
+     - 1.72
    * - leakage, mean of the 8 states (pW)
      - 15.1
      - 27.3
@@ -309,52 +309,52 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - area (um^2)
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
-     - 82.2
-     - 77.4
-     - 69.3
-     - 73.0
-     - 79.8 (master)
-     - 75.2
-     - 1.06
-     - 1.13
+     - 75.1
+     - 72.8
+     - 66.2
+     - 70.8
+     - 74.0 (master)
+     - 71.1
+     - 1.03
+     - 1.07
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
-     - 75.7
-     - 71.0
-     - 68.8
+     - 73.2
+     - 72.0
+     - 64.0
      - 68.2
-     - 73.3 (master)
-     - 70.8
+     - 72.6 (master)
+     - 69.2
      - 1.00
-     - 1.04
+     - 1.05
      - 20.02
    * - ss_100C_1v60
      - rr_dfxtp_tg_1
-     - 233.2
-     - 239.8
-     - 235.9
-     - 247.1
-     - 241.5 (slave)
-     - 239.0
-     - 1.37
-     - 1.39
+     - 214.3
+     - 218.7
+     - 246.4
+     - 238.4
+     - 242.4 (slave)
+     - 228.7
+     - 1.27
+     - 1.35
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
      - no fit
-     - 167.9
-     - 177.2
+     - 167.6
+     - 203.7
      - 185.1
-     - 181.2 (slave)
-     - 174.3
+     - 194.4 (slave)
+     - 180.0
      - 1.00
-     - 1.04
+     - 1.08
      - 20.02
 
-The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 110.2, 184.7 ps)".
+The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 114.7, 183.2 ps)".
 
-The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the boundary, with 2 fF on Q. The curve of rr_dfxtp_tg_1 at tt_025C_1v80 has no point at 1 fs, where the master loop resolved to the other side of the boundary. The curve of rr_dfxtp_tg_1 at ss_100C_1v60 has no point at 1 fs, where the master loop resolved to the other side of the boundary.
+The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the boundary, with 2 fF on Q.
 
 .. image:: rr_dfxtp_tg_1_tau.svg
    :alt: clock-to-Q of rr_dfxtp_tg_1 and sky130_fd_sc_hd__dfxtp_1 against the offset of D from the capture boundary

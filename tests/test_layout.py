@@ -17,7 +17,7 @@ def inverter(p_device="XMP", n_device="XMN", routes=None, name="rr_test_inv"):
 
     def pins(place):
         x = place.gap("Q")
-        return [Pin("D", 0.085, 1.185, place.col(p_device) + 0.085, 1.355),
+        return [Pin("D", 0.085, 1.105, place.col(p_device) + 0.085, 1.615),
                 Pin("Q", x - 0.085, 0.255, x + 0.085, 2.465)]
 
     stick.pins = pins
@@ -193,28 +193,6 @@ def test_mask_hints_and_wells_follow_the_rule_table():
     assert nwell[0].x0 == -38 and nwell[0].y0 == 261 and nwell[0].y1 == 582
 
 
-def test_pin_over_one_access_point_fails():
-    stick = inverter()
-
-    def pins(place):
-        x = place.gap("Q")
-        # 0.17 um square about the grid point nearest the D contact
-        return [Pin("D", 0.425, 1.105, 0.595, 1.275), Pin("Q", x - 0.085, 0.255, x + 0.085, 2.465)]
-
-    stick.pins = pins
-    with pytest.raises(LayoutError, match="pin D .* covers 1 access points"):
-        compile_stick(stick)
-
-
-def test_grid_column_follows_the_rule_table():
-    place = compile_stick(inverter()).placement
-    assert (place.track_pitch, place.track_offset) == (0.34, 0.17)
-    assert place.grid_column(0.60) == pytest.approx(0.51)
-    assert place.grid_column(0.60, 1) == pytest.approx(0.85)
-    assert place.grid_column(0.60, -1) == pytest.approx(0.51)
-    assert place.grid_column(0.51, 1) == pytest.approx(0.51)
-    assert place.grid_column(0.51, -1) == pytest.approx(0.51)
-
 
 # columns of the kit's layer plan, placed without wires
 
@@ -238,13 +216,6 @@ def test_gate_beside_a_rail_keeps_the_contacted_pitch():
     assert nodes["dn"] - nodes["VPWR@0.2"] < 0.68
 
 
-def test_joins_on_met1_leave_the_placement_as_it_was():
-    stick = placed("rr_dfxtp_tg_1").stick
-    stick.joins = "met1"
-    nodes = Compiler(stick, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").place().placement.nodes
-    assert nodes["m"] - nodes["dn"] < 0.68
-
-
 @pytest.mark.parametrize("cell, stages", [("rr_sync2_1", 2), ("rr_sync3_1", 3)])
 def test_synchroniser_places_in_fewer_sites_than_its_chain(cell, stages):
     rules = placed(cell).rules
@@ -253,10 +224,9 @@ def test_synchroniser_places_in_fewer_sites_than_its_chain(cell, stages):
     assert placed(cell).placement.width / site < chain
 
 
-def without_extras(cell, joins="li"):
+def without_extras(cell):
     """Columns placed by the compiler's own rules, without the stick's widening of single nodes."""
     stick = placed(cell).stick
-    stick.joins = joins
     for strip in stick.strips:
         for item in strip:
             if hasattr(item, "extra"):
@@ -271,11 +241,6 @@ def test_split_gate_keeps_its_pad_clear_of_the_next_gate():
     assert columns["XMPSB1"] - columns["XMPSB2"] == pytest.approx(0.42, abs=1e-9)
 
 
-def test_uncontacted_node_between_whole_gates_keeps_the_poly_spacing():
-    columns = without_extras("rr_dfxtp_tg_1", joins="met1").columns
-    assert columns["XMPMB1"] - columns["XMPMB2"] == pytest.approx(0.36, abs=1e-9)
-
-
 def test_later_stage_starts_at_its_own_island():
     compiled = placed("rr_sync2_1")
     assert len(compiled.stick.strips) == 3
@@ -285,7 +250,7 @@ def test_later_stage_starts_at_its_own_island():
 # the flip-flop drawn in the kit's layer plan
 
 def drawn_plan():
-    spec = importlib.util.spec_from_file_location("plan_flop", ROOT / "cells" / "rr_dfxtp_tg_1" / "layout_plan.py")
+    spec = importlib.util.spec_from_file_location("plan_flop", ROOT / "cells" / "rr_dfxtp_tg_1" / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module.STICK

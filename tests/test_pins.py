@@ -110,20 +110,18 @@ def test_pin_read_from_a_compiled_cell():
 
     def pins(place):
         x = place.gap("Q")
-        return [Pin("D", 0.085, 1.185, place.col("XMP") + 0.085, 1.355),
+        return [Pin("D", 0.085, 1.105, place.col("XMP") + 0.085, 1.615),
                 Pin("Q", x - 0.085, 0.255, x + 0.085, 2.465)]
 
     stick.pins = pins
     compiled = Compiler(stick, INVERTER).compile()
     assert rows(check_access("Q", *cell_shapes(compiled, "Q"))) == [0.51, 0.85, 1.19, 1.53, 1.87, 2.21]
-    with pytest.raises(PinAccessError, match="pin D"):
-        check_access("D", *cell_shapes(compiled, "D"))
+    assert rows(check_access("D", *cell_shapes(compiled, "D"))) == [1.19, 1.53]
 
 
-# the signal pins of rr_dfxtp_tg_1 as drawn, listed in signoff/pending as project:pin_access until the redraw
+# the signal pins of rr_dfxtp_tg_1 as drawn
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN_MISSES = {"CLK", "D"}
 
 
 def drawn_flop():
@@ -134,19 +132,16 @@ def drawn_flop():
     return Compiler(module.STICK, ROOT / "cells" / "rr_dfxtp_tg_1" / "rr_dfxtp_tg_1.cdl").compile()
 
 
-@pytest.mark.parametrize("net", [
-    pytest.param(net, marks=[pytest.mark.xfail(strict=True, raises=PinAccessError, reason="listed in signoff/pending")]
-                 if net in DRAWN_MISSES else []) for net in ("CLK", "D", "Q")
-])
-def test_drawn_flop_pin_has_two_access_rows(net):
+@pytest.mark.parametrize("net, least", [("CLK", 3), ("D", 3), ("Q", 4)])
+def test_drawn_flop_pin_rows(net, least):
     pin, met1 = cell_shapes(drawn_flop(), net)
-    assert len(check_access(net, pin, met1)) >= 2
+    assert len(check_access(net, pin, met1)) >= least
 
 
 # the compiler's own use of the rule, for sticks of the kit's layer plan
 
 def layer_plan_inverter(d_top):
-    stick = Stick("rr_test_inv", min_gap=0.34, contact_band=(0.565, 1.915), joins="li")
+    stick = Stick("rr_test_inv", min_gap=0.34, contact_band=(0.565, 1.915))
     stick.strip(node("VPWR"), gate("XMP", "XMN", ("pn", 1.27)), node("Q", extra=0.21))
 
     def pins(place):

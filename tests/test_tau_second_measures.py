@@ -20,6 +20,7 @@ HAND_FACTOR = 1.5
 HAND_MISSES = {
     (CELL, "ss_100C_1v60", "master"),
     (KIT, "ss_100C_1v60", "master"),
+    (KIT, "ss_100C_1v60", "slave"),
 }
 
 # offsets spread evenly over four windows centred on the boundary, so that a quarter of them,

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -38,8 +37,6 @@ class Shape:
 class Placement:
     """Where the compiler put things, in um, for a stick's routes and pins."""
     grid: float
-    track_pitch: float
-    track_offset: float
     nodes: dict = field(default_factory=dict)
     columns: dict = field(default_factory=dict)
     contacts: dict = field(default_factory=dict)
@@ -62,12 +59,6 @@ class Placement:
             raise LayoutError(f"node {key} has no contact in row {row}")
         return self.contacts[(key, row)]
 
-    def grid_column(self, x, toward=0):
-        """The met1 grid column nearest x, or the first one at or past x going left (-1) or right (+1)."""
-        steps = (x - self.track_offset) / self.track_pitch
-        steps = {0: round(steps), 1: math.ceil(steps - 1e-9), -1: math.floor(steps + 1e-9)}[toward]
-        return round(self.track_offset + steps * self.track_pitch, 6)
-
     def poly(self, device):
         """(x, y) of the poly contact that serves a device's gate."""
         if device not in self.poly_contacts:
@@ -86,8 +77,7 @@ class Compiler:
         self.circuit = circuits[stick.name]
         self.devices = {device["name"]: device for device in self.circuit["devices"]}
         self.shapes = []
-        self.placement = Placement(self.grid, self.rules["template"]["track_pitch"],
-                                   self.rules["template"]["track_offset"])
+        self.placement = Placement(self.grid)
         self.labels = []
 
     # units: everything is kept in grid steps (5 nm)
@@ -135,8 +125,7 @@ class Compiler:
         pins = self.stick.pins(self.placement) if self.stick.pins else []
         for pin in pins:
             self.draw_pin(pin)
-        if self.stick.joins == "li":
-            self.check_pin_access()
+        self.check_pin_access()
         self.join_npc()
         self.check_poly_contacts()
         self.check_poly_to_diff()
@@ -231,8 +220,6 @@ class Compiler:
         between the two node contacts.
         """
         node = strip[index]
-        if self.stick.joins != "li":
-            return 0
         if not self.strapped(node):
             return self.pad_span(strip, index)
         reach = self.rule("li_width") + self.rule("li_spacing")
@@ -494,29 +481,14 @@ class Compiler:
                                               self.width, self.units(edges[layer]["y1"]))]
 
     def join_npc(self):
-        """Hints that join the npc of a poly contact outside the band to the band.
+        """Hints for the band and every poly contact's npc, with each gap under npc.2 filled.
 
-        Magic bridges npc gaps under 0.27 um before it adds the hints, so a contact just
-        outside the band would leave a gap that breaks npc.2.
+        Magic bridges npc gaps under 0.27 um before it adds the hints, and pads
+        stand on several levels, so the npc of one pad can come closer than that
+        to the band or to the npc of the next.
         """
         band = self.hints["NPC"][0]
         grow = self.rule("npc_polycont_enclosure")
-        if self.stick.joins == "li":
-            self.merge_npc(band, grow)
-            return
-        for shape in (s for s in self.shapes if s.layer == "licon_poly"):
-            area = shape.rect.grow(grow)
-            if area.y0 >= band.y1:
-                self.hints["NPC"].append(Rect(area.x0, band.y1 - grow, area.x1, area.y0 + grow))
-            elif area.y1 <= band.y0:
-                self.hints["NPC"].append(Rect(area.x0, area.y1 - grow, area.x1, band.y0 + grow))
-
-    def merge_npc(self, band, grow):
-        """Hints for the band and every poly contact's npc, with each gap under npc.2 filled.
-
-        Pads of the layer plan stand on several levels, and the npc of one can
-        come closer than 0.27 um to the npc or hint of the next.
-        """
         npc = region([band] + [s.rect.grow(grow) for s in self.shapes if s.layer == "licon_poly"])
         half = self.rule("npc_spacing") // 2
         npc = npc.sized(half).sized(-half)
@@ -567,12 +539,6 @@ class Compiler:
         rect = Rect(self.units(pin.x0), self.units(pin.y0), self.units(pin.x1), self.units(pin.y1))
         self.add("li", rect, pin.net)
         self.labels.append((pin.net, "locali", rect))
-        if self.stick.joins == "li":
-            return
-        points = self.grid_points(rect)
-        if len(points) < 2:
-            raise LayoutError(f"{self.stick.name}: pin {pin.net} at {self.where(rect)} covers "
-                              f"{len(points)} access points of the met1 track grid, not two")
 
     def check_pin_access(self):
         """Two met1 rows of access for every signal pin, wherever the cell is placed on its row."""
@@ -583,15 +549,6 @@ class Compiler:
                 access.check_access(net, *access.cell_shapes(self, net), self.rules)
             except access.PinAccessError as error:
                 raise access.PinAccessError(f"{self.stick.name}: {error}") from None
-
-    def grid_points(self, rect):
-        pitch = self.units(self.rules["template"]["track_pitch"])
-        offset = self.units(self.rules["template"]["track_offset"])
-        first_x = -(-(rect.x0 - offset) // pitch)
-        first_y = -(-(rect.y0 - offset) // pitch)
-        return [(offset + i * pitch, offset + j * pitch)
-                for i in range(first_x, (rect.x1 - offset) // pitch + 1)
-                for j in range(first_y, (rect.y1 - offset) // pitch + 1)]
 
     def where_box(self, box):
         return f"({self.um(box.left)}, {self.um(box.bottom)})-({self.um(box.right)}, {self.um(box.top)})"

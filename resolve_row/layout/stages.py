@@ -81,7 +81,7 @@ def chain(name, outputs):
     its own at an island of the previous stage's slave node, which a met1
     link reaches through exactly one contact.
     """
-    stick = Stick(name, contact_band=(0.565, 1.915), joins="li")
+    stick = Stick(name, contact_band=(0.565, 1.915))
     suffixes = [""] if len(outputs) == 1 else [str(number) for number in range(1, len(outputs) + 1)]
     items = clock_and_input()
     for number, (suffix, out) in enumerate(zip(suffixes, outputs)):

@@ -92,7 +92,6 @@ class Stick:
     routes: object = None
     pins: object = None
     gaps: list = field(default_factory=list)
-    joins: str = "met1"
 
     def strip(self, *items, gap_before=0.0):
         if not items or not isinstance(items[0], Node) or not isinstance(items[-1], Node):
