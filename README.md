@@ -6,10 +6,10 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
-| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 14 drawn (12 in the budget) | 0.559 um drawn, 0.652 um per budget column | drawn and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.13 (tt) and 1.39 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
+| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 12 | 0.652 um | drawn in the kit's layer plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.07 (tt) and 1.35 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 
-The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. Its pitch per budget column is within the 0.71 um that the two-stage cells need to save a site against the kit's chain. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet.
+The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematics of rr_sync2_1 and rr_sync3_1 exist, and `make place` places their columns in the same plan without wires, in 28 and 39 sites against 31 and 47 for the kit's chains less one site.
 
 Ports follow the kit's names and order.
 
@@ -25,7 +25,7 @@ Ports follow the kit's names and order.
 
 Every cell is generated. `resolve_row/template.py` reads the well, implant, threshold and marker edges of the kit's dfxtp_1 from its GDS and the design-rule numbers from the kit's KLayout decks and Magic's tech file, and writes `resolve_row/rules.toml`. Each cell has a stick description in `cells/CELL/layout.py`: strips of diffusion with their gate columns, the gate contacts, and the wires of every net on li1 or met1. The stick compiler (`resolve_row/layout`) reads device widths from the cell's CDL, places the columns with the rule table's numbers, rejects a stick whose devices, nodes, contacts or pins do not fit together, and writes a Magic .mag with the rails, wells, port labels, LEF properties and mask hints (psdm, nsdm, hvtp and npc) that give the written GDS the kit's edges at the cell's sides. `magic/views.tcl` writes the GDS and the LEF, with antenna figures on the pins. Design rules are judged by the kit's DRC in `signoff` alone; the compiler keeps no rule checks of its own.
 
-rr_dfxtp_tg_1 keeps its gate contacts on three li1 levels: clkn at 0.93 um, the other gates at 1.27 um and clkp at 1.71 um. The two clocks run across the cell as li1 tracks on their own levels. The p and n contacts of each internal node are joined on met1. A clock device whose row partner has the other clock stands alone in its column, so the master and the slave each take one column more than the 12-column budget of the architecture.
+rr_dfxtp_tg_1 follows the layer plan of the kit's dfxtp_1. The two internal clocks cross the cell as met1 tracks, clkn on the routing row at 1.19 um and clkp on the row at 1.87 um, and drop through mcon onto li1 pads over the gates. The p and n contacts of each internal node are joined by one li1 island, and the latches close on li1 runs below and above the pads. In each latch one clkp pair is a single bent gate whose poly jogs between the rows (the master gate's pfet with the master feedback nfet, the slave gate's nfet with the slave feedback pfet), so that the two clkn halves keep pads of their own, one low and one high. The cell has one diffusion strip from the first clock inverter through the input inverter and both latches, and a second for the output inverter and the second clock inverter, whose gate poly runs under the Q island to a pad on sb. CLK and D are vertical li1 pins over the routing rows at 0.85, 1.53 and 1.87 um, and Q is the output island. The stage's pads, runs and bent gates are placed by `resolve_row/layout/stages.py`, so a synchroniser repeats them for each stage, and the compiler requires of every signal pin two routing rows, each with an mcon inside the pin and its met1 clear of other met1 at some x.
 
 ## Characterisation
 
@@ -55,7 +55,7 @@ The resolution time constant tau of each loop is measured on the extracted netli
 | bisection slope | slave | the same with CLK high for 180 ps (tt) or 360 ps (ss), the slave's outcome after the falling edge | as above |
 | divergence from a balanced state | master, slave | the loop nodes started by .ic on the line through the loop's balanced state, which the hand calculation finds, with CLK holding the loop closed; the position on that line bisected within 40 mV of the balance | .ic offset 1 mV to 1 nV |
 
-Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by a DC source, so that no breakpoint of the simulator moves with it. The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and a fifteenth to an eighth in the bisection runs (5 and 30 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
+Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by three parameters of full precision, so that no breakpoint of the simulator moves with it and no node carries it (a node did, and gave KLU matrix entries near 1e-19 that stopped one trial of the layer-plan cell). The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and a thirtieth at tt and an eighth at ss in the bisection runs (2.5 and 30 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
 
 The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of .ci/run on a clean clone of commit 25768e0 the bench printed 83.3 CPU seconds at tt and 105.9 at ss, within the budget of 3 CPU minutes a cell and corner. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
 
