@@ -21,7 +21,7 @@ Architecture faults
      - high
      - Each tau bench measured its own cell and the kit's dfxtp_1 by both methods, about 90 CPU minutes for 5 cells at 2 corners, so CI on 2 cores would run 80 to 100 minutes against a limit of 60.
      - The kit's tau is measured once per corner by ``make`` and read by every cell bench. A bisection runs in one ngspice process with a fixed step count. Characterisation and tau are held to 3 CPU minutes each per cell and corner, CI prints the time of each step, and a 2-core run (``taskset -c 0,1``) is timed before each release.
-     - The build prints the CPU seconds of every characterisation and reference bench run, and their sum for each cell and corner (``make``, resolve_row.char.cost). Each search runs in one ngspice process with a fixed step count (resolve_row/char/search.py, tests/test_char.py, tests/test_tau.py). The kit's tau is measured once per corner by ``make tau`` (build/tau/kit_CORNER.json) and read by the bench tau_dfxtp_tg, which prints its own CPU seconds: 83.3 at tt and 105.9 at ss in the ``signoff run`` of .ci/run on a clean clone of commit 25768e0, within the 180 CPU seconds (206.8 and 403.7 before the fit points halted at the rails). ``make`` runs the same deck for each cell's Liberty figures and read 97.5 and 118.8 in that run, so the cell's tau is simulated twice in CI. The 2-core timing run is still open (``project:ci_two_core_timing``).
+     - The build prints the CPU seconds of every characterisation and reference bench run, and their sum for each cell and corner (``make``, resolve_row.char.cost). Each search runs in one ngspice process with a fixed step count (resolve_row/char/search.py, tests/test_char.py, tests/test_tau.py). The kit's tau is measured once per corner by ``make tau`` (build/tau/kit_CORNER.json) and read by the bench tau_dfxtp_tg, which prints its own CPU seconds: 47.8 at tt and 52.8 at ss in the ``signoff run`` of .ci/run on a clean clone of commit 9f7e601, within the 180 CPU seconds (206.8 and 403.7 before the fit points halted at the rails, 83.3 and 105.9 at commit 25768e0 before the data lead left its node). ``make`` runs the same deck for each cell's Liberty figures, so the cell's tau is simulated twice in CI. The 2-core timing run is still open (``project:ci_two_core_timing``).
    * - R2
      - high
      - Magic has no mask hint for nwell. A .mag that carried the n-well only as a hint would write GDS without it, so every pdiff would break diff/tap.8, VPB would have no shape and LVS would fail on every cell.
