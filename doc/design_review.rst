@@ -191,10 +191,10 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
      - Fixed in the drawing. rr_dfxtp_tg_1 carries the clocks on met1 and joins nodes on li1, and a latch takes its four columns. rr_sync2_1 and rr_sync3_1 place in 28 and 39 sites without wires. The synchronisers are not drawn yet.
      - ``make place``, tests/test_layout.py, ``project:stick_style``, the sites rows in signoff/pending
    * - L2
-     - Fixed in the plan. Every internal node is one li1 island, and a later stage starts its own strip at an island that a met1 link reaches through one mcon (P6). Open until rr_sync2_1 is drawn with its fault patch.
+     - Fixed in the layer plan. Every internal node is one li1 island, and a later stage starts its own strip at an island that a met1 link reaches through one mcon (P6). Open until rr_sync2_1 is drawn with its fault patch.
      - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
    * - L3
-     - Fixed in the plan. With clkn and clkp on the rows at 1.19 and 1.87 um, the rows at 0.51, 0.85, 1.53 and 2.21 um stay free of met1 for RESET_B (P7). Open until rr_sync2r_1 is drawn.
+     - Fixed in the layer plan. With clkn and clkp on the rows at 1.19 and 1.87 um, the rows at 0.51, 0.85, 1.53 and 2.21 um stay free of met1 for RESET_B (P7). Open until rr_sync2r_1 is drawn.
      - ``project:reset_release_bench``
    * - L4
      - Fixed. magic/views.tcl writes the LEF without ``-hide``, so the abstract keeps the rails as pins and obstructs only the metal that is drawn. signoff lef passes on it. No pin access run is part of ``make check`` yet.
@@ -242,14 +242,14 @@ The layer plan carries the two clock phases on met1 tracks and joins the p and n
      - 39
      - 47 (three dfxtp_1 less one)
 
-Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. For the review of the plan, the whole flip-flop was drawn in it as a sketch outside the compiler, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do (``project:stick_style``).
+Both synchronisers fit. The flip-flop does not reach 16 sites with its p and n rows aligned. For the review of the layer plan, the whole flip-flop was drawn in it as a sketch outside the compiler, with aligned rows, clkn on the met1 row at 1.19 um and clkp two rows above at 1.87 um, and the islands, pads, bent gate and drops all placed. That sketch passed the kit's KLayout decks (sky130A_mr.drc and sky130A.lydrc with the FEOL rules) and netgen found it equal to the schematic. Its contents span 7.395 um, 0.035 um more than 16 sites, and with licon.11a (0.05 um from contact to gate in the standard-cell area) at the four strip ends 7.375 um. No arrangement with aligned rows was found at 16 sites. The kit's dfxtp_1 reaches 7.36 um with three strips, because the p and n contacts of its nodes need not share an x (its bent gates move up to 0.63 um between the rows) and its clock pads sit over the contacts of the neighbouring node. 16 sites therefore needs the compiler to place the p and n rows apart, which it does not yet do (``project:stick_style``).
 
 The compiler now draws the flip-flop in this plan from the sketch's scheme (resolve_row/layout/stages.py, called by cells/rr_dfxtp_tg_1/layout.py): clkn on the met1 row at 1.19 um and clkp at 1.87 um, one bent clkp gate in each latch, the islands and li1 runs of the sketch, and CLK, D and Q with three or more access rows each by the compiler's own pin rule. It is 17 sites, as the first drawing was, and it has replaced that drawing. Before it did, two checks failed on it in a copy of the tree, and both were fixed in the flow rather than in the cell:
 
 * arcs, on the minimum pulse width of CLK low at ss_100C_1v60 (368.1 ps in its table, a failure at 386.5 ps in ngspice), because the pulse searches moved Q one way only (C7);
 * tau_agree_dfxtp_tg at tt_025C_1v80, because the master's bisection slope had no three decades that agree with a largest step of 5 ps (39.1, 77.3 and 63.7 ps a unit of ln), where 2.5 ps gives 39.3, 77.9, 73.7 and 74.3. With KLU, as sign-off runs ngspice, one bisection trial had also stopped 49 ps in with "timestep too small", which came from the node that carried the data edge's position and went when three parameters took its place.
 
-The findings of that review, made without any part in the plan, follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
+The findings of that review, made without any part in the layer plan, follow. Figures marked as sketch come from the drawn sketch, and the others are arithmetic on the rule table's numbers or compiler runs.
 
 .. list-table::
    :header-rows: 1
