@@ -185,7 +185,7 @@ class Compiler:
                           if getattr(strip[i], row)}
                 if len(widths) == 2:
                     span = max(span, self.rule("diff_past_poly") + self.rule("poly_diff_spacing"))
-        return max(span, self.strap_span(strip, index)) + self.units(node.extra)
+        return max(span, self.strap_span(strip, index), self.pad_span(strip, index)) + self.units(node.extra)
 
     def pad_span(self, strip, index):
         """Least span of an uncontacted node beside a split gate, whose pads keep clear of the next gate.
@@ -215,13 +215,13 @@ class Compiler:
     def strap_span(self, strip, index):
         """Least span that keeps a strap clear of a gate pad set between two straps.
 
-        With node joins on li1, a gate whose nodes on both sides carry straps
-        takes its pad between them, so strap, pad and two li1 spaces lie
+        A gate whose nodes on both sides carry straps takes its pad between
+        them, so strap, pad and two li1 spaces lie
         between the two node contacts.
         """
         node = strip[index]
         if not self.strapped(node):
-            return self.pad_span(strip, index)
+            return 0
         reach = self.rule("li_width") + self.rule("li_spacing")
         span = 0
         for step in (-1, 1):
