@@ -216,8 +216,7 @@ class Compiler:
         """Least span that keeps a strap clear of a gate pad set between two straps.
 
         A gate whose nodes on both sides carry straps takes its pad between
-        them, so strap, pad and two li1 spaces lie
-        between the two node contacts.
+        them, so strap, pad and two li1 spaces lie between the two contacts.
         """
         node = strip[index]
         if not self.strapped(node):
