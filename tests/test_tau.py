@@ -461,19 +461,19 @@ def test_record_lists_a_search_without_straddle():
 
 # divergence about the balanced state
 
-def test_divergence_starts_on_the_line_through_the_balance():
+def test_divergence_moves_the_loop_across_its_separatrix():
     lines = bench.states(FLOP, CORNER, "ic", "master", (0.79, 0.76))
-    assert "alterparam level_m = 0.03" in lines
-    for node in ("mb", "s", "sb"):
-        assert f"alterparam level_{node} = 0" in lines
-    for node in ("m", "mb", "s", "sb"):
-        assert f"alterparam free_{node} = 1" in lines
+    # m and sb rise with x, mb and s (joined through the open slave gate) fall
+    for node, level, sense in (("m", 0.79, 1), ("sb", 0.79, 1), ("mb", 0.76, -1), ("s", 0.76, -1)):
+        assert f"alterparam level_{node} = {level:g}" in lines
+        assert f"alterparam free_{node} = {sense}" in lines
 
 
 def test_divergence_of_the_slave_keeps_the_master_at_its_levels():
     lines = bench.states(FLOP, CORNER, "ic", "slave", (0.80, 0.76))
-    assert "alterparam level_s = 0.04" in lines and "alterparam free_m = 0" in lines
-    assert f"alterparam level_m = {CORNER.vdd:g}" in lines
+    assert "alterparam level_s = 0.8" in lines and "alterparam free_s = 1" in lines
+    assert "alterparam level_sb = 0.76" in lines and "alterparam free_sb = -1" in lines
+    assert f"alterparam level_m = {CORNER.vdd:g}" in lines and "alterparam free_m = 0" in lines
 
 
 def test_divergence_without_a_balance_fails(tmp_path):
@@ -491,4 +491,4 @@ def test_divergence_bracket_is_centred_on_the_balance(tmp_path):
                           balance={"master": (0.79, 0.76)})
     low = float(next(line for line in deck if line.startswith("let lo_ic_master")).split("=")[1])
     high = float(next(line for line in deck if line.startswith("let hi_ic_master")).split("=")[1])
-    assert (low, high) == pytest.approx((0.76 - bench.BALANCE_BRACKET, 0.76 + bench.BALANCE_BRACKET), abs=1e-12)
+    assert (low, high) == pytest.approx((-bench.BALANCE_BRACKET, bench.BALANCE_BRACKET), abs=1e-12)

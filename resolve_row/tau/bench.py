@@ -46,12 +46,11 @@ WINDOW = {"tt": 2.0e-9, "ss": 6.0e-9}
 DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
 LEVEL_BRACKET = (0.0, 1.0)
 
-# The divergence starts the loop's second node at x and its latch node at x plus their offset
-# at the balanced state, so that the line through the starting states passes through that
-# state. It crosses the separatrix again near either rail, which is why x keeps within this
-# much of the balance: on rr_dfxtp_tg_1 drawn in the kit's layer plan, with every node at x
-# over the whole supply, the master's boundary came out at 1.31 V against a balance of 0.79 V
-# at tt and its decades scattered from 60 to 81 ps.
+# The divergence starts a loop at its balanced state moved by x across its separatrix, the
+# latch node up by x and the other node down by x. Along the line on which both nodes move
+# together, which lies close to the separatrix, the boundary of the layer-plan flip-flop at tt
+# moved 10 to 13 mV for each mV of error in the balance and left a 40 mV bracket after 4 mV;
+# across it the boundary lay 1 mV from the balance and moved 0.5 mV a mV.
 BALANCE_BRACKET = 0.04
 EDGE = 0.4e-9
 
@@ -232,23 +231,24 @@ def clock_wave(corner, kind, loop, stop):
 def states(cell, corner, kind, loop, balance=None):
     """.ic parameters: the tested loop starts at x, the rest at the levels that D low and Q low give.
 
-    For the divergence the latch node starts at x plus its offset from the
-    other node at the balanced state (balance, the two node voltages).
+    For the divergence, balance gives the loop's two node voltages at its
+    balanced state, and x moves the latch node up and the other node down.
     """
     vdd = corner.vdd
     m, mb, s, sb = loop_nodes(cell)
     levels = {m: vdd, mb: 0.0, s: 0.0, sb: vdd}
-    free = set()
+    sense = {}
     if kind == "ic":
-        # with CLK high the slave gate joins mb to s, so the slave starts at x too
-        free = {m, mb, s, sb} if loop == "master" else {s, sb}
         latch, other = balance
-        levels.update({node: 0.0 for node in free})
-        levels[cell.loops[loop][0]] = latch - other
+        # with CLK high the slave gate joins mb to s, so the slave starts with the master
+        sides = ({m: 1, sb: 1, mb: -1, s: -1} if loop == "master" else {s: 1, sb: -1})
+        for node, side in sides.items():
+            levels[node] = latch if side > 0 else other
+            sense[node] = side
     lines = []
     for node in loop_nodes(cell):
         lines.append(f"alterparam level_{node} = {levels[node]:.6g}")
-        lines.append(f"alterparam free_{node} = {1 if node in free else 0}")
+        lines.append(f"alterparam free_{node} = {sense.get(node, 0)}")
     return lines
 
 
@@ -345,8 +345,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
         else:
             if not balance or loop not in balance:
                 raise SimulationError(f"the divergence of the {loop} loop needs its balanced state")
-            centre = balance[loop][1]
-            low, high, prefix = centre - BALANCE_BRACKET, centre + BALANCE_BRACKET, "v"
+            low, high, prefix = -BALANCE_BRACKET, BALANCE_BRACKET, "v"
             stop = window
             settled = process(corner, SETTLED_AFTER, "settling time")
             timed += [f"meas tran tq when spread={RESOLVED * vdd:g} rise=last", "let time_ = tq"]
