@@ -194,8 +194,8 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
      - Fixed in the layer plan. Every internal node is one li1 island, and a later stage starts its own strip at an island that a met1 link reaches through one mcon (P6). Open until rr_sync2_1 is drawn with its fault patch.
      - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
    * - L3
-     - Fixed in the layer plan. With clkn and clkp on the rows at 1.19 and 1.87 um, the rows at 0.51, 0.85, 1.53 and 2.21 um stay free of met1 for RESET_B (P7). Open until rr_sync2r_1 is drawn.
-     - ``project:reset_release_bench``
+     - Open. With clkn and clkp on the rows at 1.19 and 1.87 um the rows at 0.51, 0.85, 1.53 and 2.21 um stay free of met1 (P7), but the latches' li1 runs leave RESET_B no landing (D1), and a track across the whole cell works on the row at 0.51 um only (D5).
+     - ``project:reset_release_bench``, ``project:reset_landing``
    * - L4
      - Fixed. magic/views.tcl writes the LEF without ``-hide``, so the abstract keeps the rails as pins and obstructs only the metal that is drawn. signoff lef passes on it. No pin access run is part of ``make check`` yet.
      - signoff lef (``make check``), ``project:pin_access``
@@ -289,7 +289,7 @@ The findings of that review, made without any part in the layer plan, follow. Fi
      - high
      - With diffusion shared between stage 1's slave inverter and stage 2's master gate, each device of that gate is fed through the diffusion of its own row, so no single contact serves both. A fault that removes one contact would fail LVS and not logic, as L2 found for dn.
      - Break the strip there and feed stage 2's input island from stage1_q by a met1 link on a free row. The mcon on the island is the single contact.
-     - Fixed in the placement (tests/test_layout.py). rr_sync2_1 places in 27 sites and rr_sync3_1 in 38 by the rules alone, and in 28 and 39 with the widening of single nodes that the drawn stage needs.
+     - Fixed in the placement (tests/test_layout.py). rr_sync2_1 places in 27 sites and rr_sync3_1 in 38 by the rules alone, and in 28 and 39 with the widening of single nodes that the drawn stage needs. The link's mcon clears stage 2's clock pads on the row at 0.51 um only (D4).
    * - P7
      - low
      - In the sketch the master gate and slave feedback columns each carry a clkn and a clkp mcon at the same x, so the clock tracks must lie two rows apart (1.19 and 1.87 um). On adjacent rows those mcons stand 0.17 um apart against 0.19 um. The rows at 0.51, 0.85, 1.53 and 2.21 um remain for RESET_B.
@@ -299,12 +299,72 @@ The findings of that review, made without any part in the layer plan, follow. Fi
      - none
      - With the clock tracks of the sketch, CLK and D have the rows at 0.85, 1.53 and 1.87 um and Q four rows (resolve_row/layout/pins.py on the sketch). With a RESET_B track across the whole cell at 0.85 or 1.53 um, CLK and D keep two rows only if their li1 reaches 1.955 um.
      - Draw CLK and D up to the row at 1.87 um.
-     - The compiler's pin rule, once the cell is drawn.
+     - Done. CLK and D reach the row at 1.87 um and have three rows by the compiler's pin rule. With a RESET_B track across the whole cell only the row at 0.51 um works (D5).
    * - P9
      - none
      - A C2MOS latch of five columns fits in 0.604 um a column by the same numbers, and rr_sync2_c2_1 comes to about 14.02 um (31 sites against 31), while the devices under unbent pads stay 0.36 um (n) and 0.42 um (p).
      - Keep those sizes.
      - A placement of rr_sync2_c2_1 when its schematic exists.
+
+Review of the layer-plan drawing
+--------------------------------
+
+The drawn rr_dfxtp_tg_1 of commit 9f7e601, the tau bench's new starts and the pulse search over both data edges were reviewed by working concrete cases, without any part in the work. The review ran make views, place and extract on a clone, ``signoff run signoff/resolve_row.toml --only drc,lvs,abutment,lef,pex,logic`` (all passed), KLayout scans of the GDS, compiler placements of its own C2MOS sticks, OpenROAD pin access with global and detailed routing on 14 instances beside dfxtp_1, inv_1 and buf_2 in four orientations (every pin reached, no violations), the hand calculation at tt and ss, one full tau deck and ten divergence searches at tt, and two small ngspice checks. It did not run characterisation, pytest, tau at ss or the faults check, and drew no synchroniser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 27 20
+
+   * - id
+     - severity
+     - failing case
+     - state
+     - covered by
+   * - D1
+     - high
+     - RESET_B of rr_sync2r_1 has met1 rows but no li1 landing. Across the latches the rows at 0.51, 0.85, 1.53 and 2.21 um are free, but in the master feedback the m run tops out at 0.935 um and the mb run starts at 1.425 um, 0.49 um where a pad needs 0.51, and in the slave forward 0.31 um. One mcon with its own landing was found, on the row at 0.85 um over the slave gate column (GDS scan).
+     - Open. L3 is open again. The stage's runs must move, or RESET_B must arrive on poly from a pad outside the latch, when rr_sync2r_1 is drawn.
+     - ``project:reset_release_bench``, ``project:reset_landing``
+   * - D2
+     - medium
+     - The divergence searched along the line on which both loop nodes move together, which lies close to the separatrix. The master's boundary lay 21.7 mV from the hand balance and moved 9.9 mV for each mV of error in it, the slave's 13 mV a mV, and a 4 mV error left the 40 mV bracket without a straddle.
+     - Fixed. The search now moves the loop across its separatrix from the balance, and the boundaries lie within 1 mV of it (tests/test_tau.py). A method that fails is still only a warning in ``make tau``, and the row tau_agree_dfxtp_tg then fails in signoff.
+     - tests/test_tau.py, the bench tau_dfxtp_tg
+   * - D3
+     - medium
+     - The placement rules are too loose for a C2MOS latch. The 0.68 um rule widens a node between two split clock columns only when the node beyond is strapped too, and the pad rule takes 0.135 um for every pad where a wide pad needs 0.165. A two-stage C2MOS stick places in 28 sites where 31 are needed (arithmetic on compiler placements).
+     - Open. The flip-flop and the placed synchronisers are not affected, because their split columns stand between strapped nodes or beside tall pads.
+     - ``project:placement_rules_c2mos``
+   * - D4
+     - low
+     - The island that starts stage 2 stands 0.34 um from stage 2's first column, so an mcon pad for the stage1_q link clears that column's clock pads only on the row at 0.51 um.
+     - Open until rr_sync2_1 is drawn. Its fault patch must remove that mcon.
+     - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
+   * - D5
+     - low
+     - A RESET_B track across the whole cell works on the row at 0.51 um only, because the vertical drop pads at the end islands stand 0.125 um from a track on the other free rows.
+     - Open, with D1. P8 overstated the free rows.
+     - ``project:reset_landing``
+   * - D6
+     - low
+     - CLK and D stand 0.34 um apart, so their mcon pads on one row come 0.05 um (horizontal) or 0.11 um (vertical) apart, and the pin rule judges each pin alone. OpenROAD reached every pin in its run, CLK on the row at 1.53 um and D on 0.85 um.
+     - Open. The rule should ask for distinct rows for neighbouring pins.
+     - ``project:pin_access``
+   * - D7
+     - none
+     - The three-parameter lead keeps full precision (the sum's error was at most 2.2e-26 s over six values), and several ``stop when`` conditions are all required.
+     - Held.
+     - tests/test_tau.py
+   * - D8
+     - none
+     - Each of the four pulse searches is checked before the wider is kept. A glitch of Q that crosses half the supply and returns is scored by its first crossing, which is older than this change.
+     - Held.
+     - tests/test_char.py
+   * - D9
+     - low
+     - The tau review's state quoted the divergence of the first drawing's slave at tt. The slave's bisection at tt reads 64.8, 67.5, 112.2 and -50.0 ps a unit of ln, and the upward jump at its floor is not flagged.
+     - Fixed in the text. The jump stays with the noise floor.
+     - ``project:tau_noise_floor``
 
 Review of the characterisation flow
 -----------------------------------
@@ -463,7 +523,7 @@ The reviewer found sound the time of a fit point at 90 percent spread, the stop 
      - state
      - covered by
    * - T1
-     - Partly fixed. Every bisection trial and fit point now starts from a reset, as the divergence trials already did. The divergence runs take their largest time step near a hundredth of tau (1 ps at tt, 2 ps at ss), which kept the master divergence of rr_dfxtp_tg_1 at ss within 5 percent over four decades (237.6, 236.9, 242.0 and 248.5 ps) where a step written as 25 ps had read 201.1, 95.2 and 9.2, and the bisection runs take 5 ps at tt and 30 ps at ss. Until the deck printed its steps in full it rounded them to one digit, so the steps written as 2.5 and 25 ps ran as 2 and 30 ps; the figures here are from the steps that ran, and the table now holds those. Fit points now halt at the rails as the search trials do and then run on for the settling time. This cut the deck of rr_dfxtp_tg_1 from 201.6 to 95.6 CPU s at ss and from 104.5 to 79.7 at tt (the whole deck run alone before the change, and four decks at once after it, on this 8-core machine). The halt's condition on the time had made ngspice put a time point on it in the middle of the hang, in the search trials only; it now reads the time from a source whose voltage is the time, so that trials and points integrate alike. The bisection figures are unchanged, and the divergence figures moved by up to 2 percent (rr_dfxtp_tg_1's slave at ss, 254.2 to 249.4 ps). The divergence searches then started both nodes at one voltage over the whole supply, and on the flip-flop drawn in the layer plan that line met the separatrix far from the balance (1.31 V against 0.79 V at tt), where the decades scattered. They now start on the line through each loop's balanced state, from the hand calculation, within 40 mV of it, In the last ``make tau`` the first three decades of every divergence of the drawn cell and of dfxtp_1 agree within 1 ps (from 1 mV down), and the deeper ones either agree as well or fall off at the noise floor (the drawn cell's slave at tt reads 74.3, 73.8, 73.5, 69.6, 29.4 and 4.3 ps a unit of ln). The deepest bisection points still scatter, so several fits rest on three points, and no floor is measured yet.
+     - Partly fixed. Every bisection trial and fit point now starts from a reset, as the divergence trials already did. The divergence runs take their largest time step near a hundredth of tau (1 ps at tt, 2 ps at ss), which kept the master divergence of rr_dfxtp_tg_1 at ss within 5 percent over four decades (237.6, 236.9, 242.0 and 248.5 ps) where a step written as 25 ps had read 201.1, 95.2 and 9.2, and the bisection runs take 5 ps at tt and 30 ps at ss. Until the deck printed its steps in full it rounded them to one digit, so the steps written as 2.5 and 25 ps ran as 2 and 30 ps; the figures here are from the steps that ran, and the table now holds those. Fit points now halt at the rails as the search trials do and then run on for the settling time. This cut the deck of rr_dfxtp_tg_1 from 201.6 to 95.6 CPU s at ss and from 104.5 to 79.7 at tt (the whole deck run alone before the change, and four decks at once after it, on this 8-core machine). The halt's condition on the time had made ngspice put a time point on it in the middle of the hang, in the search trials only; it now reads the time from a source whose voltage is the time, so that trials and points integrate alike. The bisection figures are unchanged, and the divergence figures moved by up to 2 percent (rr_dfxtp_tg_1's slave at ss, 254.2 to 249.4 ps). The divergence searches then started both nodes at one voltage over the whole supply, and on the flip-flop drawn in the layer plan that line met the separatrix far from the balance (1.31 V against 0.79 V at tt), where the decades scattered. They now start at each loop's balanced state, from the hand calculation, moved across the separatrix with the latch node up and the other node down, within 40 mV. Along the line on which both nodes move together, which lies close to the separatrix, the boundary had moved 10 to 13 mV for each mV of error in the balance (review row D2); across it the boundaries lie within 1 mV of the balance. In the last ``make tau`` every divergence of the drawn cell and of dfxtp_1 has its first three decades within 0.4 ps (from 1 mV down), and only the drawn cell's master falls off deeper, at the noise floor (72.2, 72.6, 72.6, 41.9, 13.2 and 1.4 ps a unit of ln at tt). The deepest bisection points still scatter, so several fits rest on three points, and no floor is measured yet.
      - tests/test_tau.py, ``project:tau_noise_floor``
    * - T2
      - Fixed. The deep region is the longest run of decades whose slopes lie within 10 percent of the run's largest, the run of larger slopes on a tie, and the series ends at the first decade whose slope is less than half of a wider one.

@@ -310,21 +310,21 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
      - 75.1
-     - 72.8
+     - 72.5
      - 66.2
-     - 70.8
-     - 74.0 (master)
-     - 71.1
+     - 70.7
+     - 73.8 (master)
+     - 71.0
      - 1.03
      - 1.07
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
      - 73.2
-     - 72.0
+     - 71.9
      - 64.0
      - 68.2
-     - 72.6 (master)
+     - 72.5 (master)
      - 69.2
      - 1.00
      - 1.05
@@ -343,11 +343,11 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
      - no fit
-     - 167.6
+     - 167.7
      - 203.7
-     - 185.1
+     - 185.2
      - 194.4 (slave)
-     - 180.0
+     - 180.1
      - 1.00
      - 1.08
      - 20.02
