@@ -309,7 +309,7 @@ The findings of that review, made without any part in the layer plan, follow. Fi
 Review of the layer-plan drawing
 --------------------------------
 
-The drawn rr_dfxtp_tg_1 of commit 9f7e601, the tau bench's new starts and the pulse search over both data edges were reviewed by working concrete cases, without any part in the work. The review ran make views, place and extract on a clone, ``signoff run signoff/resolve_row.toml --only drc,lvs,abutment,lef,pex,logic`` (all passed), KLayout scans of the GDS, compiler placements of its own C2MOS sticks, OpenROAD pin access with global and detailed routing on 14 instances beside dfxtp_1, inv_1 and buf_2 in four orientations (every pin reached, no violations), the hand calculation at tt and ss, one full tau deck and ten divergence searches at tt, and two small ngspice checks. It did not run characterisation, pytest, tau at ss or the faults check, and drew no synchroniser.
+The drawn rr_dfxtp_tg_1 of commit 9f7e601, the tau bench's new starts and the pulse search over both data edges were examined in part, by working concrete cases, without any part in the work. The review ran make views, place and extract on a clone, ``signoff run signoff/resolve_row.toml --only drc,lvs,abutment,lef,pex,logic`` (all passed), KLayout scans of the GDS, compiler placements of its own C2MOS sticks, OpenROAD pin access with global and detailed routing on 14 instances beside dfxtp_1, inv_1 and buf_2 in four orientations (every pin reached, no violations), the hand calculation at tt and ss, one full tau deck and ten divergence searches at tt, and two small ngspice checks. It did not run characterisation, pytest, tau at ss or the faults check, and drew no synchroniser.
 
 .. list-table::
    :header-rows: 1
