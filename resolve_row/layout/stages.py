@@ -103,8 +103,8 @@ def run(net, x0, x1, y):
     return Box(net, "li", round(x0 - 0.085, 3), round(y - 0.085, 3), round(x1 + 0.085, 3), round(y + 0.085, 3))
 
 
-def stage_routes(place, suffix, islands):
-    """Bent clock gates and the li1 runs that close both latches of one stage."""
+def stage_routes(place, suffix, out, islands):
+    """Bent clock gates and the li1 runs that close both latches of one stage, whose slave node is out."""
     items = []
 
     # bent clkp gates: the master's from XMPTM down to XMNMB2, the slave's from XMNTS up to XMPSB2
@@ -127,6 +127,7 @@ def stage_routes(place, suffix, islands):
     items.append(run(f"s{suffix}", islands[f"s{suffix}"], turn, 0.42))
     items.append(Box(f"s{suffix}", "li", round(turn - 0.085, 3), 0.335, round(turn + 0.085, 3), 1.115))
     items.append(run(f"s{suffix}", turn, forward, FORWARD))
+    items.append(run(out, feedback, islands[out], FEEDBACK))
     return items
 
 
@@ -151,8 +152,7 @@ def flip_flop(name):
     def routes(place):
         at = islands(place)
         items = [strap(net, x) for net, x in at.items()]
-        items += stage_routes(place, "", at)
-        items.append(run("sb", place.poly("XMPSB1")[0], at["sb"], FEEDBACK))
+        items += stage_routes(place, "", "sb", at)
 
         # output gate: its poly runs under the Q island to a pad on the sb island
         x, y = place.poly("XMPQ")

@@ -44,7 +44,6 @@ SLAVE_HIGH = {"tt": 0.18e-9, "ss": 0.36e-9}
 # settle; longer than two decades past the deepest point at each corner
 WINDOW = {"tt": 2.0e-9, "ss": 6.0e-9}
 DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
-LEVEL_BRACKET = (0.0, 1.0)
 
 # The divergence starts a loop at its balanced state moved by x across its separatrix, the
 # latch node up by x and the other node down by x. Along the line on which both nodes move
@@ -130,6 +129,11 @@ def split(prefix, first, second):
         f"alterparam {prefix}b = $&{prefix}b_",
         f"alterparam {prefix}c = $&{prefix}c_",
     ]
+
+
+def no_offset():
+    """Parameter lines that leave every loop node at its level, for the bisection searches."""
+    return ["alterparam va = 0", "alterparam vb = 0", "alterparam vc = 0"]
 
 
 def fixed_lead(seconds):
@@ -315,7 +319,6 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
     vdd = corner.vdd
     window = process(corner, WINDOW, "tau window")
     data_low, data_high = process(corner, DATA_BRACKET, "data bracket")
-    level_low, level_high = (fraction * vdd for fraction in LEVEL_BRACKET)
     saved = ["v(q)", "v(now)"] + [f"v(xdut.{node})" for node in loop_nodes(cell)]
     control = ["save " + " ".join(saved)]
 
@@ -361,7 +364,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
             # data stays low for the whole window
             setup = [*split(prefix, first, second), *fixed_lead(-1e-6), "reset", clock]
         else:
-            control += ["let x = 0", *split("v", *quanta(level_low, level_high))]
+            control += no_offset()
             # a transient halted by stop is resumed by the next tran, so every trial starts from a reset
             setup = [*split(prefix, first, second), "reset", clock]
 
@@ -437,8 +440,7 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
     settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
     a, b = cell.loops["master"]
     clock = clock_wave(corner, "bisect", "master", stop)
-    control = ["save v(q) v(now) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), "let x = 0",
-               *split("v", *quanta(*(fraction * vdd for fraction in LEVEL_BRACKET))),
+    control = ["save v(q) v(now) " + " ".join(f"v(xdut.{node})" for node in loop_nodes(cell)), *no_offset(),
                *states(cell, corner, "bisect", "master")]
     setup = [*split("lead_", *quanta(low, high)), "reset", clock]
     trial = search_trial(setup, (a, b), settled, f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {number(largest)}", vdd)
