@@ -3,6 +3,9 @@ from resolve_row.layout.stick import Box, Pin, Stick, Via, Wire, gate, node, pad
 # met1 rows of the two clock tracks, two rows apart so that one column can drop both
 CLKN_ROW, CLKP_ROW = 1.19, 1.87
 
+# met1 row of the link into a later stage, between the clock tracks and clear of the input island's contacts
+LINK_ROW = 1.53
+
 # pad levels: low and high over the clock devices, the bent gate's pad, then the latches' data gates
 LOW, HIGH, BENT = 0.87, 1.74, 1.61
 FORWARD, FEEDBACK = 1.03, 1.51
@@ -139,31 +142,55 @@ def stage_drops(place, suffix):
     return clkn, clkp
 
 
-def flip_flop(name):
-    """rr_dfxtp_tg_1 in the layer plan: one stage, with its islands, clock tracks and pins."""
-    stick = chain(name, ["sb"])
+def drawn_chain(name, outputs, offsets):
+    """A cell of stages in the layer plan, with its islands, clock tracks and pins.
 
-    # islands stand off their contacts where a neighbouring pad needs the room
-    offsets = {"clkn": -0.095, "dn": 0.0, "m": 0.0, "mb": 0.0, "s": 0.0, "sb": 0.125, "Q": 0.045, "clkp": 0.095}
+    offsets moves an island off its node's centre where a neighbouring pad
+    needs the room. Each later stage's input island is reached from the
+    previous slave node by a met1 link on the row at LINK_ROW, whose mcon on
+    that island is the stage's only contact.
+    """
+    stick = chain(name, outputs)
+    suffixes = [""] if len(outputs) == 1 else [str(number) for number in range(1, len(outputs) + 1)]
+    last = outputs[-1]
 
     def islands(place):
-        return {net: round(place.gap(net) + offset, 3) for net, offset in offsets.items()}
+        nets = ["clkn", "dn", "Q", "clkp"]
+        for number, (suffix, out) in enumerate(zip(suffixes, outputs)):
+            if number:
+                nets.append(f"{outputs[number - 1]}_in")
+            nets += [f"m{suffix}", f"mb{suffix}", f"s{suffix}", out]
+        return {net: round(place.gap(net) + offsets.get(net, 0.0), 3) for net in nets}
 
     def routes(place):
         at = islands(place)
-        items = [strap(net, x) for net, x in at.items()]
-        items += stage_routes(place, "", "sb", at)
+        items = [strap(net.removesuffix("_in"), x) for net, x in at.items()]
+        for suffix, out in zip(suffixes, outputs):
+            items += stage_routes(place, suffix, out, at)
 
-        # output gate: its poly runs under the Q island to a pad on the sb island
+        # stage links: the mcon on the input island is the one contact. The link leaves from the
+        # middle of the feedback run, because an mcon on the slave island would stand 0.17 um from it
+        for suffix, previous in zip(suffixes, outputs[:-1]):
+            feedback = place.poly(f"XMPSB1{suffix}")[0]
+            source = round(round((feedback + at[previous]) / 2 / 0.005) * 0.005, 3)
+            target = at[f"{previous}_in"]
+            items.append(Wire(previous, "met1", [(source, LINK_ROW), (target, LINK_ROW)]))
+            items += [Via(previous, x, LINK_ROW, vertical=False) for x in (source, target)]
+
+        # output gate: its poly runs under the Q island to a pad on the last slave island
         x, y = place.poly("XMPQ")
-        items.append(Wire("sb", "poly", [(x, y), (place.col("XMPQ"), y)]))
+        items.append(Wire(last, "poly", [(x, y), (place.col("XMPQ"), y)]))
 
         # clock tracks, with the drops at the islands on vertical pads
-        clkn, clkp = stage_drops(place, "")
-        clkn = [at["clkn"], *clkn, place.poly("XMPCK2")[0]]
-        clkp = [*clkp, at["clkp"]]
+        clkn, clkp = [at["clkn"]], []
+        for suffix in suffixes:
+            stage_clkn, stage_clkp = stage_drops(place, suffix)
+            clkn += stage_clkn
+            clkp += stage_clkp
+        clkn.append(place.poly("XMPCK2")[0])
+        clkp.append(at["clkp"])
         for net, row, drops in (("clkn", CLKN_ROW, clkn), ("clkp", CLKP_ROW, clkp)):
-            items.append(Wire(net, "met1", [(drops[0], row), (drops[-1], row)]))
+            items.append(Wire(net, "met1", [(min(drops), row), (max(drops), row)]))
             items += [Via(net, x, row, vertical=x == at[net]) for x in drops]
         return items
 
@@ -179,3 +206,19 @@ def flip_flop(name):
     stick.routes = routes
     stick.pins = pins
     return stick
+
+
+def flip_flop(name):
+    """rr_dfxtp_tg_1 in the layer plan: one stage."""
+    return drawn_chain(name, ["sb"], {"clkn": -0.095, "sb": 0.125, "Q": 0.045, "clkp": 0.095})
+
+
+def synchroniser(name, outputs):
+    """Stages on one clock buffer, each later stage fed from the one before through one contact."""
+    offsets = {"clkn": -0.095, "Q": 0.045, "clkp": 0.095}
+    for out in outputs:
+        offsets[out] = 0.125
+    # each input island leans back toward its source, clear of its stage's clock drops
+    for out in outputs[:-1]:
+        offsets[f"{out}_in"] = -0.095
+    return drawn_chain(name, outputs, offsets)
