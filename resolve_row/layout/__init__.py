@@ -1,4 +1,5 @@
-from resolve_row.layout.compiler import Compiler, LayoutError
+from resolve_row.layout.compiler import Compiler
+from resolve_row.layout.errors import LayoutError
 from resolve_row.layout import magic
 from resolve_row.layout.stick import Box, Pin, Stick, Via, Wire, gate, node, pad
 

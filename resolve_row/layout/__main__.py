@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from resolve_row.layout import magic
-from resolve_row.layout.compiler import Compiler, LayoutError
+from resolve_row.layout.compiler import Compiler
+from resolve_row.layout.errors import LayoutError
 
 
 def load_stick(path):

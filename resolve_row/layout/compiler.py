@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from resolve_row import cdl, template
+from resolve_row.layout import pins as access
+from resolve_row.layout.errors import LayoutError
 from resolve_row.layout.geometry import Rect
 from resolve_row.layout.stick import Box, Gate, Node, Pin, Via, Wire
 
@@ -20,10 +22,6 @@ def region(rects):
         found.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
     found.merge()
     return found
-
-
-class LayoutError(ValueError):
-    pass
 
 
 @dataclass
@@ -541,8 +539,6 @@ class Compiler:
 
     def check_pin_access(self):
         """Two met1 rows of access for every signal pin, wherever the cell is placed on its row."""
-        # pins imports this module for its error class
-        from resolve_row.layout import pins as access
         for net in sorted({name for name, _, _ in self.labels}):
             try:
                 access.check_access(net, *access.cell_shapes(self, net), self.rules)

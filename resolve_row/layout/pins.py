@@ -4,7 +4,7 @@ from numbers import Real
 import klayout.db as kdb
 
 from resolve_row import template
-from resolve_row.layout.compiler import LayoutError
+from resolve_row.layout.errors import LayoutError
 from resolve_row.layout.geometry import Rect
 from resolve_row.layout.stick import Via
 
