@@ -7,8 +7,8 @@ XMNCK1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * wider: drives eight clock gates of each phase
 XMPCK1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMNCK2 clkp clkn VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* wider: drives eight clock gates of each phase
-XMPCK2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* wider: clkp must shut stage 2's master gate before stage1_q moves, the stage-to-stage hold
+XMPCK2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.86 l=0.15
 
 * input inverter
 * wider: charges the first master node through the open gate, the setup path
