@@ -239,6 +239,8 @@ def load(path, corner):
                 source.fail(f"{where}.{key}", f"{group[key]} is already a state or pin name")
             states.add(group[key])
         cell["ff"].append(group)
+    if len(cell["ff"]) > 1:
+        _chain(source, cell)
 
     # timing
     cell["arcs"] = []
@@ -263,18 +265,33 @@ def load(path, corner):
         seen.add(key)
         cell["constraints"].append(check)
 
-    # leakage
+    # leakage, each state with the levels of any internal nodes that its pins leave open
     cell["leakage"] = []
     for position, entry in enumerate(source.sequence(source.need(data, "leakage", ""), "leakage")):
         where = f"leakage[{position}]"
         source.mapping(entry, where)
         when = source.text(source.need(entry, "when", f"{where}."), f"{where}.when")
-        if any(when == other["when"] for other in cell["leakage"]):
-            source.fail(f"{where}.when", f"{when} is given twice")
+        internal = source.mapping(entry.get("internal", {}), f"{where}.internal")
+        for node, level in internal.items():
+            source.name(node, f"{where}.internal")
+            if isinstance(level, bool) or level not in (0, 1):
+                source.fail(f"{where}.internal.{node}", f"{level!r} is not 0 or 1")
+        if cell["leakage"] and sorted(internal) != sorted(cell["leakage"][0]["internal"]):
+            source.fail(f"{where}.internal", "names other nodes than leakage[0]")
+        if any(when == other["when"] and internal == other["internal"] for other in cell["leakage"]):
+            levels = "".join(f" {node}={level}" for node, level in sorted(internal.items()))
+            source.fail(f"{where}.when", f"{when}{' with' + levels if levels else ''} is given twice")
         value = source.number(source.need(entry, "value", f"{where}."), f"{where}.value")
-        cell["leakage"].append({"when": when, "value": value})
+        cell["leakage"].append({"when": when, "internal": dict(internal), "value": value})
     if not cell["leakage"]:
         source.fail("leakage", "is empty")
+    groups = {}
+    for entry in cell["leakage"]:
+        groups.setdefault(entry["when"], set()).add(tuple(sorted(entry["internal"].items())))
+    first = next(iter(groups))
+    for when, levels in groups.items():
+        if levels != groups[first]:
+            source.fail("leakage", f"{when} holds other internal levels than {first}")
 
     # user attributes
     cell["attributes"] = {}
@@ -297,6 +314,24 @@ def load(path, corner):
         cell["attributes"][attribute] = (kind, value)
 
     return cell
+
+
+def _chain(source, cell):
+    """ff groups of a synchroniser: the first takes an input, each later one the state before it, on one clock."""
+    flops = cell["ff"]
+    inputs = [name for name, pin in cell["pins"].items() if pin["direction"] == "input"]
+    if flops[0]["next_state"] not in inputs:
+        source.fail("ff[0].next_state", f"{flops[0]['next_state']} is not an input pin, so the chain does not start at one")
+    for position in range(1, len(flops)):
+        before, ff = flops[position - 1], flops[position]
+        if ff["next_state"] != before["state"]:
+            source.fail(f"ff[{position}].next_state", f"{ff['next_state']} is not {before['state']}, the state before it")
+        if ff["clocked_on"] != flops[0]["clocked_on"]:
+            source.fail(f"ff[{position}].clocked_on", f"{ff['clocked_on']} is not {flops[0]['clocked_on']}, the clock of ff[0]")
+    last = flops[-1]
+    for name, pin in cell["pins"].items():
+        if pin["direction"] == "output" and pin["function"] not in (last["state"], last["state_n"]):
+            source.fail(f"pins.{name}.function", f"{pin['function']} is not the last stage's {last['state']} or {last['state_n']}")
 
 
 def _kind(value):
@@ -534,10 +569,14 @@ def render(cells, corner, sources):
 def _cell(out, cell, templates):
     out.open(f'cell ("{cell["name"]}")')
 
+    # a when names pins only, so states that differ in internal levels alone are written as their mean
+    states = {}
     for entry in cell["leakage"]:
+        states.setdefault(entry["when"], []).append(entry["value"])
+    for when, values in states.items():
         out.open("leakage_power ()")
-        out.attribute("value", number(entry["value"]))
-        out.string("when", entry["when"])
+        out.attribute("value", number(sum(values) / len(values)))
+        out.string("when", when)
         out.close()
     out.attribute("area", number(cell["area"]))
     values = [entry["value"] for entry in cell["leakage"]]
@@ -651,10 +690,11 @@ def _output(out, name, pin, cell, templates):
 
 
 def metastability(path, cell):
-    """Failure-model attributes of a one-stage cell from its tau record at the same corner.
+    """Failure-model attributes of a cell from the tau record of its first stage at the same corner.
 
-    resolution_time is the setup of D at the sharpest clock and data, the larger
-    of its two edges, which an identical cell placed after this one asks for.
+    synchronizer_stages is the count of its ff groups. resolution_time is the
+    setup of D at the sharpest clock and data, the larger of its two edges,
+    which an identical cell placed after this one asks for.
     """
     path = Path(path)
     source = _Source(path)
@@ -685,7 +725,7 @@ def metastability(path, cell):
     if not setups:
         raise LibertyError(f"{cell['path']}: no setup of D against CLK for resolution_time")
     attributes = {
-        "synchronizer_stages": ("integer", 1),
+        "synchronizer_stages": ("integer", len(cell["ff"])),
         "metastability_tau": ("float", tau * 1e-3),
         "resolution_time": ("float", max(setups)),
     }

@@ -191,6 +191,16 @@ def model(library, cell_name, source):
             flop["both"] = levels[both]
     if len(clock_edges) != 1:
         cell.fail("the ff groups are not clocked on one edge of one pin")
+
+    # the stages of a synchroniser form one chain from an input, in the order of their groups
+    if len(states) > 1:
+        for position, flop in enumerate(states):
+            taken = _text(flop["group"]["next_state"])
+            expected = states[position - 1]["state"] if position else None
+            if position == 0 and taken not in inputs:
+                cell.fail(f"ff {flop['state']} next_state {taken} is not an input pin, so the chain does not start at one")
+            if position and taken != expected:
+                cell.fail(f"ff {flop['state']} next_state {taken} is not {expected}, the state before it")
     edge, clock = clock_edges.pop()
     data = sorted({name for flop in states for name in flop["reads"]} & set(inputs))
     if len(data) != 1:
@@ -206,6 +216,9 @@ def model(library, cell_name, source):
             cell.fail(f"output {name} has no function")
         function = cell.expression(_text(pins[name]["function"]), f"output {name} function")
         text = _verilog(cell, function, names, f"output {name} function")
+        last = {states[-1]["state"]}
+        if len(states) > 1 and {symbol.name for symbol in function.free_symbols} != last:
+            cell.fail(f"output {name} function {_text(pins[name]['function'])} does not read the last stage {states[-1]['state']}")
         if isinstance(function, sympy.Symbol) and function.name in direct:
             functions[name] = (text, "+")
         elif isinstance(function, sympy.Symbol) and function.name in inverse:

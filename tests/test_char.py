@@ -43,6 +43,10 @@ def printed(values):
     return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
 
 
+# leakage states of a one-stage cell, as CLK, D and Q
+STATES = [(clock, data, out) for clock, data, _, out in timing.states(timing.Cell(CELL_NAME, SCHEMATIC, ()))]
+
+
 @pytest.fixture(scope="module")
 def corner():
     return spice.corner(TT)
@@ -721,19 +725,19 @@ def test_pulse_without_straddle_fails(pulse_searches):
 
 def leakage_values(vdd, leakage):
     values = {}
-    for k, (clock, data, out) in enumerate(timing.STATES):
+    for k, (clock, data, out) in enumerate(STATES):
         values[f"leak{k}"] = leakage[k]
         values[f"qlevel{k}"] = out * vdd
     return values
 
 
 def test_read_leakage(cell, corner):
-    leakage = [10.0 + k for k in range(len(timing.STATES))]
+    leakage = [10.0 + k for k in range(len(STATES))]
     entries = timing.read_leakage(listed(leakage_values(corner.vdd, leakage)), cell, corner, "leakage")
 
     assert [entry["value"] for entry in entries] == leakage
-    assert len({entry["when"] for entry in entries}) == len(timing.STATES)
-    for entry, (clock, data, out) in zip(entries, timing.STATES):
+    assert len({entry["when"] for entry in entries}) == len(STATES)
+    for entry, (clock, data, out) in zip(entries, STATES):
         pins = (cell.clock, cell.data, cell.output)
         expected = [("" if level else "!") + port for port, level in zip(pins, (clock, data, out))]
         assert entry["when"] == "&".join(expected)
@@ -742,8 +746,8 @@ def test_read_leakage(cell, corner):
 @pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
 @pytest.mark.parametrize("level", [0, 1])
 def test_leakage_state_holds_q(cell, corner, level, outside):
-    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
-    k = next(k for k, (clock, data, out) in enumerate(timing.STATES) if out == level)
+    values = leakage_values(corner.vdd, [10.0] * len(STATES))
+    k = next(k for k, (clock, data, out) in enumerate(STATES) if out == level)
     margin = timing.SETTLED * corner.vdd * (1 + HAIR if outside else 1 - HAIR)
     values[f"qlevel{k}"] += margin if level == 0 else -margin
 
@@ -756,21 +760,21 @@ def test_leakage_state_holds_q(cell, corner, level, outside):
 
 @pytest.mark.parametrize("leak", [0.0, -1.0, math.nan, math.inf])
 def test_leakage_must_be_positive_and_finite(cell, corner, leak):
-    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
+    values = leakage_values(corner.vdd, [10.0] * len(STATES))
     values["leak5"] = leak
     with pytest.raises(SimulationError, match="leakage of state 5 is|no finite value for leak5"):
         timing.read_leakage(listed(values), cell, corner, "leakage")
 
 
 def test_least_leakage_is_accepted(cell, corner):
-    values = leakage_values(corner.vdd, [10.0] * len(timing.STATES))
+    values = leakage_values(corner.vdd, [10.0] * len(STATES))
     values["leak5"] = 1e-12
     assert timing.read_leakage(listed(values), cell, corner, "leakage")[5]["value"] == 1e-12
 
 
-def write_states(folder, source="char_state.nodes"):
+def write_states(folder, source="char_state.nodes", count=len(STATES)):
     folder.mkdir(parents=True, exist_ok=True)
-    for k in range(len(timing.STATES)):
+    for k in range(count):
         shutil.copyfile(CASES / source, folder / f"state{k}.nodes")
 
 
@@ -778,7 +782,7 @@ def test_leakage_deck_starts_from_the_written_states(tmp_path, cell, corner):
     write_states(tmp_path)
     deck = timing.leakage_deck(cell, corner, tmp_path).splitlines()
 
-    last = len(timing.STATES) - 1
+    last = len(STATES) - 1
     assert deck[0] == f"* leakage of {CELL_NAME} at {corner.name}"
     assert ".nodeset v(xs0.m1)=1.79" in deck
     assert f".nodeset v(xs{last}.s1)=0.004" in deck
@@ -952,7 +956,7 @@ def answered(tmp_path, monkeypatch, corner, pulse_searches, constraint_searches,
 
 @pytest.mark.parametrize("worst", ["first", "last"])
 def test_main_writes_the_record(tmp_path, capsys, corner, answered, pin_windows, constraint_searches, worst):
-    leakage = [100.0] * len(timing.STATES)
+    leakage = [100.0] * len(STATES)
     leakage[0 if worst == "first" else -1] = 900.0
     answered(leakage)
 
@@ -993,7 +997,7 @@ def test_main_with_failing_ngspice(tmp_path, monkeypatch, capsys, fake_ngspice):
 
 
 def test_main_with_unanswered_deck(tmp_path, capsys, answered):
-    answers = answered([100.0] * len(timing.STATES))
+    answers = answered([100.0] * len(STATES))
     (answers / "leakage" / "stdout").unlink()
 
     assert char.main(command(tmp_path)) == 1
@@ -1028,3 +1032,399 @@ def test_main_with_lef_lacking_the_cell(tmp_path, monkeypatch, capsys):
 
     assert char.main(command(tmp_path, lef=lef)) == 1
     assert f"gives no SIZE for {CELL_NAME}" in capsys.readouterr().err
+
+
+# cells of several stages
+
+SYNC2_NAME = "rr_sync2_1"
+SYNC2_SCHEMATIC = ROOT / "cells" / SYNC2_NAME / f"{SYNC2_NAME}.cdl"
+SYNC2_LEF = CASES / "char_sync2_1.lef"
+SYNC2_AREA = 12.88 * 2.72
+
+
+@pytest.fixture(scope="module")
+def sync2():
+    ports, stages = char.read_schematic(SYNC2_SCHEMATIC, SYNC2_NAME)
+    return timing.Cell(SYNC2_NAME, SYNC2_SCHEMATIC, ports, stages=stages)
+
+
+@pytest.mark.parametrize("name, stages", [("rr_dfxtp_tg_1", 1), ("rr_sync2_1", 2), ("rr_sync3_1", 3)])
+def test_stage_count_from_the_schematic(name, stages):
+    ports, found = char.read_schematic(ROOT / "cells" / name / f"{name}.cdl", name)
+    assert found == stages
+    assert ports == ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+
+def renamed_schematic(tmp_path, *pairs):
+    text = SYNC2_SCHEMATIC.read_text()
+    for old, new in pairs:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "rr_sync2_1.cdl"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize(
+    "pairs, message",
+    [
+        ((("stage1_q", "stage2_q"),), "names the stage nodes stage2_q, not stage1_q onwards"),
+        ((("stage1_q", "stage0_q"),), "names the stage nodes stage0_q, not stage1_q onwards"),
+        ((("XMNMF1 mb1", "XMNMF1 stage3_q"),), "names the stage nodes stage1_q stage3_q, not"),
+        ((("CLK D VGND", "CLK D stage1_q VGND"),), "has a stage node among its ports"),
+    ],
+    ids=["no first stage", "stage zero", "gap", "port"],
+)
+def test_garbled_stage_nodes_fail(tmp_path, pairs, message):
+    with pytest.raises(SimulationError, match=message):
+        char.read_schematic(renamed_schematic(tmp_path, *pairs), SYNC2_NAME)
+
+
+def test_schematic_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SimulationError, match="schematic .*absent.cdl not found"):
+        char.read_schematic(tmp_path / "absent.cdl", SYNC2_NAME)
+    with pytest.raises(SimulationError, match="schematic .*garbled.cdl:4: XMP: expected four terminals"):
+        char.read_schematic(CASES / "garbled.cdl", "garbled")
+    with pytest.raises(SimulationError, match="has no subcircuit rr_sync2_1"):
+        char.read_schematic(CASES / "good.cdl", SYNC2_NAME)
+
+
+def test_probes_of_each_stage(sync2, cell):
+    assert sync2.internal_nodes() == ["stage1_q"]
+    assert sync2.probe(1) == ("xdut.stage1_q", True)
+    assert sync2.probe(2) == ("q", False)
+    assert cell.probe(1) == ("q", False)
+    with pytest.raises(ValueError, match="has no stage 3"):
+        sync2.probe(3)
+
+
+def test_node_looked_up_in_the_cell_only(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(
+        "* extracted\n.subckt other A Y\nR0 stage2_q y 1\n.ends\n"
+        ".subckt rr_sync2_1 CLK D VGND VNB VPB VPWR Q\n"
+        "X0 stage1_q__a_992_269t0 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n"
+        "* stage3_q in a comment\nRw7 STAGE1_Q stage1_q__a_992_269t0 12.5\n.ends\n"
+    )
+    assert char.has_node(netlist, SYNC2_NAME, "stage1_q")
+    assert not char.has_node(netlist, SYNC2_NAME, "stage2_q")
+    assert not char.has_node(netlist, SYNC2_NAME, "stage3_q")
+    assert not char.has_node(netlist, "rr_nokit_1", "stage1_q")
+
+
+def pwl_points(line):
+    """Time and level of each point of a pwl alter line."""
+    numbers = [float(value) for value in line[line.index("= [") + 3:line.rindex("]")].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def clock_rises(line):
+    """50 percent times in ns of the rising edges of a pwl alter line."""
+    points = pwl_points(line)
+    return [
+        (start + end) / 2 * 1e9
+        for (start, low), (end, high) in zip(points, points[1:])
+        if low < high and end < 1000
+    ]
+
+
+def delay_runs(deck):
+    """Clock rises, data rises and falls and measured clock windows of each run of a delay deck."""
+    runs = []
+    for position, line in enumerate(deck.control):
+        if line.startswith("alter @vclk[pwl]"):
+            points = pwl_points(deck.control[position + 1])
+            edges = [(start + end) / 2 * 1e9 for (start, a), (end, b) in zip(points, points[1:]) if a != b and end < 1000]
+            runs.append({"rises": clock_rises(line), "data": edges, "windows": []})
+        match = re.match(r"meas tran ck_[rf]\d+_\d+ when v\(clk\)=\S+ rise=1 td=(\S+)$", line)
+        if match:
+            runs[-1]["windows"].append(float(match.group(1)) * 1e9)
+    return runs
+
+
+@pytest.mark.parametrize("stages", [1, 2, 3])
+def test_each_measured_edge_follows_one_edge_a_stage(corner, stages):
+    cell = timing.Cell("rr_nokit_1", SCHEMATIC, ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), stages=stages)
+    runs = delay_runs(timing.delay_deck(cell, corner))
+
+    assert len(runs) == len(timing.SLEWS) * len(timing.LOADS)
+    for run in runs:
+        rises, data = run["rises"], run["data"]
+        assert len(rises) == stages + 2
+        measured = [next(rise for rise in rises if rise > window) for window in run["windows"]]
+        assert measured == rises[-2:]
+
+        # D changes after every edge but the last, so Q takes at each measured edge the level
+        # that D had stages - 1 edges before it, and every stage toggles there
+        assert len(data) == stages + 1
+        assert all(before < change < after for before, change, after in zip(rises, data, rises[1:]))
+
+
+def test_pin_energy_windows_follow_one_edge_a_stage(sync2, cell, corner):
+    for subject, stages in ((cell, 1), (sync2, 2)):
+        deck = timing.pin_deck(subject, corner)
+        rises = [clock_rises(line) for line in deck.control if line.startswith("alter @vclk[pwl]")]
+        starts = [float(match.group(1)) * 1e9 for line in deck.control
+                  if (match := re.match(r"meas tran e_clkr\d+_pwr integ i\(vvpwr\) from=(\S+) ", line))]
+        assert len(rises) == len(starts) == len(timing.SLEWS) + 1
+        for edges, start in zip(rises, starts):
+            assert len([rise for rise in edges if rise < start]) == stages
+            assert len(edges) == stages + 2
+
+
+def test_deck_saves_the_stage_nodes(sync2, cell, corner):
+    (save,) = [line for line in timing.Deck(sync2, corner, "delay").text().splitlines() if line.startswith("save ")]
+    assert save.split()[-1] == "v(xdut.stage1_q)"
+    assert "stage1_q" not in timing.Deck(cell, corner, "delay").text()
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraints_probe_stage_one_inverted(sync2, cell, corner, kind):
+    for subject, node, flipped in ((sync2, "xdut.stage1_q", True), (cell, "q", False)):
+        deck, searches = timing.constraint_deck(subject, corner, kind)
+        text = "\n".join(deck.control)
+        measures = re.findall(r"meas tran dlyv when v\((\S+)\)=0\.9 (rise|fall)=1", text)
+        ends = re.findall(r"let good = \(dlyv gt 0\) and \(qend (gt|lt) ", text)
+        assert {found for found, _ in measures} == {node}
+        assert len(searches) == 2 * len(timing.CONSTRAINT_CLOCK_SLEWS) * len(timing.CONSTRAINT_DATA_SLEWS)
+
+        # the first trial of each search, at the high end, is the one with D rising
+        captured = {"setup": "rise", "hold": "fall"}[kind]
+        expected = {"rise": "fall", "fall": "rise"}[captured] if flipped else captured
+        assert measures[0][1] == expected
+        assert ends[0] == ("gt" if expected == "rise" else "lt")
+
+
+def test_pulse_searches_cover_every_stage(sync2, corner):
+    deck, searches = timing.pulse_deck(sync2, corner)
+    names = [name for name, _, _ in searches]
+    assert len(names) == len(set(names)) == 2 * 4 * len(timing.PULSE_SLEWS)
+    assert {"whr0_1", "wlf1_1", "whr0", "wlf1"} <= set(names)
+
+    text = "\n".join(deck.control)
+    assert len(re.findall(r"meas tran dlyv when v\(xdut\.stage1_q\)", text)) == len(re.findall(r"meas tran dlyv when v\(q\)", text))
+    # the output's search runs after a full pulse more of each level than stage 1's
+    rises, name = {}, None
+    for line in deck.control:
+        match = re.match(r"let lo_(\w+) = \d", line)
+        if match:
+            name = match.group(1)
+        elif name and name not in rises and line.startswith("alter @vclk[pwl]"):
+            fixed = line[line.index("= [") + 3:line.index("$&t2")].split()
+            levels = [float(level) for level in fixed[1::2]]
+            rises[name] = sum(1 for low, high in zip(levels, levels[1:]) if low < high)
+    assert len(rises) == len(names)
+    assert rises["whr0"] == rises["whr0_1"] + 2 == 4
+    assert rises["wlf1"] == rises["wlf1_1"] + 2 == 3
+
+
+@pytest.mark.parametrize("wider", ["stage 1", "output"])
+def test_pulse_width_is_the_wider_stage(sync2, corner, wider):
+    searches = timing.pulse_deck(sync2, corner)[1]
+    values = {}
+    for name, level, i in searches:
+        values[f"d0_{name}"] = 1e-10
+        values[f"pass_lo_{name}"] = 0.0
+        values[f"{name}_straddle"] = 1.0
+        stage_one = name.endswith("_1")
+        values[name] = (0.3e-9 if stage_one == (wider == "stage 1") else 0.2e-9) + 0.01e-9 * i
+    found = timing.read_pulses(listed(values), searches, "pulses")
+    assert found["high"] == pytest.approx([0.3, 0.31])
+    assert found["low"] == pytest.approx([0.3, 0.31])
+
+
+def sync2_leakage_values(vdd, leakage, cell):
+    values = {}
+    for k, (clock, data, internal, out) in enumerate(timing.states(cell)):
+        values[f"leak{k}"] = leakage[k]
+        values[f"qlevel{k}"] = out * vdd
+        for stage, level in enumerate(internal, start=1):
+            values[f"slevel{k}_{stage}"] = level * vdd
+    return values
+
+
+def test_two_stage_leakage_names_the_internal_level(sync2, corner):
+    states = timing.states(sync2)
+    assert len(states) == 16
+    leakage = [10.0 + k for k in range(len(states))]
+    entries = timing.read_leakage(listed(sync2_leakage_values(corner.vdd, leakage, sync2)), sync2, corner, "leakage")
+
+    assert [entry["value"] for entry in entries] == leakage
+    assert len({(entry["when"], entry["internal"]["stage1_q"]) for entry in entries}) == 16
+    for entry, (clock, data, internal, out) in zip(entries, states):
+        assert entry["internal"] == {"stage1_q": internal[0]}
+        assert entry["when"] == "&".join(
+            ("" if level else "!") + port for port, level in zip(("CLK", "D", "Q"), (clock, data, out)))
+
+
+@pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
+@pytest.mark.parametrize("level", [0, 1])
+def test_leakage_state_holds_stage_one(sync2, corner, level, outside):
+    values = sync2_leakage_values(corner.vdd, [10.0] * 16, sync2)
+    k = next(k for k, (_, _, internal, _) in enumerate(timing.states(sync2)) if internal == (level,))
+    margin = timing.SETTLED * corner.vdd * (1 + HAIR if outside else 1 - HAIR)
+    values[f"slevel{k}_1"] += margin if level == 0 else -margin
+
+    if outside:
+        with pytest.raises(SimulationError, match=f"state {k} did not hold stage1_q at {level}"):
+            timing.read_leakage(listed(values), sync2, corner, "leakage")
+    else:
+        timing.read_leakage(listed(values), sync2, corner, "leakage")
+
+
+def test_missing_stage_level_fails(sync2, corner):
+    values = sync2_leakage_values(corner.vdd, [10.0] * 16, sync2)
+    del values["slevel7_1"]
+    with pytest.raises(SimulationError, match="no value printed for slevel7_1"):
+        timing.read_leakage(listed(values), sync2, corner, "leakage")
+
+
+def test_states_set_each_stage(sync2, corner):
+    deck = timing.Deck(sync2, corner, "states")
+    timing.add_states(deck)
+    runs = [(deck.control[position], deck.control[position + 1])
+            for position, line in enumerate(deck.control) if line.startswith("alter @vclk[pwl]")]
+    assert len(runs) == 16
+
+    for (clock_line, data_line), (clock, data, internal, out) in zip(runs, timing.states(sync2)):
+        rises = clock_rises(clock_line)
+        points = pwl_points(data_line)
+
+        def d_at(time):
+            return [level for moment, level in points if moment * 1e9 <= time][-1] / corner.vdd
+
+        # Q takes D at the first edge, stage1_q the complement of D at the second
+        assert len(rises) == 2
+        assert d_at(rises[0]) == out
+        assert d_at(rises[1]) == 1 - internal[0]
+        assert points[-1][1] / corner.vdd == data
+
+
+def test_leakage_deck_prints_the_stage_levels(tmp_path, sync2, corner):
+    write_states(tmp_path, count=16)
+    deck = timing.leakage_deck(sync2, corner, tmp_path).splitlines()
+    assert "let slevel15_1 = v(xs15.stage1_q)" in deck
+    assert "print slevel15_1" in deck
+
+
+def test_two_stage_liberty_record(sync2, corner, monkeypatch):
+    monkeypatch.setattr(timing, "LOADS", [0.002, 0.008])
+    figures = small_figures([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]])
+    record = char.liberty_record(sync2, corner, figures, SYNC2_AREA)
+
+    assert record["stages"] == 2
+    assert record["constraint_node"] == "stage1_q"
+    assert record["ff"] == [
+        {"state": "IQ1", "state_n": "IQ1_N", "clocked_on": "CLK", "next_state": "D"},
+        {"state": "IQ2", "state_n": "IQ2_N", "clocked_on": "CLK", "next_state": "IQ1"},
+    ]
+    assert record["pins"]["Q"]["function"] == "IQ2"
+
+
+def test_one_stage_record_keeps_the_kit_names(cell, corner, monkeypatch):
+    monkeypatch.setattr(timing, "LOADS", [0.002, 0.008])
+    figures = small_figures([[0.05, 0.09], [0.07, 0.06]], [[0.04, 0.08], [0.05, 0.06]])
+    record = char.liberty_record(cell, corner, figures, CELL_AREA)
+    assert record["ff"] == [char.FLIP_FLOP]
+    assert record["pins"]["Q"]["function"] == "IQ"
+    assert (record["stages"], record["constraint_node"]) == (1, "Q")
+
+
+@pytest.fixture
+def sync2_answered(tmp_path, monkeypatch, corner, sync2, fake_ngspice):
+    """Canned answers of a two-stage run, with a hook that edits the main run's values."""
+
+    def answer(edit=None):
+        folder = tmp_path / "answers"
+        pulse_searches = timing.pulse_deck(sync2, corner)[1]
+        constraint_searches = timing.constraint_deck(sync2, corner, "setup")[1] + \
+            timing.constraint_deck(sync2, corner, "hold")[1]
+        main = {**delay_values(corner.vdd), **pin_values(corner.vdd), **pulse_values(pulse_searches, WIDTHS)}
+        if edit:
+            edit(main)
+        for name in ("main", "constraints", "leakage"):
+            (folder / name).mkdir(parents=True)
+        (folder / "main" / "stdout").write_text(printed(main))
+        write_states(folder / "main", count=16)
+        (folder / "constraints" / "stdout").write_text(printed(constraint_values(constraint_searches)))
+        (folder / "leakage" / "stdout").write_text(printed(sync2_leakage_values(corner.vdd, [20.0] * 16, sync2)))
+        monkeypatch.setenv("CHAR_ANSWERS", str(folder))
+        fake_ngspice("char_canned_ngspice.sh")
+
+    return answer
+
+
+def sync2_command(tmp_path):
+    return command(tmp_path, cell_name=SYNC2_NAME, netlist=SYNC2_SCHEMATIC, schematic=SYNC2_SCHEMATIC, lef=SYNC2_LEF)
+
+
+def test_main_writes_a_two_stage_record(tmp_path, capsys, sync2_answered):
+    sync2_answered()
+
+    assert char.main(sync2_command(tmp_path)) == 0
+    assert capsys.readouterr().out.startswith(f"char {SYNC2_NAME} {TT}: ")
+    record = json.loads((tmp_path / "out" / f"{SYNC2_NAME}.json").read_text())
+    assert record["area"] == pytest.approx(SYNC2_AREA, abs=1e-4)
+    assert [ff["state"] for ff in record["ff"]] == ["IQ1", "IQ2"]
+    assert len(record["leakage"]) == 16
+    assert {entry["internal"]["stage1_q"] for entry in record["leakage"]} == {0, 1}
+    assert record["arcs"][0]["cell_rise"][1][3] == pytest.approx(delay("r", 1, 3))
+
+    deck = (tmp_path / "run" / "main" / "main.sp").read_text()
+    assert "v(xdut.stage1_q)" in deck
+    assert "meas tran dlyv when v(xdut.stage1_q)" in (tmp_path / "run" / "constraints" / "constraints.sp").read_text()
+
+
+@pytest.mark.parametrize("sense, direction, before", [("r", "rise", 0.0), ("f", "fall", 1.0)])
+def test_two_stage_output_that_did_not_move_fails(tmp_path, capsys, corner, sync2_answered, sense, direction, before):
+    def still(values):
+        tag = f"{sense}2_1"
+        for prefix in ("q", "q20", "q80"):
+            values[f"{prefix}_{tag}"] = -1
+        values[f"qs_{tag}"] = values[f"q0_{tag}"] = before * corner.vdd
+
+    sync2_answered(still)
+    assert char.main(sync2_command(tmp_path)) == 1
+    assert f"Q did not {direction} at slew {timing.SLEWS[2]} ns, load {timing.LOADS[1]} pF" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("sense", ["r", "f"])
+def test_two_stage_output_that_moved_an_edge_early_fails(tmp_path, capsys, corner, sync2_answered, sense):
+    def early(values):
+        tag = f"{sense}4_4"
+        values[f"q0_{tag}"] = values[f"qs_{tag}"]
+
+    sync2_answered(early)
+    assert char.main(sync2_command(tmp_path)) == 1
+    assert "Q was not settled at the ends of its window" in capsys.readouterr().err
+
+
+def test_main_needs_the_stage_node_in_the_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    netlist = renamed_schematic(tmp_path, ("stage1_q", "a_992_269"))
+
+    arguments = command(tmp_path, cell_name=SYNC2_NAME, netlist=netlist, schematic=SYNC2_SCHEMATIC, lef=SYNC2_LEF)
+    assert char.main(arguments) == 1
+    assert f"{netlist} has no node stage1_q in {SYNC2_NAME}" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("schematic", [CASES / "garbled.cdl", CASES / "absent.cdl"], ids=["garbled", "missing"])
+def test_main_with_a_bad_schematic_fails(tmp_path, monkeypatch, capsys, schematic):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    arguments = command(tmp_path, cell_name=SYNC2_NAME, netlist=SYNC2_SCHEMATIC, schematic=schematic, lef=SYNC2_LEF)
+    assert char.main(arguments) == 1
+    assert capsys.readouterr().err.startswith("char: schematic ")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("scale", sorted(timing.PHASE_SCALE.values()))
+def test_high_phase_grows_with_each_stage(scale):
+    one = timing.delay_phases(0.15, 0.008, scale)
+    assert timing.delay_phases(0.15, 0.008, scale, 1) == one
+    assert one[0] == pytest.approx(timing.ramp(0.15) / 2 + scale * (0.4 + 25 * 0.008))
+    for stages in (2, 3):
+        high, low = timing.delay_phases(0.15, 0.008, scale, stages)
+        assert high - one[0] == pytest.approx(0.2 * scale * (stages - 1))
+        assert low == one[1]

@@ -68,3 +68,55 @@ def test_main_prints_verdict(tmp_path, capsys):
     reference = record(tmp_path, "r.json", "cell", "tt", 40.0)
     assert cost.main(["--liberty", str(liberty), "--reference", str(reference)]) == 0
     assert "150.0 + 40.0 = 190.0 CPU s, over the budget of 180" in capsys.readouterr().out
+
+
+def test_cell_without_reference_bench(tmp_path):
+    liberty = [
+        record(tmp_path, "flop.json", "flop", "tt", 120.0),
+        record(tmp_path, "sync2.json", "rr_sync2_1", "tt", cost.BUDGET),
+        record(tmp_path, "sync2_ss.json", "rr_sync2_1", "ss", cost.BUDGET + 0.1),
+    ]
+    reference = [record(tmp_path, "flop.ref.json", "flop", "tt", 60.0)]
+    rows = {(row[0], row[1]): row[2:] for row in cost.table(liberty, reference, without_reference=["rr_sync2_1"])}
+
+    assert rows[("flop", "tt")] == (120.0, 60.0, 180.0, True)
+    assert rows[("rr_sync2_1", "tt")] == (cost.BUDGET, None, cost.BUDGET, True)
+    assert rows[("rr_sync2_1", "ss")][3] is False
+
+
+def test_named_cell_with_reference_record_fails(tmp_path):
+    liberty = [record(tmp_path, "sync2.json", "rr_sync2_1", "tt", 100.0)]
+    reference = [record(tmp_path, "sync2.ref.json", "rr_sync2_1", "tt", 40.0)]
+    with pytest.raises(cost.CostError, match="has a reference record but is named as without"):
+        cost.table(liberty, reference, without_reference=["rr_sync2_1"])
+
+
+def test_named_cell_without_liberty_record_fails(tmp_path):
+    liberty = [record(tmp_path, "flop.json", "flop", "tt", 100.0)]
+    reference = [record(tmp_path, "flop.ref.json", "flop", "tt", 40.0)]
+    with pytest.raises(cost.CostError, match="no liberty record of rr_sync2_1"):
+        cost.table(liberty, reference, without_reference=["rr_sync2_1"])
+
+
+def test_other_cells_still_need_their_reference(tmp_path):
+    liberty = [record(tmp_path, "flop.json", "flop", "tt", 100.0), record(tmp_path, "s.json", "rr_sync2_1", "tt", 90.0)]
+    with pytest.raises(cost.CostError, match="flop at tt has no reference record"):
+        cost.table(liberty, [], without_reference=["rr_sync2_1"])
+
+
+def test_main_prints_a_cell_without_reference(tmp_path, capsys):
+    flop = record(tmp_path, "a.json", "flop", "tt", 150.0)
+    sync = record(tmp_path, "s.json", "rr_sync2_1", "tt", 190.0)
+    reference = record(tmp_path, "r.json", "flop", "tt", 20.0)
+    arguments = ["--liberty", str(flop), str(sync), "--reference", str(reference), "--without-reference", "rr_sync2_1"]
+    assert cost.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "characterisation flop tt: 150.0 + 20.0 = 170.0 CPU s, within the budget of 180" in out
+    assert "characterisation rr_sync2_1 tt: 190.0 (no reference bench) = 190.0 CPU s, over the budget of 180" in out
+
+
+def test_empty_without_reference_list_is_read(tmp_path, capsys):
+    liberty = record(tmp_path, "a.json", "flop", "tt", 150.0)
+    reference = record(tmp_path, "r.json", "flop", "tt", 20.0)
+    assert cost.main(["--liberty", str(liberty), "--reference", str(reference), "--without-reference"]) == 0
+    assert "150.0 + 20.0 = 170.0 CPU s" in capsys.readouterr().out

@@ -539,3 +539,108 @@ def test_record_without_window_leaves_it_out_and_says_so(tmp_path, capsys):
     assert "metastability_window" not in [str(attribute.name) for attribute in cell.attributes]
     assert float(text(cell["metastability_tau"])) == pytest.approx(0.0735)
     assert "no metastability_window for rr_dfxtp_tg_1" in capsys.readouterr().err
+
+
+# a two-stage synchroniser
+
+SYNC2 = CASES / "char_rr_sync2_1.json"
+
+
+def test_two_stage_chain_and_function(tmp_path):
+    out = tmp_path / "lib.lib"
+    liberty.write([str(SYNC2)], CORNER, out, [tau_record(tmp_path, cell="rr_sync2_1")])
+    cell = liberty.read(out).get_group("cell", "rr_sync2_1")
+
+    flops = cell.get_groups("ff")
+    assert [[text(arg) for arg in ff.args] for ff in flops] == [["IQ1", "IQ1_N"], ["IQ2", "IQ2_N"]]
+    assert [(text(ff["next_state"]), text(ff["clocked_on"])) for ff in flops] == [("D", "CLK"), ("IQ1", "CLK")]
+    pins = {text(group.args[0]): group for group in cell.get_groups("pin")}
+    assert text(pins["Q"]["function"]) == "IQ2"
+    assert cell["synchronizer_stages"] == 2
+    assert float(text(cell["metastability_tau"])) == pytest.approx(0.0735)
+
+
+def test_two_stage_leakage_is_the_mean_over_internal_levels(tmp_path):
+    data = json.loads(SYNC2.read_text(encoding="utf-8"))
+    cell = liberty.read(build(tmp_path, SYNC2)).get_group("cell", "rr_sync2_1")
+
+    written = {text(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert len(written) == 8 and len(data["leakage"]) == 16
+    for when, value in written.items():
+        values = [entry["value"] for entry in data["leakage"] if entry["when"] == when]
+        assert len(values) == 2 and values[0] != values[1]
+        assert value == pytest.approx(sum(values) / 2, rel=1e-9)
+    mean = sum(entry["value"] for entry in data["leakage"]) / 16
+    assert float(cell["cell_leakage_power"]) == pytest.approx(mean, rel=1e-9)
+
+
+def reorder(data):
+    data["ff"].reverse()
+
+
+def restart(data):
+    data["ff"][1]["next_state"] = "D"
+
+
+def skip(data):
+    data["ff"][1]["next_state"] = "IQ2"
+
+
+def other_clock(data):
+    data["ff"][1]["clocked_on"] = "!CLK"
+
+
+def early_output(data):
+    data["pins"]["Q"]["function"] = "IQ1"
+
+
+def state_first(data):
+    data["ff"][0]["next_state"] = "IQ2"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (reorder, "ff[0].next_state: IQ1 is not an input pin"),
+    (restart, "ff[1].next_state: D is not IQ1, the state before it"),
+    (skip, "ff[1].next_state: IQ2 is not IQ1, the state before it"),
+    (state_first, "ff[0].next_state: IQ2 is not an input pin"),
+    (other_clock, "ff[1].clocked_on: !CLK is not CLK, the clock of ff[0]"),
+    (early_output, "pins.Q.function: IQ1 is not the last stage's IQ2 or IQ2_N"),
+], ids=["out of order", "restarted", "own state", "state first", "other clock", "early output"])
+def test_broken_chain_fails(tmp_path, edit, message):
+    assert message in fails(tmp_path, edited(tmp_path, SYNC2, edit))
+
+
+def test_chain_with_inverted_output_is_read(tmp_path):
+    def inverted(data):
+        data["pins"]["Q"]["function"] = "IQ2_N"
+    cell = liberty.read(build(tmp_path, edited(tmp_path, SYNC2, inverted))).get_group("cell", "rr_sync2_1")
+    pins = {text(group.args[0]): group for group in cell.get_groups("pin")}
+    assert text(pins["Q"]["function"]) == "IQ2_N"
+
+
+def test_internal_levels_checked(tmp_path):
+    def twice(data):
+        data["leakage"][2]["internal"]["stage1_q"] = 0
+    assert "leakage[2].when: !CLK&!D&!Q with stage1_q=0 is given twice" in \
+        fails(tmp_path, edited(tmp_path, SYNC2, twice))
+
+    def half(data):
+        data["leakage"][0]["internal"]["stage1_q"] = 0.5
+    assert "leakage[0].internal.stage1_q: 0.5 is not 0 or 1" in fails(tmp_path, edited(tmp_path, SYNC2, half))
+
+    def flag(data):
+        data["leakage"][0]["internal"]["stage1_q"] = False
+    assert "leakage[0].internal.stage1_q: False is not 0 or 1" in fails(tmp_path, edited(tmp_path, SYNC2, flag))
+
+    def renamed(data):
+        data["leakage"][5]["internal"] = {"stage2_q": 0}
+    assert "leakage[5].internal: names other nodes than leakage[0]" in fails(tmp_path, edited(tmp_path, SYNC2, renamed))
+
+    def dropped(data):
+        del data["leakage"][3]
+    assert "leakage: !CLK&!D&Q holds other internal levels than !CLK&!D&!Q" in \
+        fails(tmp_path, edited(tmp_path, SYNC2, dropped))
+
+    def garbled(data):
+        data["leakage"][0]["internal"] = ["stage1_q", 0]
+    assert "leakage[0].internal: must be an object" in fails(tmp_path, edited(tmp_path, SYNC2, garbled))

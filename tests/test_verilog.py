@@ -431,3 +431,81 @@ def test_clear_and_preset(tmp_path):
     bench_text = bench_text.replace(".RESET_B(RESET_B)", ".RESET_B(RESET_B), .SET_B(SET_B)")
     bench_text = bench_text.replace("    reg VPWR = 1'b1;", "    reg VPWR = 1'b1;\n    reg SET_B = 1'b1;")
     simulate(tmp_path, model, bench_text)
+
+
+# a two-stage synchroniser
+
+SYNC2 = CASES / "char_rr_sync2_1.json"
+
+TWO_EDGES = """        D = 1'b0;
+        clock(2);
+        check(1'b0, "two edges after a 0");
+        D = 1'b1;
+        clock(1);
+        check(1'b0, "one edge after a 1");
+        clock(1);
+        check(1'b1, "two edges after a 1");
+        D = 1'b0;
+        clock(1);
+        check(1'b1, "one edge after a 0");
+        clock(1);
+        check(1'b0, "two edges after a 0 again");"""
+
+
+@pytest.fixture(scope="module")
+def two_stages(tmp_path_factory):
+    root = tmp_path_factory.mktemp("two_stages")
+    lib = root / "resolve_row__tt_025C_1v80.lib"
+    liberty.write([str(SYNC2)], "tt_025C_1v80", lib)
+    return lib, write(lib, root / "verilog")["rr_sync2_1"]
+
+
+def test_two_stage_model(two_stages):
+    _, model = two_stages
+    lines = model.read_text(encoding="utf-8").splitlines()
+    body = "\n".join(lines)
+    assert "    always @(posedge CLK)\n        IQ1 <= D;" in body
+    assert "    always @(posedge CLK)\n        IQ2 <= IQ1;" in body
+    assert "    assign Q = IQ2;" in lines
+    found = specify(body)
+    assert [path[:5] for path in found["path"]] == [("posedge", "CLK", "Q", "+", "D")]
+    assert sorted(edge for _, _, edge, *_ in found["setuphold"]) == ["negedge", "posedge"]
+
+    # a data violation marks the first stage only
+    notifier = body[body.index("    always @(notifier) begin"):body.index("    always @(clock_notifier) begin")]
+    assert "IQ1 <= 1'bx;" in notifier and "IQ2" not in notifier
+
+
+@pytest.mark.parametrize("flags", [(), ("-DUSE_POWER_PINS",)], ids=["plain", "power_pins"])
+def test_two_stage_latency(two_stages, tmp_path, flags):
+    _, model = two_stages
+    simulate(tmp_path, model, bench("rr_sync2_1", False, TWO_EDGES), *flags)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('next_state : "IQ1";', 'next_state : "D";', "ff IQ2 next_state D is not IQ1, the state before it"),
+    ('next_state : "D";', 'next_state : "IQ2";', "ff IQ1 next_state IQ2 is not an input pin"),
+    ('function : "IQ2";', 'function : "IQ1";', "output Q function IQ1 does not read the last stage IQ2"),
+], ids=["restarted", "state first", "early output"])
+def test_broken_chain_in_liberty_fails(two_stages, tmp_path, old, new, message):
+    lib, _ = two_stages
+    text = lib.read_text(encoding="utf-8")
+    assert text.count(old) == 1
+    path = tmp_path / "liberty_broken_chain.lib"
+    path.write_text(text.replace(old, new), encoding="utf-8")
+    error = fails(tmp_path, path)
+    assert error.startswith(f"{path}: cell rr_sync2_1: ")
+    assert message in error
+
+
+def test_stages_out_of_order_in_liberty_fail(two_stages, tmp_path):
+    lib, _ = two_stages
+    text = lib.read_text(encoding="utf-8")
+    first = text[text.index('        ff ("IQ1","IQ1_N") {'):text.index('        ff ("IQ2","IQ2_N") {')]
+    second_start = text.index('        ff ("IQ2","IQ2_N") {')
+    second = text[second_start:text.index("        }\n", second_start) + len("        }\n")]
+    swapped = text.replace(first + second, second + first)
+    assert swapped != text
+    path = tmp_path / "liberty_swapped.lib"
+    path.write_text(swapped, encoding="utf-8")
+    assert "ff IQ2 next_state IQ1 is not an input pin" in fails(tmp_path, path)

@@ -14,6 +14,65 @@ FLIP_FLOP = {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK", "next_state"
 INPUT_MAX_TRANSITION = 0.5
 OUTPUT_MAX_TRANSITION = 1.5
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+STAGE_NODE = re.compile(r"stage(\d+)_q", re.IGNORECASE)
+
+
+def read_schematic(path, cell):
+    """Ports and stage count of a cell from its CDL.
+
+    A cell of several stages names the slave latch node of each stage ahead of
+    the last stage1_q, stage2_q and so on, so its stage count is one more than
+    the count of such nodes, which must run from 1 without a gap.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"schematic {path} not found")
+    try:
+        subcircuits = cdl.read(path)
+    except ValueError as error:
+        raise SimulationError(f"schematic {error}") from None
+    if cell not in subcircuits:
+        raise SimulationError(f"{path} has no subcircuit {cell}")
+    subcircuit = subcircuits[cell]
+    nets = set(subcircuit["ports"]) | {device[terminal] for device in subcircuit["devices"] for terminal in cdl.TERMINALS}
+    numbers = sorted(int(match.group(1)) for match in map(STAGE_NODE.fullmatch, nets) if match)
+    if numbers != list(range(1, len(numbers) + 1)):
+        found = " ".join(f"stage{number}_q" for number in numbers)
+        raise SimulationError(f"{path}: {cell} names the stage nodes {found}, not stage1_q onwards without a gap")
+    if any(STAGE_NODE.fullmatch(port) for port in subcircuit["ports"]):
+        raise SimulationError(f"{path}: {cell} has a stage node among its ports")
+    return tuple(subcircuit["ports"]), len(numbers) + 1
+
+
+def has_node(netlist, cell, node):
+    """Whether the subcircuit of cell in a SPICE netlist names node, ignoring case as ngspice does."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and node.lower() in words:
+            return True
+    return False
+
+
+def flip_flops(cell):
+    """ff groups of a cell: the kit's IQ for one stage, else a chain IQ1, IQ2 and so on from D."""
+    if cell.stages == 1:
+        return [FLIP_FLOP]
+    return [
+        {
+            "state": f"IQ{stage}",
+            "state_n": f"IQ{stage}_N",
+            "clocked_on": cell.clock,
+            "next_state": cell.data if stage == 1 else f"IQ{stage - 1}",
+        }
+        for stage in range(1, cell.stages + 1)
+    ]
 
 
 def area(lef, cell):
@@ -74,21 +133,24 @@ def liberty_record(cell, corner, figures, cell_area):
 
     constraints = figures["constraints"]
     widths = figures["widths"]
+    chain = flip_flops(cell)
     return {
         "cell": cell.name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "stages": cell.stages,
+        "constraint_node": (cell.internal_nodes() or [cell.output])[0],
         "area": cell_area,
         "pins": {
             cell.clock: input_pin(True, figures["capacitance"]["clock"], energy["clkr"], energy["clkf"]),
             cell.data: input_pin(False, figures["capacitance"]["data"], energy["dr"], energy["df"]),
             cell.output: {
                 "direction": "output",
-                "function": FLIP_FLOP["state"],
+                "function": chain[-1]["state"],
                 "max_capacitance": max_capacitance(delays, timing.LOADS, OUTPUT_MAX_TRANSITION),
                 "max_transition": OUTPUT_MAX_TRANSITION,
             },
         },
-        "ff": [FLIP_FLOP],
+        "ff": chain,
         "arcs": [
             {
                 "pin": cell.output,
@@ -149,14 +211,14 @@ def main(argv=None):
         netlist = Path(args.netlist).resolve()
         if not netlist.is_file():
             raise SimulationError(f"netlist {netlist} not found")
-        subcircuits = cdl.read(args.schematic)
-        if args.cell not in subcircuits:
-            raise SimulationError(f"{args.schematic} has no subcircuit {args.cell}")
-        ports = tuple(subcircuits[args.cell]["ports"])
-        cell = timing.Cell(args.cell, netlist, ports)
+        ports, stages = read_schematic(args.schematic, args.cell)
+        cell = timing.Cell(args.cell, netlist, ports, stages=stages)
         missing = [port for port in (cell.clock, cell.data, cell.output) if port not in ports]
         if missing:
             raise SimulationError(f"{args.cell} has no port {' '.join(missing)}")
+        absent = [node for node in cell.internal_nodes() if not has_node(netlist, args.cell, node)]
+        if absent:
+            raise SimulationError(f"{netlist} has no node {' '.join(absent)} in {args.cell}")
         cell_area = area(args.lef, args.cell)
         figures = timing.characterise(cell, corner, args.run_dir, workers=args.workers)
     except (SimulationError, OSError, ValueError) as error:

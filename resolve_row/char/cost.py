@@ -28,8 +28,12 @@ def seconds(path):
     return cell, corner, float(value)
 
 
-def table(liberty_records, reference_records, budget=BUDGET):
-    """Rows of cell, corner, Liberty seconds, reference seconds, total and whether it is within budget."""
+def table(liberty_records, reference_records, budget=BUDGET, without_reference=()):
+    """Rows of cell, corner, Liberty seconds, reference seconds, total and whether it is within budget.
+
+    A cell named in without_reference runs no reference bench yet, so its row
+    has None for the reference seconds, and a reference record of it fails.
+    """
     costs = {}
     for kind, paths in (("liberty", liberty_records), ("reference", reference_records)):
         for path in paths:
@@ -38,13 +42,20 @@ def table(liberty_records, reference_records, budget=BUDGET):
             if kind in entry:
                 raise CostError(f"{path}: a second {kind} record of {cell} at {corner}")
             entry[kind] = value
+    absent = sorted(set(without_reference) - {cell for cell, _ in costs})
+    if absent:
+        raise CostError(f"no liberty record of {' '.join(absent)}, which is named as without a reference bench")
     rows = []
     for (cell, corner), entry in sorted(costs.items()):
-        missing = [kind for kind in ("liberty", "reference") if kind not in entry]
+        kinds = ("liberty",) if cell in without_reference else ("liberty", "reference")
+        missing = [kind for kind in kinds if kind not in entry]
         if missing:
             raise CostError(f"{cell} at {corner} has no {' or '.join(missing)} record")
-        total = entry["liberty"] + entry["reference"]
-        rows.append((cell, corner, entry["liberty"], entry["reference"], total, total <= budget))
+        if cell in without_reference and "reference" in entry:
+            raise CostError(f"{cell} at {corner} has a reference record but is named as without a reference bench")
+        reference = entry.get("reference")
+        total = entry["liberty"] + (reference or 0.0)
+        rows.append((cell, corner, entry["liberty"], reference, total, total <= budget))
     if not rows:
         raise CostError("no characterisation record")
     return rows
@@ -54,18 +65,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.char.cost")
     parser.add_argument("--liberty", nargs="+", required=True, help="records of resolve_row.char")
     parser.add_argument("--reference", nargs="+", required=True, help="records of resolve_row.char.reference")
+    parser.add_argument("--without-reference", nargs="*", default=[], metavar="CELL",
+                        help="cells that run no reference bench yet")
     args = parser.parse_args(argv)
     try:
-        rows = table(args.liberty, args.reference)
+        rows = table(args.liberty, args.reference, without_reference=args.without_reference)
     except CostError as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
     for cell, corner, liberty, reference, total, within in rows:
         verdict = "within" if within else "over"
-        print(
-            f"characterisation {cell} {corner}: {liberty:.1f} + {reference:.1f} = {total:.1f} CPU s, "
-            f"{verdict} the budget of {BUDGET:.0f}"
-        )
+        parts = f"{liberty:.1f} + {reference:.1f} = {total:.1f}" if reference is not None else \
+            f"{liberty:.1f} (no reference bench) = {total:.1f}"
+        print(f"characterisation {cell} {corner}: {parts} CPU s, {verdict} the budget of {BUDGET:.0f}")
     return 0
 
 

@@ -2,6 +2,7 @@ import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 from resolve_row.char import search, spice
@@ -33,6 +34,23 @@ class Cell:
     clock: str = "CLK"
     data: str = "D"
     output: str = "Q"
+    stages: int = 1
+
+    def internal_nodes(self):
+        """Slave latch nodes of the stages ahead of the last, in stage order."""
+        return [f"stage{stage}_q" for stage in range(1, self.stages)]
+
+    def probe(self, stage):
+        """Node that shows a stage's edge in a deck, and whether it holds the complement of D.
+
+        Only the last stage has the flip-flop's output inverter, so the slave
+        latch node of an earlier stage is inverted from D.
+        """
+        if not 1 <= stage <= self.stages:
+            raise ValueError(f"{self.name} has no stage {stage}")
+        if stage == self.stages:
+            return self.output.lower(), False
+        return f"xdut.stage{stage}_q", True
 
 
 def ramp(slew):
@@ -102,6 +120,7 @@ class Deck:
     def text(self):
         probes = ["v(" + port.lower() + ")" for port in self.cell.ports if port not in ("VGND", "VNB", "VPB", "VPWR")]
         probes += ["i(vvpwr)", "i(vvpb)"] + ["i(v" + port.lower() + ")" for port in (self.cell.clock, self.cell.data)]
+        probes += [f"v(xdut.{node})" for node in self.cell.internal_nodes()]
         return "\n".join(self.netlist() + [".control", "save " + " ".join(probes), *self.control, "quit", ".endc", ".end"])
 
     # measurements
@@ -165,9 +184,14 @@ def trial_score(name, captured, after, origin, stop, out, vdd, direction):
 
 # delay, slew and output energy tables
 
-def delay_phases(slew, load, scale):
-    """Clock high and low times of a delay run: the high phase lets Q settle on its load."""
-    return ramp(slew) / 2 + scale * (0.4 + 25 * load), scale * 0.4
+def delay_phases(slew, load, scale, stages=1):
+    """Clock high and low times of a delay run: the high phase lets Q settle on its load.
+
+    Every stage after the first adds 0.2 ns to the high phase. Q of the drawn
+    rr_sync2_1 fell 0.42 ns after CLK at tt, against 0.33 ns for the
+    flip-flop, and had not settled by the end of the flip-flop's phase.
+    """
+    return ramp(slew) / 2 + scale * (0.4 + 0.2 * (stages - 1) + 25 * load), scale * 0.4
 
 
 def delay_deck(cell, corner):
@@ -177,19 +201,25 @@ def delay_deck(cell, corner):
         full = ramp(slew)
         for j, load in enumerate(LOADS):
             # only the measured rising edges have the table's slew
-            high, low = delay_phases(slew, load, deck.scale)
+            high, low = delay_phases(slew, load, deck.scale, cell.stages)
             first = 0.05 + ramp(FAST) / 2
-            rise_edge = first + high + low + full / 2
-            fall_edge = rise_edge + high + low + full / 2
-            stop = fall_edge + high - ramp(FAST) / 2
-
             clock_wave = Timeline(deck.vdd, 0)
-            clock_wave.edge(first, FAST, 1).edge(first + high, FAST, 0)
-            for edge in (rise_edge, fall_edge):
-                clock_wave.edge(edge, slew, 1).edge(edge + high, FAST, 0)
             data_wave = Timeline(deck.vdd, 0)
-            data_wave.edge(first + high + ramp(FAST) + 0.05, FAST, 1)
-            data_wave.edge(rise_edge + high + ramp(FAST) + 0.05, FAST, 0)
+
+            # D takes the other level after every edge, so Q moves one edge a stage after the first edge
+            # and every stage toggles on each measured edge, whose energy then holds each stage's share
+            plan = [(first, FAST)] + [(None, FAST)] * (cell.stages - 1) + [(None, slew), (None, slew)]
+            edges = []
+            for position, (edge, edge_slew) in enumerate(plan):
+                if edge is None:
+                    edge = fall + low + ramp(edge_slew) / 2
+                clock_wave.edge(edge, edge_slew, 1).edge(edge + high, FAST, 0)
+                fall = edge + high
+                edges.append(edge)
+                if position < len(plan) - 1:
+                    data_wave.edge(fall + ramp(FAST) + 0.05, FAST, 1 - data_wave.level)
+            rise_edge, fall_edge = edges[-2:]
+            stop = fall_edge + high - ramp(FAST) / 2
 
             deck.control.append(clock_wave.alter(f"v{clock}"))
             deck.control.append(data_wave.alter(f"v{data}"))
@@ -254,14 +284,19 @@ def pin_deck(cell, corner):
         full = ramp(slew)
         phase = pin_phase(slew, deck.scale)
         first = 0.1 + full / 2
+        clock_wave = Timeline(deck.vdd, 0)
+        clock_wave.edge(first, slew, 1).edge(first + phase, slew, 0)
+
+        # every stage holds D's level before the measured edges
         second = first + 2 * phase
+        for _ in range(cell.stages - 1):
+            clock_wave.edge(second, slew, 1).edge(second + phase, slew, 0)
+            second = second + 2 * phase
         third = second + 2 * phase
         data_rise = third + phase
         data_fall = data_rise + phase
         stop = data_fall + phase - 0.01
 
-        clock_wave = Timeline(deck.vdd, 0)
-        clock_wave.edge(first, slew, 1).edge(first + phase, slew, 0)
         clock_wave.edge(second, slew, 1).edge(second + phase, slew, 0)
         clock_wave.edge(third, slew, 1)
         data_wave = Timeline(deck.vdd, 0)
@@ -327,9 +362,14 @@ def constraint_bracket(kind, clock_slew, data_slew, scale):
 
 
 def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
-    """Setup or hold of the data pin against the rising clock edge, for D rising and falling."""
+    """Setup or hold of the data pin against the rising clock edge, for D rising and falling.
+
+    The push-out is that of the clock to stage 1's output, which in a cell of
+    several stages is its slave latch node, because Q moves a cycle later.
+    """
     deck = Deck(cell, corner, f"{kind} search", spice.SEARCH_OPTIONS)
-    clock, data, out = cell.clock.lower(), cell.data.lower(), cell.output.lower()
+    clock, data = cell.clock.lower(), cell.data.lower()
+    probe, inverted = cell.probe(1)
     vdd = deck.vdd
     searches = []
     for i, clock_slew in enumerate(CONSTRAINT_CLOCK_SLEWS):
@@ -343,6 +383,7 @@ def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
                 after = 1 if direction == "rise" else 0
                 captured = after if kind == "setup" else 1 - after
                 initial = 1 - captured
+                level = 1 - captured if inverted else captured
 
                 # Q is first set to the initial level by a fast clock pulse, since only the
                 # measured edge needs the table's slew
@@ -377,7 +418,7 @@ def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
                     )
                 body.append(f"tran {number(min(0.01, stop / 400) * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 1e-10")
                 body += trial_score(
-                    name, captured, edge - clock_full / 2, edge, stop, out, vdd, "rise" if captured else "fall"
+                    name, level, edge - clock_full / 2, edge, stop, probe, vdd, "rise" if level else "fall"
                 )
                 deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
                 searches.append((name, kind, direction, i, j, edge - reference))
@@ -403,14 +444,27 @@ def pulse_bracket(slew, scale):
     return 1.02 * full, full + 1.0 * scale
 
 
+def clock_pulses(first, full, scale, count):
+    """Rise and fall times of count clock pulses with phases of full + 0.3 * scale, and the rise after them."""
+    times = []
+    rise = first
+    for _ in range(count):
+        fall = rise + full + 0.3 * scale
+        times.append((rise, fall))
+        rise = fall + full + 0.3 * scale
+    return times, rise
+
+
 def pulse_deck(cell, corner):
-    """Least high and low CLK pulse that still moves Q within the push-out, for D rising and falling.
+    """Least high and low CLK pulse that still moves each stage within the push-out, for D rising and falling.
 
     The two data edges leave the latches in opposite states, and either can
-    need the wider pulse.
+    need the wider pulse. A stage is searched on the edge that moves its own
+    node, after as many full pulses of the old level as set it and one fewer
+    of the new level, which carry the new level through the stages before it.
     """
     deck = Deck(cell, corner, "pulse width search")
-    clock, data, out = cell.clock.lower(), cell.data.lower(), cell.output.lower()
+    clock, data = cell.clock.lower(), cell.data.lower()
     vdd = deck.vdd
     searches = []
     for i, slew in enumerate(PULSE_SLEWS):
@@ -418,44 +472,51 @@ def pulse_deck(cell, corner):
         half = full / 2
         low, high = pulse_bracket(slew, deck.scale)
         first = 0.05 + half
-        for level in ("high", "low"):
-            for edge_of_d in ("rise", "fall"):
-                name = f"w{level[0]}{edge_of_d[0]}{i}"
-                start, end = (0, 1) if edge_of_d == "rise" else (1, 0)
-                if level == "high":
-                    # D changes while CLK is low, then a high pulse of width x must carry it to Q
-                    clock_fall = first + full + 0.3 * deck.scale
-                    edge = clock_fall + full + 0.3 * deck.scale
-                    deck.control.append(Timeline(vdd, start).edge(clock_fall + half + 0.1, 0.01, end).alter(f"v{data}"))
-                    body = [
-                        f"let t2 = {number(edge * 1e-9)} + x - {number(half * 1e-9)}",
-                        f"let t3 = {number(edge * 1e-9)} + x + {number(half * 1e-9)}",
-                        f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
-                        f" {number((clock_fall - half) * 1e-9)} {vdd:g} {number((clock_fall + half) * 1e-9)} 0"
-                        f" {number((edge - half) * 1e-9)} 0 {number((edge + half) * 1e-9)} {vdd:g} $&t2 {vdd:g} $&t3 0 1000 0 ]",
-                    ]
-                    measured = edge
-                else:
-                    # D changes while CLK is high, then a low pulse of width x must let the master take it
-                    fall = first + full + 0.3 * deck.scale
-                    deck.control.append(Timeline(vdd, start).edge(first + half + 0.1, 0.01, end).alter(f"v{data}"))
-                    body = [
-                        f"let t2 = {number(fall * 1e-9)} + x - {number(half * 1e-9)}",
-                        f"let t3 = {number(fall * 1e-9)} + x + {number(half * 1e-9)}",
-                        f"alter @v{clock}[pwl] = [ 0 0 {number((first - half) * 1e-9)} 0 {number((first + half) * 1e-9)} {vdd:g}"
-                        f" {number((fall - half) * 1e-9)} {vdd:g} {number((fall + half) * 1e-9)} 0 $&t2 0 $&t3 {vdd:g} 1000 {vdd:g} ]",
-                    ]
-                    measured = None
-                deck.control.append("alter cload = 1e-15")
-                stop = (measured if measured is not None else fall) + high + half + deck.scale * 0.8
-                body.append(f"tran {number(min(0.01, stop / 400) * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 1e-10")
-                if measured is not None:
-                    body += trial_score(name, end, measured - half, measured, stop, out, vdd, edge_of_d)
-                else:
-                    # the delay counts from the rising edge that ends the pulse
-                    body += trial_score(name, end, fall, f"t2 + {number(half * 1e-9)}", stop, out, vdd, edge_of_d)
-                deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
-                searches.append((name, level, i))
+        for stage in range(1, cell.stages + 1):
+            probe, inverted = cell.probe(stage)
+            pulses, edge = clock_pulses(first, full, deck.scale, 2 * stage - 1)
+            fixed = "".join(
+                f" {number((rise - half) * 1e-9)} 0 {number((rise + half) * 1e-9)} {vdd:g}"
+                f" {number((fall - half) * 1e-9)} {vdd:g} {number((fall + half) * 1e-9)} 0"
+                for rise, fall in pulses
+            )
+            for level in ("high", "low"):
+                for edge_of_d in ("rise", "fall"):
+                    name = f"w{level[0]}{edge_of_d[0]}{i}" + ("" if stage == cell.stages else f"_{stage}")
+                    start, end = (0, 1) if edge_of_d == "rise" else (1, 0)
+                    moved = 1 - end if inverted else end
+                    direction = "rise" if moved else "fall"
+                    if level == "high":
+                        # D changes while CLK is low, then a high pulse of width x must carry it to the stage's node
+                        change = pulses[stage - 1][1] + half + 0.1
+                        deck.control.append(Timeline(vdd, start).edge(change, 0.01, end).alter(f"v{data}"))
+                        body = [
+                            f"let t2 = {number(edge * 1e-9)} + x - {number(half * 1e-9)}",
+                            f"let t3 = {number(edge * 1e-9)} + x + {number(half * 1e-9)}",
+                            f"alter @v{clock}[pwl] = [ 0 0{fixed}"
+                            f" {number((edge - half) * 1e-9)} 0 {number((edge + half) * 1e-9)} {vdd:g} $&t2 {vdd:g} $&t3 0 1000 0 ]",
+                        ]
+                        stop = edge + high + half + deck.scale * 0.8
+                    else:
+                        # D changes while CLK is high, then a low pulse of width x must let the master take it
+                        fall = pulses[-1][1]
+                        change = pulses[stage - 1][0] + half + 0.1
+                        deck.control.append(Timeline(vdd, start).edge(change, 0.01, end).alter(f"v{data}"))
+                        body = [
+                            f"let t2 = {number(fall * 1e-9)} + x - {number(half * 1e-9)}",
+                            f"let t3 = {number(fall * 1e-9)} + x + {number(half * 1e-9)}",
+                            f"alter @v{clock}[pwl] = [ 0 0{fixed} $&t2 0 $&t3 {vdd:g} 1000 {vdd:g} ]",
+                        ]
+                        stop = fall + high + half + deck.scale * 0.8
+                    deck.control.append("alter cload = 1e-15")
+                    body.append(f"tran {number(min(0.01, stop / 400) * 1e-9)} {number((stop + 0.01) * 1e-9)} 0 1e-10")
+                    if level == "high":
+                        body += trial_score(name, moved, edge - half, edge, stop, probe, vdd, direction)
+                    else:
+                        # the delay counts from the rising edge that ends the pulse
+                        body += trial_score(name, moved, fall, f"t2 + {number(half * 1e-9)}", stop, probe, vdd, direction)
+                    deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
+                    searches.append((name, level, i))
     return deck, searches
 
 
@@ -478,24 +539,48 @@ def read_pulses(values, searches, where):
 
 # leakage
 
-STATES = [(clock, data, out) for clock in (0, 1) for data in (0, 1) for out in (0, 1)]
+# edges that set the stages ahead of the last come this far apart, in ns
+SETTING_PERIOD = 1.2
+
+
+def states(cell):
+    """Leakage states as CLK, D, the levels of the internal stage nodes in stage order, and Q."""
+    nodes = len(cell.internal_nodes())
+    return [
+        (clock, data, internal, out)
+        for clock in (0, 1)
+        for data in (0, 1)
+        for internal in product((0, 1), repeat=nodes)
+        for out in (0, 1)
+    ]
 
 
 def add_states(deck):
     """Short runs that bring the cell to each leakage state and write its node voltages."""
     cell, vdd = deck.cell, deck.vdd
-    for k, (clock, data, out) in enumerate(STATES):
-        # capture Q's level, then set CLK and D to the state
-        clock_wave = Timeline(vdd, 0).edge(0.1, 0.01, 1)
-        if clock == 0:
-            clock_wave.edge(0.7, 0.01, 0)
+    for k, (clock, data, internal, out) in enumerate(states(cell)):
+        # capture Q's level first and stage 1's last, then set CLK and D to the state
+        captured = [out] + [
+            1 - level if cell.probe(stage)[1] else level
+            for stage, level in reversed(list(enumerate(internal, start=1)))
+        ]
+        clock_wave = Timeline(vdd, 0)
         data_wave = Timeline(vdd, out)
-        if data != out:
-            data_wave.edge(1.0, 0.01, data)
+        for position, level in enumerate(captured[1:]):
+            edge = 0.1 + SETTING_PERIOD * position
+            clock_wave.edge(edge, 0.01, 1).edge(edge + 0.4, 0.01, 0)
+            if level != data_wave.level:
+                data_wave.edge(edge + 0.6, 0.01, level)
+        last = 0.1 + SETTING_PERIOD * (len(captured) - 1)
+        clock_wave.edge(last, 0.01, 1)
+        if clock == 0:
+            clock_wave.edge(last + 0.6, 0.01, 0)
+        if data != data_wave.level:
+            data_wave.edge(last + 0.9, 0.01, data)
         deck.control.append(clock_wave.alter(f"v{cell.clock.lower()}"))
         deck.control.append(data_wave.alter(f"v{cell.data.lower()}"))
         deck.control.append("alter cload = 1e-15")
-        deck.transient(1.5)
+        deck.transient(last + 1.4)
         deck.control.append(f"wrnodev state{k}.nodes")
         deck.control.append("destroy all")
 
@@ -505,7 +590,7 @@ def leakage_deck(cell, corner, folder):
     vdd = corner.vdd
     ports = [port.lower() for port in cell.ports]
     lines = [f"* leakage of {cell.name} at {corner.name}", *spice.header(corner), f".include {cell.netlist}"]
-    for k, (clock, data, out) in enumerate(STATES):
+    for k, (clock, data, internal, out) in enumerate(states(cell)):
         levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, cell.clock: clock * vdd, cell.data: data * vdd}
         lines.append(f"xs{k} {' '.join(f'{port}{k}' for port in ports)} {cell.name}")
         lines += [f"v{port.lower()}{k} {port.lower()}{k} 0 {level:g}" for port, level in levels.items()]
@@ -527,34 +612,46 @@ def leakage_deck(cell, corner, folder):
             raise SimulationError(f"{path} holds no node voltage of the cell")
         lines += nodesets
     lines += [".control", "option gmin=1e-15", "op"]
-    for k, (clock, data, out) in enumerate(STATES):
+    for k, (clock, data, internal, out) in enumerate(states(cell)):
         levels = {"VPWR": vdd, "VPB": vdd, cell.clock: clock * vdd, cell.data: data * vdd}
         terms = " ".join(f"- {level:g} * i(v{port.lower()}{k})" for port, level in levels.items())
         lines.append(f"let leak{k} = ({terms}) * 1e9")
         lines.append(f"print leak{k}")
         lines.append(f"let qlevel{k} = v({cell.output.lower()}{k})")
         lines.append(f"print qlevel{k}")
+        for stage, node in enumerate(cell.internal_nodes(), start=1):
+            lines.append(f"let slevel{k}_{stage} = v(xs{k}.{node})")
+            lines.append(f"print slevel{k}_{stage}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)
 
 
 def read_leakage(values, cell, corner, where):
+    """Leakage of each state; a cell of several stages also names the level of each internal node."""
     entries = []
-    for k, (clock, data, out) in enumerate(STATES):
-        found = spice.require(values, [f"leak{k}", f"qlevel{k}"], where)
+    nodes = cell.internal_nodes()
+    for k, (clock, data, internal, out) in enumerate(states(cell)):
+        names = [f"leak{k}", f"qlevel{k}"] + [f"slevel{k}_{stage}" for stage in range(1, len(nodes) + 1)]
+        found = spice.require(values, names, where)
         if abs(found[f"qlevel{k}"] - out * corner.vdd) > SETTLED * corner.vdd:
             raise SimulationError(f"{where}: state {k} did not hold Q at {out}")
+        for stage, (node, level) in enumerate(zip(nodes, internal), start=1):
+            if abs(found[f"slevel{k}_{stage}"] - level * corner.vdd) > SETTLED * corner.vdd:
+                raise SimulationError(f"{where}: state {k} did not hold {node} at {level}")
         if not math.isfinite(found[f"leak{k}"]) or found[f"leak{k}"] <= 0:
             raise SimulationError(f"{where}: leakage of state {k} is {found[f'leak{k}']} nW")
         when = "&".join(("" if level else "!") + port for port, level in zip((cell.clock, cell.data, cell.output), (clock, data, out)))
-        entries.append({"when": when, "value": found[f"leak{k}"]})
+        entry = {"when": when, "value": found[f"leak{k}"]}
+        if nodes:
+            entry["internal"] = dict(zip(nodes, internal))
+        entries.append(entry)
     return entries
 
 
 # the whole cell
 
 def characterise(cell, corner, run_dir, workers=1):
-    """Every Liberty figure of a one-stage cell at one corner, and the CPU seconds they took."""
+    """Every Liberty figure of a cell at one corner, and the CPU seconds they took."""
     run_dir = Path(run_dir)
 
     # one process loads the models once for each group of runs
