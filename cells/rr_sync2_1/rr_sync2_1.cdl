@@ -2,11 +2,12 @@
 .subckt rr_sync2_1 CLK D VGND VNB VPB VPWR Q
 
 * clock buffer
-* wider: drives eight clock gates of each phase
+* wider: drives clkn onto both stages, held to the flip-flop's size by the CLK and D pads beside it
 XMNCK1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* wider: drives eight clock gates of each phase
+* wider: drives clkn onto both stages, held to the flip-flop's size by the CLK and D pads beside it
 XMPCK1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMNCK2 clkp clkn VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+* wider: pulls clkp down on both stages, which shortens the overlap of master and slave gates at the falling edge
+XMNCK2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * wider: clkp must shut stage 2's master gate before stage1_q moves, the stage-to-stage hold
 XMPCK2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.86 l=0.15
 
