@@ -25,6 +25,9 @@ SETTLED = 0.1
 # slower corners get longer phases so that the slowest output still settles
 PHASE_SCALE = {"ff": 0.7, "tt": 1.0, "ss": 2.0, "fs": 1.3, "sf": 1.3}
 
+# ns that each stage after the first adds to the fixed clock phases, for the heavier clock tracks
+STAGE_PHASE = 0.2
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -187,11 +190,11 @@ def trial_score(name, captured, after, origin, stop, out, vdd, direction):
 def delay_phases(slew, load, scale, stages=1):
     """Clock high and low times of a delay run: the high phase lets Q settle on its load.
 
-    Every stage after the first adds 0.2 ns to the high phase. Q of the drawn
-    rr_sync2_1 fell 0.42 ns after CLK at tt, against 0.33 ns for the
+    Every stage after the first adds STAGE_PHASE to the high phase. Q of the
+    drawn rr_sync2_1 fell 0.42 ns after CLK at tt, against 0.33 ns for the
     flip-flop, and had not settled by the end of the flip-flop's phase.
     """
-    return ramp(slew) / 2 + scale * (0.4 + 0.2 * (stages - 1) + 25 * load), scale * 0.4
+    return ramp(slew) / 2 + scale * (0.4 + STAGE_PHASE * (stages - 1) + 25 * load), scale * 0.4
 
 
 def delay_deck(cell, corner):
@@ -444,14 +447,21 @@ def pulse_bracket(slew, scale):
     return 1.02 * full, full + 1.0 * scale
 
 
-def clock_pulses(first, full, scale, count):
-    """Rise and fall times of count clock pulses with phases of full + 0.3 * scale, and the rise after them."""
+def clock_pulses(first, full, scale, count, stages=1):
+    """Rise and fall times of count clock pulses, and the rise after them.
+
+    Each phase is full + 0.3 * scale, and STAGE_PHASE longer for each stage
+    after the first. With the flip-flop's phases at tt, stage 1 of the drawn
+    rr_sync2_1 missed the D that the search of Q's high pulse set up 0.2 ns
+    before the edge that ends a low phase of 0.317 ns.
+    """
+    phase = full + scale * (0.3 + STAGE_PHASE * (stages - 1))
     times = []
     rise = first
     for _ in range(count):
-        fall = rise + full + 0.3 * scale
+        fall = rise + phase
         times.append((rise, fall))
-        rise = fall + full + 0.3 * scale
+        rise = fall + phase
     return times, rise
 
 
@@ -474,7 +484,7 @@ def pulse_deck(cell, corner):
         first = 0.05 + half
         for stage in range(1, cell.stages + 1):
             probe, inverted = cell.probe(stage)
-            pulses, edge = clock_pulses(first, full, deck.scale, 2 * stage - 1)
+            pulses, edge = clock_pulses(first, full, deck.scale, 2 * stage - 1, cell.stages)
             fixed = "".join(
                 f" {number((rise - half) * 1e-9)} 0 {number((rise + half) * 1e-9)} {vdd:g}"
                 f" {number((fall - half) * 1e-9)} {vdd:g} {number((fall + half) * 1e-9)} 0"
