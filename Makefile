@@ -1,7 +1,9 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = rr_dfxtp_tg_1
+CELLS = rr_dfxtp_tg_1 rr_sync2_1
+# cells that also run the reference bench of the datasheet
+FLOPS = rr_dfxtp_tg_1
 CORNERS = tt_025C_1v80 ss_100C_1v60
 TYPICAL = tt_025C_1v80
 KIT_FLOP = sky130_fd_sc_hd__dfxtp_1
@@ -11,7 +13,7 @@ CHARACTERISER = $(wildcard resolve_row/char/*.py) resolve_row/cdl.py
 LIMITS = signoff/resolve_row.limits.toml
 CONFIG = signoff/resolve_row.toml
 LIBERTY_RECORDS = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
-CELL_REFERENCES = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.reference.json))
+CELL_REFERENCES = $(foreach corner,$(CORNERS),$(FLOPS:%=build/char/$(corner)/%.reference.json))
 TAU_CODE = $(wildcard resolve_row/tau/*.py) resolve_row/char/spice.py resolve_row/char/search.py
 TAU_RECORDS = $(foreach corner,$(CORNERS),build/tau/kit_$(corner).json $(CELLS:%=build/tau/%_$(corner).json))
 HAND_RECORDS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),build/tau/hand/$(cell)_$(corner).json))
@@ -101,9 +103,9 @@ build/verilog/models.done: build/lib/resolve_row__$(TYPICAL).lib resolve_row/ver
 
 # datasheet tables from the reference bench
 
-REFERENCES = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),build/char/$(corner)/$(cell).reference.json))
+REFERENCES = $(foreach corner,$(CORNERS),$(foreach cell,$(FLOPS) $(KIT_FLOP),build/char/$(corner)/$(cell).reference.json))
 
-docs: $(CELLS:%=build/doc/%.rst)
+docs: $(FLOPS:%=build/doc/%.rst)
 
 build/doc/%.rst build/doc/%_tau.svg: $(REFERENCES) $(LIBERTY_RECORDS) $(TAU_RECORDS) resolve_row/char/datasheet.py $(TAU_CODE)
 	@mkdir -p build/doc
@@ -115,7 +117,8 @@ build/doc/%.rst build/doc/%_tau.svg: $(REFERENCES) $(LIBERTY_RECORDS) $(TAU_RECO
 # CPU seconds of each cell and corner, printed for the budget
 
 cost: $(LIBERTY_RECORDS) $(CELL_REFERENCES)
-	@$(PYTHON) -m resolve_row.char.cost --liberty $(LIBERTY_RECORDS) --reference $(CELL_REFERENCES)
+	@$(PYTHON) -m resolve_row.char.cost --liberty $(LIBERTY_RECORDS) --reference $(CELL_REFERENCES) \
+		--without-reference $(filter-out $(FLOPS),$(CELLS))
 
 # committed copies, held equal to the built ones by sign-off's rebuilt check
 update: all
@@ -124,7 +127,7 @@ update: all
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
 	cp $(CORNERS:%=build/lib/resolve_row__%.lib) views/lib/
 	cp $(CELLS:%=build/verilog/%.v) views/verilog/
-	cp $(CELLS:%=build/doc/%.rst) $(CELLS:%=build/doc/%_tau.svg) doc/
+	cp $(FLOPS:%=build/doc/%.rst) $(FLOPS:%=build/doc/%_tau.svg) doc/
 
 # one cell at one corner again, whatever make thinks is current
 recharacterise:

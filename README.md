@@ -1,6 +1,6 @@
 # Resolve-Row
 
-Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_sc_hd rows beside the kit's own cells. A multi-stage cell shares one clock buffer between its stages, sizes its regenerative loops for resolution, and carries its metastability figures in Liberty. The first cell is rr_dfxtp_tg_1, the transmission-gate master-slave flip-flop of the PowerPC 603 (Design of Memory Elements for High-Speed Applications, section 2a and Fig. 1a), from which the synchronisers are built.
+Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_sc_hd rows beside the kit's own cells. A multi-stage cell shares one clock buffer between its stages, sizes its regenerative loops for resolution, and carries its metastability figures in Liberty. The first cell is rr_dfxtp_tg_1, the transmission-gate master-slave flip-flop of the PowerPC 603 (Design of Memory Elements for High-Speed Applications, section 2a and Fig. 1a), from which the synchronisers are built. The first synchroniser is rr_sync2_1, two such stages on one clock buffer.
 
 ## Cells
 
@@ -9,7 +9,7 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 | rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 12 | 0.652 um | drawn in the kit's layer plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.07 (tt) and 1.35 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 
-The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figure rr_dfxtp_tg_1.area_um2 = 21.27 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The synchronisers that follow (rr_sync2_1, rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematics of rr_sync2_1 and rr_sync3_1 exist, and `make place` places their columns in the same plan without wires, in 28 and 39 sites against 31 and 47 for the kit's chains less one site.
+The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figures rr_dfxtp_tg_1.area_um2 = 21.27 um2 and rr_sync2_1.area_um2 = 35.034 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The sites bench (`python3 -m resolve_row.sites`) reads every synchroniser's width and its kit chain's from the LEFs, and prints rr_sync2_1_sites = 28, rr_sync2_1_chain_sites = 32, rr_sync2_1_saved = 4 and rr_sync2_1_ratio = 0.875. The synchronisers that follow (rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematic of rr_sync3_1 exists, and `make place` places its columns in the same plan without wires, in 39 sites against 47 for the kit's chain less one site.
 
 Ports follow the kit's names and order.
 
