@@ -492,3 +492,309 @@ def test_divergence_bracket_is_centred_on_the_balance(tmp_path):
     low = float(next(line for line in deck if line.startswith("let lo_ic_master")).split("=")[1])
     high = float(next(line for line in deck if line.startswith("let hi_ic_master")).split("=")[1])
     assert (low, high) == pytest.approx((-bench.BALANCE_BRACKET, bench.BALANCE_BRACKET), abs=1e-12)
+
+
+# the two-stage synchroniser
+
+from resolve_row import cdl  # noqa: E402
+
+SYNC2 = "rr_sync2_1"
+SYNC2_CELL = ROOT / "tests" / "cases" / "tau_sync2_cell.spice"
+SYNC2_SCHEMATIC = ROOT / "cells" / SYNC2 / f"{SYNC2}.cdl"
+SYNC2_FLOP = bench.flop(SYNC2, SYNC2_CELL)
+LATER_SEARCHES = (("ic", "stage2_master"), ("ic", "stage2_slave"))
+
+
+def test_cell_without_a_loop_table_fails(tmp_path, capsys):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(SimulationError, match="no loop nodes are known for rr_sync3_1"):
+        bench.flop("rr_sync3_1", netlist)
+    code = tau_main.main(["rr_sync3_1", "--corner", "tt_025C_1v80", "--netlist", str(netlist),
+                          "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "out.json")])
+    assert code == 1
+    assert "no loop nodes are known for rr_sync3_1" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+
+
+SYNC2_LOOPS = bench.LOOPS[SYNC2]
+
+
+@pytest.mark.parametrize("loops, message", [
+    ({}, "begin with nothing, not master slave"),
+    ({"master": SYNC2_LOOPS["master"]}, "begin master, not master slave"),
+    ({"slave": SYNC2_LOOPS["slave"], "master": SYNC2_LOOPS["master"]}, "begin slave master"),
+    ({"master": SYNC2_LOOPS["master"], "slave": SYNC2_LOOPS["slave"], "stage2_slave": SYNC2_LOOPS["stage2_slave"],
+      "stage2_master": SYNC2_LOOPS["stage2_master"]}, "not master slave stage2_master stage2_slave"),
+    ({"master": SYNC2_LOOPS["master"], "slave": SYNC2_LOOPS["slave"], "stage2_master": SYNC2_LOOPS["stage2_master"]},
+     "are master slave stage2_master, not master slave$"),
+    ({**SYNC2_LOOPS, "slave": ("s1", "mb1")}, "share the node mb1"),
+    ({**SYNC2_LOOPS, "stage2_slave": ("s2",)}, "does not name two nodes"),
+    ({**SYNC2_LOOPS, "stage2_slave": ("s2", "")}, "does not name two nodes"),
+])
+def test_garbled_loop_table_fails(monkeypatch, loops, message):
+    monkeypatch.setitem(bench.LOOPS, SYNC2, loops)
+    with pytest.raises(SimulationError, match=message):
+        bench.flop(SYNC2, SYNC2_CELL)
+
+
+@pytest.mark.parametrize("output, message", [
+    (None, "no output node is known for rr_sync2_1"),
+    (("sb1", "fall"), "output sb1 of rr_sync2_1 is neither Q nor a loop node"),
+    (("stage1_q", "both"), "output edge both of rr_sync2_1 is neither rise nor fall"),
+])
+def test_garbled_output_fails(monkeypatch, output, message):
+    if output is None:
+        monkeypatch.delitem(bench.OUTPUTS, SYNC2)
+    else:
+        monkeypatch.setitem(bench.OUTPUTS, SYNC2, output)
+    with pytest.raises(SimulationError, match=message):
+        bench.flop(SYNC2, SYNC2_CELL)
+
+
+def channel(device):
+    return {device["d"], device["s"]}
+
+
+def test_sync2_loop_table_follows_the_schematic():
+    subcircuit = cdl.read(SYNC2_SCHEMATIC)[SYNC2]
+    devices, ports, rails = subcircuit["devices"], set(subcircuit["ports"]), {"VGND", "VPWR"}
+    loops = list(SYNC2_LOOPS.values())
+    assert list(SYNC2_LOOPS) == ["master", "slave", "stage2_master", "stage2_slave"]
+    for latch, other in loops:
+        # the forward inverter drives the other node from the latch node
+        assert sum(device["g"] == latch and channel(device) & rails and other in channel(device)
+                   for device in devices) == 2
+        # the feedback inverter returns the other node to the latch node through a clocked device
+        feedback = [device for device in devices if device["g"] == other and channel(device) & rails
+                    and not channel(device) - rails <= ports]
+        assert len(feedback) == 2
+        for device in feedback:
+            (inner,) = channel(device) - rails
+            joins = [join for join in devices if channel(join) == {inner, latch}]
+            assert len(joins) == 1 and joins[0]["g"] in ("clkn", "clkp")
+    # a transmission gate leads into each loop: from the input inverter, then from the loop before
+    for source, latch in [("dn", loops[0][0])] + [(loops[index][1], loops[index + 1][0]) for index in range(3)]:
+        gate = [device for device in devices if channel(device) == {source, latch}]
+        assert sorted(device["g"] for device in gate) == ["clkn", "clkp"]
+    # stage 1's output is its slave's other node, and only stage 2's slave reaches Q
+    assert SYNC2_LOOPS["slave"][1] == bench.OUTPUTS[SYNC2][0] == "stage1_q"
+    assert {device["g"] for device in devices if "Q" in channel(device)} == {loops[-1][1]}
+
+
+def test_sync2_searches_add_the_divergence_of_stage_2_on_request():
+    assert bench.searches_of(SYNC2_FLOP) == bench.SEARCHES
+    assert bench.searches_of(SYNC2_FLOP, later=True) == bench.SEARCHES + LATER_SEARCHES
+    assert bench.searches_of(FLOP, later=True) == bench.SEARCHES
+    assert bench.later_loops(SYNC2_FLOP) == ["stage2_master", "stage2_slave"]
+
+
+def test_sync2_pieces_are_those_of_each_loop_net():
+    found = bench.pieces(SYNC2_FLOP)
+    assert found["stage1_q"] == ["stage1_q", "stage1_q__a_992_269t1", "stage1_q__a_992_269t0"]
+    assert found["s1"] == ["s1", "s1__a_802_47t0"]
+    assert found["m2"] == ["m2"]
+    assert list(found) == "m1 mb1 s1 stage1_q m2 mb2 s2 sb2".split()
+
+
+HIGH, LOW = CORNER.vdd, 0.0
+LATCH, OTHER = 0.79, 0.76
+
+
+@pytest.mark.parametrize("loop, started, clock", [
+    # stage 1's master, with its slave behind the open slave gate
+    ("master", {"m1": (LATCH, 1), "mb1": (OTHER, -1), "s1": (OTHER, -1), "stage1_q": (LATCH, 1),
+                "m2": (HIGH, 0), "mb2": (LOW, 0), "s2": (LOW, 0), "sb2": (HIGH, 0)}, HIGH),
+    # stage 1's slave, with stage 2's master behind its open master gate
+    ("slave", {"m1": (HIGH, 0), "mb1": (LOW, 0), "s1": (LATCH, 1), "stage1_q": (OTHER, -1),
+               "m2": (OTHER, -1), "mb2": (LATCH, 1), "s2": (LOW, 0), "sb2": (HIGH, 0)}, LOW),
+    ("stage2_master", {"m1": (HIGH, 0), "mb1": (LOW, 0), "s1": (LOW, 0), "stage1_q": (HIGH, 0),
+                       "m2": (LATCH, 1), "mb2": (OTHER, -1), "s2": (OTHER, -1), "sb2": (LATCH, 1)}, HIGH),
+    ("stage2_slave", {"m1": (HIGH, 0), "mb1": (LOW, 0), "s1": (LOW, 0), "stage1_q": (HIGH, 0),
+                      "m2": (HIGH, 0), "mb2": (LOW, 0), "s2": (LATCH, 1), "sb2": (OTHER, -1)}, LOW),
+])
+def test_sync2_divergence_starts(loop, started, clock):
+    lines = bench.states(SYNC2_FLOP, CORNER, "ic", loop, (LATCH, OTHER))
+    expected = []
+    for node, (level, sense) in started.items():
+        expected += [f"alterparam level_{node} = {level:g}", f"alterparam free_{node} = {sense}"]
+    assert lines == expected
+    assert bench.clock_wave(CORNER, "ic", loop, 1e-9) == f"alter @vclk[pwl] = [ 0 {clock:g} 1 {clock:g} ]"
+
+
+def test_sync2_bisection_starts_every_stage_from_d_low():
+    lines = bench.states(SYNC2_FLOP, CORNER, "bisect", "slave")
+    levels = {"m1": HIGH, "mb1": LOW, "s1": LOW, "stage1_q": HIGH, "m2": HIGH, "mb2": LOW, "s2": LOW, "sb2": HIGH}
+    for node, level in levels.items():
+        assert f"alterparam level_{node} = {level:g}" in lines and f"alterparam free_{node} = 0" in lines
+
+
+SYNC2_BALANCE = {loop: (LATCH, OTHER) for loop in SYNC2_LOOPS}
+
+
+def test_sync2_deck_holds_every_search_once():
+    deck = bench.tau_deck(SYNC2_FLOP, CORNER, searches=bench.searches_of(SYNC2_FLOP, later=True),
+                          balance=SYNC2_BALANCE)
+    for kind, loop in bench.SEARCHES + LATER_SEARCHES:
+        assert deck.count(f"print {kind}_{loop}_straddle") == 1
+    assert not any(line.startswith("let lo_bisect_stage2") for line in deck)
+    stage1 = bench.tau_deck(SYNC2_FLOP, CORNER, balance=SYNC2_BALANCE)
+    assert not any("stage2" in line for line in stage1 if line.startswith("print"))
+
+
+def test_sync2_deck_without_a_stage_2_balance_fails():
+    balance = dict(SYNC2_BALANCE)
+    del balance["stage2_slave"]
+    with pytest.raises(SimulationError, match="stage2_slave loop needs its balanced state"):
+        bench.tau_deck(SYNC2_FLOP, CORNER, searches=LATER_SEARCHES, balance=balance)
+
+
+def output_measures(deck):
+    return {line for line in deck if line.startswith("meas tran") and "v(" in line}
+
+
+def test_sync2_window_is_read_from_stage1_q():
+    # stage1_q falls when stage 1 captures D high; Q moves only a cycle later
+    deck = bench.tau_deck(SYNC2_FLOP, CORNER, searches=(("bisect", "master"),))
+    assert output_measures(deck) == {"meas tran tout when v(xdut.stage1_q)=0.9 fall=last td=4.000000000e-10"}
+    flop_deck = bench.tau_deck(bench.Flop("rr_dfxtp_tg_1", SYNC2_CELL, bench.LOOPS["rr_dfxtp_tg_1"]), CORNER,
+                               searches=(("bisect", "master"),))
+    assert output_measures(flop_deck) == {"meas tran tout when v(q)=0.9 rise=last td=4.000000000e-10"}
+    window = bench.window_deck(SYNC2_FLOP, CORNER, [1e-15], 1e-9)
+    assert {line.split(" when ")[1].split("=")[0] for line in output_measures(window)} == {"v(xdut.stage1_q)"}
+
+
+def sync2_values(drop=None):
+    values = printed_values()
+    for kind, loop in LATER_SEARCHES:
+        name = f"{kind}_{loop}"
+        values[f"{name}_straddle"] = [1.0]
+        values[name] = [0.6]
+        values[f"{name}_width"] = [1e-11]
+        values[f"{name}_high_side"] = [1.0]
+        for index, offset in enumerate(bench.OFFSETS[kind]):
+            values[f"{name}_{index}"] = [1e-9 - TAU * math.log(offset / bench.OFFSETS[kind][-1])]
+            values[f"{name}_side{index}"] = [1.0]
+    if drop:
+        del values[drop]
+    return values
+
+
+def test_read_of_sync2_gives_stage_2_by_divergence():
+    found = bench.read(sync2_values(), SYNC2_FLOP, "test", bench.SEARCHES + LATER_SEARCHES)
+    assert sorted(found) == sorted((loop, kind) for kind, loop in bench.SEARCHES + LATER_SEARCHES)
+    assert "output_points" not in found["stage2_master", "ic"]
+    assert len(found["master", "bisect"]["output_points"]) == len(bench.OFFSETS["bisect"])
+
+
+@pytest.mark.parametrize("drop", ["ic_stage2_master_straddle", "ic_stage2_slave_4", "ic_stage2_slave_high_side"])
+def test_read_of_sync2_missing_a_stage_2_value_fails(drop):
+    with pytest.raises(SimulationError):
+        bench.read(sync2_values(drop=drop), SYNC2_FLOP, "test", bench.SEARCHES + LATER_SEARCHES)
+
+
+def test_read_of_sync2_names_stage1_q_when_it_does_not_follow():
+    values = sync2_values()
+    values["bisect_master_q1"] = [-1.0]
+    with pytest.raises(SimulationError, match="stage1_q of point 1e-12 did not follow its master loop"):
+        bench.read(values, SYNC2_FLOP, "test")
+
+
+STAGE1_TAUS = {("master", "bisect"): 70e-12, ("master", "ic"): 71e-12,
+               ("slave", "bisect"): 60e-12, ("slave", "ic"): 61e-12}
+
+
+def test_sync2_record_keeps_stage_2_apart():
+    taus = {**STAGE1_TAUS, ("stage2_master", "ic"): 66e-12, ("stage2_slave", "ic"): 58e-12}
+    result = tau_main.record(SYNC2_FLOP, CORNER, found_points(taus), 80.0, SYNC2_BALANCE)
+    assert result["window_output"] == "stage1_q"
+    assert result["worse_loop"] == "master"
+    assert result["tau_ps"] == pytest.approx(70.5, rel=1e-6)
+    assert sorted(result["later_loops"]) == ["stage2_master", "stage2_slave"]
+    assert result["later_loops"]["stage2_master"]["tau_ps"] == pytest.approx(66.0, rel=1e-6)
+    assert result["later_loops"]["stage2_slave"]["balance_v"] == [LATCH, OTHER]
+    assert result["missing"] == []
+
+    # the window comes from the stage1_q points of the master's deep region
+    master = result["loops"]["master"]["bisect"]
+    deep = [point for point in master["output_points"] if point[0] in master["deep_offsets"]]
+    assert result["window_ns"] == pytest.approx(tau_main.window(deep, 70.5e-12) * 1e9, rel=1e-12)
+
+    figures = tau_main.bench_figures(result, 75.0)
+    assert figures["tau_stage2_master_ic_ps"] == pytest.approx(66.0, rel=1e-6)
+    assert figures["tau_stage2_slave_ic_ps"] == pytest.approx(58.0, rel=1e-6)
+    assert figures["ratio_to_kit"] == pytest.approx(70.5 / 75.0, rel=1e-6)
+    assert figures["later_over_stage1"] == pytest.approx(66.0 / 71.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("stage2, ratio", [
+    ((75e-12, 65e-12), 75.0 / 71.0),
+    ((50e-12, 72e-12), 72.0 / 71.0),
+    ((72e-12, 50e-12), 72.0 / 71.0),
+])
+def test_later_over_stage1_takes_the_worst_of_each(stage2, ratio):
+    taus = {**STAGE1_TAUS, ("stage2_master", "ic"): stage2[0], ("stage2_slave", "ic"): stage2[1]}
+    result = tau_main.record(SYNC2_FLOP, CORNER, found_points(taus), 80.0, SYNC2_BALANCE)
+    assert tau_main.bench_figures(result, 75.0)["later_over_stage1"] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_stage1_worse_by_divergence_in_the_slave():
+    taus = {("master", "bisect"): 70e-12, ("master", "ic"): 60e-12, ("slave", "bisect"): 60e-12,
+            ("slave", "ic"): 68e-12, ("stage2_master", "ic"): 62e-12, ("stage2_slave", "ic"): 64e-12}
+    result = tau_main.record(SYNC2_FLOP, CORNER, found_points(taus), 80.0, SYNC2_BALANCE)
+    assert tau_main.later_ratio(result) == pytest.approx(64.0 / 68.0, rel=1e-6)
+
+
+def test_sync2_stage_2_without_a_fit_is_left_out():
+    taus = {**STAGE1_TAUS, ("stage2_master", "ic"): 66e-12, ("stage2_slave", "ic"): 58e-12}
+    found = found_points(taus, broken={("stage2_slave", "ic")})
+    found["stage2_master", "ic"] = {"error": "the bracket does not straddle the boundary", "points": []}
+    result = tau_main.record(SYNC2_FLOP, CORNER, found, 80.0, SYNC2_BALANCE)
+    assert result["later_loops"]["stage2_slave"]["tau_ps"] is None
+    assert "error" in result["later_loops"]["stage2_slave"]["ic"]
+    assert result["missing"][0] == "stage2_master loop by ic: the bracket does not straddle the boundary"
+    assert result["missing"][1].startswith("stage2_slave loop by ic: ")
+    # stage 1's figures stand
+    assert result["tau_ps"] == pytest.approx(70.5, rel=1e-6)
+    figures = tau_main.bench_figures(result, 75.0)
+    assert not {"tau_stage2_master_ic_ps", "tau_stage2_slave_ic_ps", "later_over_stage1"} & set(figures)
+    assert figures["agree_pct"] == pytest.approx(100 / 60, rel=1e-6)
+
+
+def test_flop_record_has_no_later_loops():
+    result = tau_main.record(FLOP, CORNER, found_points(STAGE1_TAUS), 12.0)
+    assert "later_loops" not in result and result["window_output"] == "Q"
+    assert "later_over_stage1" not in tau_main.bench_figures(result, 70.0)
+
+
+def test_sync2_record_of_stage_1_alone():
+    result = tau_main.record(SYNC2_FLOP, CORNER, found_points(STAGE1_TAUS), 80.0)
+    assert "later_loops" not in result
+    assert "later_over_stage1" not in tau_main.bench_figures(result, 75.0)
+
+
+def test_later_stages_of_a_flop_fail(tmp_path, capsys):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    code = tau_main.main(["rr_dfxtp_tg_1", "--corner", "tt_025C_1v80", "--netlist", str(netlist),
+                          "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "out.json"), "--later-stages"])
+    assert code == 1
+    assert "rr_dfxtp_tg_1 has no later stages" in capsys.readouterr().err
+
+
+def test_sync2_slave_bracket_holds_a_capture(tmp_path, monkeypatch):
+    # With CLK high for the flip-flop's 180 ps at tt, the slave gate of the extracted rr_sync2_1 never
+    # opened far enough to capture, and its bracket held no boundary. One bisection step and one fit
+    # point keep the run short.
+    netlist = ROOT / "build" / "extracted" / f"{SYNC2}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; make extract builds it")
+    low, high = bench.DATA_BRACKET["tt"]
+    monkeypatch.setitem(bench.SEARCH_RESOLUTION, "bisect", (high - low) / 2)
+    monkeypatch.setitem(bench.OFFSETS, "bisect", [1e-11])
+    cell = bench.flop(SYNC2, netlist)
+    deck = bench.tau_deck(cell, CORNER, searches=(("bisect", "slave"),))
+    stop = bench.EDGE + bench.WINDOW["tt"]
+    assert bench.clock_wave(CORNER, "bisect", "slave", stop, bench.slave_high(cell, CORNER)) in deck
+    values, _ = spice.run("\n".join(deck), tmp_path, "bracket")
+    assert values["bisect_slave_straddle"][-1] == 1

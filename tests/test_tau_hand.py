@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -287,3 +288,81 @@ def test_extracted_cell_at_tt(tmp_path, corner):
         parts = result[loop]
         assert all(0 < voltage < corner.vdd for voltage in parts["balance_v"])
         assert 1 / AGREEMENT <= simulated / parts["tau_ps"] <= AGREEMENT
+
+
+# the two-stage synchroniser
+
+SYNC2 = "rr_sync2_1"
+SYNC2_CELL = CASES / "tau_sync2_cell.spice"
+SYNC2_NODES = "m1 mb1 s1 stage1_q m2 mb2 s2 sb2"
+
+
+def test_copy_of_sync2_adds_the_nodes_of_both_stages():
+    copy = hand.loop_netlist(bench.flop(SYNC2, SYNC2_CELL)).splitlines()
+
+    assert copy[1] == f".subckt rr_sync2_1 CLK D VGND VNB VPB VPWR Q {SYNC2_NODES}"
+    assert copy[2:] == SYNC2_CELL.read_text().splitlines()[3:]
+
+
+@pytest.mark.parametrize("node", ["mb1", "stage1_q", "sb2"])
+def test_sync2_without_a_loop_node_fails(tmp_path, node):
+    # the net's pieces (stage1_q__*) stay, and do not stand for the net
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(re.sub(rf"\b{node}\b", f"{node}x", SYNC2_CELL.read_text()))
+    with pytest.raises(SimulationError, match=f"has no node {node}$"):
+        hand.loop_netlist(bench.flop(SYNC2, netlist))
+
+
+def test_canned_run_of_sync2(tmp_path, fake_ngspice, corner):
+    fake_ngspice("tau_sync2_hand_canned_ngspice.sh")
+    result = hand.hand_tau(bench.flop(SYNC2, SYNC2_CELL), corner, tmp_path / "run")
+
+    assert list(result) == ["master", "slave", "stage2_master", "stage2_slave", "cpu_seconds"]
+    assert result["master"]["tau_ps"] == pytest.approx(62.783, abs=1e-3)
+    assert result["stage2_slave"]["tau_ps"] == pytest.approx(58.651, abs=1e-3)
+    # stage1_q also carries stage 2's master gate, so the slave's C1 is larger than stage 2's
+    assert result["slave"]["c1_ff"] == pytest.approx(4.4213e-5 / (2 * math.pi * 1e9) * 1e15)
+    assert result["slave"]["c1_ff"] > result["stage2_slave"]["c1_ff"]
+    assert result["stage2_master"]["balance_v"] == (0.789511, 0.761502)
+
+    # each loop is swept with the clock level that closes it
+    deck = (tmp_path / "run" / "hand.sp").read_text()
+    assert f"xdut clk 0 0 0 vdd vdd q {SYNC2_NODES} rr_sync2_1" in deck
+    order = ["alter vclk dc = 1.8", "dc vhold_m1 ", "alter vclk dc = 0", "dc vhold_s1 ",
+             "alter vclk dc = 1.8", "dc vhold_m2 ", "alter vclk dc = 0", "dc vhold_s2 "]
+    position = 0
+    for line in order:
+        position = deck.index(line, position) + len(line)
+
+
+def test_sync2_run_without_stage_2_figures_fails(tmp_path, fake_ngspice, corner):
+    # the flop's canned output holds stage 1 alone
+    fake_ngspice("tau_hand_canned_ngspice.sh")
+    with pytest.raises(SimulationError, match="stage2_master loop: no value printed for stage2_master_crossings"):
+        hand.hand_tau(bench.flop(SYNC2, SYNC2_CELL), corner, tmp_path / "run")
+
+
+def test_command_line_prints_every_loop_of_sync2(tmp_path, fake_ngspice, capsys):
+    fake_ngspice("tau_sync2_hand_canned_ngspice.sh")
+    assert hand.main(arguments(tmp_path, cell=SYNC2, netlist=SYNC2_CELL)) == 0
+
+    record = json.loads((tmp_path / "hand.json").read_text())
+    assert [key for key in record if key not in ("cell", "corner", "cpu_seconds")] == \
+        ["master", "slave", "stage2_master", "stage2_slave"]
+    printed = capsys.readouterr().out
+    assert "  stage2_slave: balance 0.7966 V / 0.7612 V" in printed
+
+
+def test_stage_1_alone_of_sync2(tmp_path, fake_ngspice, corner):
+    # the flop's canned output holds stage 1 alone, which is all that is asked for
+    fake_ngspice("tau_hand_canned_ngspice.sh")
+    result = hand.hand_tau(bench.flop(SYNC2, SYNC2_CELL), corner, tmp_path / "run", loops=["master", "slave"])
+    assert list(result) == ["master", "slave", "cpu_seconds"]
+    deck = (tmp_path / "run" / "hand.sp").read_text()
+    assert "dc vhold_m1 " in deck and "dc vhold_s1 " in deck and "vhold_m2 " in deck
+    assert "dc vhold_m2 " not in deck and "dc vhold_s2 " not in deck
+
+
+def test_unknown_loop_fails(tmp_path, corner):
+    with pytest.raises(SimulationError, match="rr_sync2_1 has no loop stage3_master"):
+        hand.hand_tau(bench.flop(SYNC2, SYNC2_CELL), corner, tmp_path / "run", loops=["master", "stage3_master"])

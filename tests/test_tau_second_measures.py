@@ -12,6 +12,7 @@ from resolve_row.char import spice  # noqa: E402
 from resolve_row.tau import bench  # noqa: E402
 
 CELL = "rr_dfxtp_tg_1"
+SYNC2 = "rr_sync2_1"
 KIT = "sky130_fd_sc_hd__dfxtp_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 HAND_FACTOR = 1.5
@@ -19,6 +20,7 @@ HAND_FACTOR = 1.5
 # simulated over hand-calculated tau past the factor, listed in signoff/pending as project:tau_hand_calculation_ss
 HAND_MISSES = {
     (CELL, "ss_100C_1v60", "master"),
+    (SYNC2, "ss_100C_1v60", "master"),
     (KIT, "ss_100C_1v60", "master"),
     (KIT, "ss_100C_1v60", "slave"),
 }
@@ -50,7 +52,7 @@ def hand_case(cell, corner, loop):
 
 
 @pytest.mark.parametrize("cell, corner, loop", [
-    hand_case(cell, corner, loop) for cell in (CELL, KIT) for corner in CORNERS for loop in ("master", "slave")
+    hand_case(cell, corner, loop) for cell in (CELL, SYNC2, KIT) for corner in CORNERS for loop in ("master", "slave")
 ])
 def test_hand_calculation_within_a_factor_of_one_and_a_half(cell, corner, loop):
     hand = record(f"build/tau/hand/{cell}_{corner}.json")[loop]["tau_ps"]
@@ -58,12 +60,15 @@ def test_hand_calculation_within_a_factor_of_one_and_a_half(cell, corner, loop):
     assert 1 / HAND_FACTOR <= measured / hand <= HAND_FACTOR, f"simulated {measured:.1f} ps, hand {hand:.1f} ps"
 
 
-def test_window_against_a_count_of_late_outputs(tmp_path):
-    # the first corner whose record has a window, since a master loop without a deep region gives none
-    measured = [name for name in CORNERS if simulated(CELL, name)["window_ns"] is not None]
+@pytest.mark.parametrize("cell", [CELL, SYNC2])
+def test_window_against_a_count_of_late_outputs(tmp_path, cell):
+    # the first corner whose record has a window, since a master loop without a deep region gives none;
+    # a synchroniser's window and its late outputs are those of stage1_q
+    measured = [name for name in CORNERS if simulated(cell, name)["window_ns"] is not None]
     assert measured, "no corner has a metastability window"
     corner = spice.corner(measured[0])
-    result = simulated(CELL, corner.name)
+    result = simulated(cell, corner.name)
+    assert result.get("window_output") == bench.OUTPUTS[cell][0], "the record does not name the output of its window"
     tau = result["tau_ps"] * 1e-12
     window = result["window_ns"] * 1e-9
 
@@ -75,8 +80,8 @@ def test_window_against_a_count_of_late_outputs(tmp_path):
 
     span = WINDOW_SPAN * expected_width
     offsets = [-span / 2 + span * (index + 0.5) / WINDOW_TRIALS for index in range(WINDOW_TRIALS)]
-    cell = bench.flop(CELL, ROOT / f"build/extracted/{CELL}.spice")
-    deck = "\n".join(bench.window_deck(cell, corner, offsets, late_after))
+    flop = bench.flop(cell, ROOT / f"build/extracted/{cell}.spice")
+    deck = "\n".join(bench.window_deck(flop, corner, offsets, late_after))
     values, _ = spice.run(deck, tmp_path, "window", may_fail=("rising", "falling"))
     assert values["window_straddle"][-1] == 1
     flags = [spice.require(values, [f"late{index}"], "window")[f"late{index}"] for index in range(WINDOW_TRIALS)]

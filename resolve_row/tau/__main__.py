@@ -35,39 +35,46 @@ def window(points, tau):
     return math.exp(centre + time / tau)
 
 
+def method(result):
+    """The record of one search and its fit, with the fit's line or None and the reason it has none."""
+    if "error" in result:
+        return {"points": [], "error": result["error"]}, None, result["error"]
+    entry = {
+        "points": [list(point) for point in result["points"]],
+        "boundary": result["boundary"],
+        "last_bracket": result["width"],
+        "wrong_side": list(result.get("wrong_side", [])),
+    }
+    if "output_points" in result:
+        entry["output_points"] = [list(point) for point in result["output_points"]]
+    try:
+        line = fit.fit(result["points"])
+    except FitError as error:
+        entry["error"] = str(error)
+        return entry, None, str(error)
+    entry.update(tau_ps=line.tau * 1e12, intercept_s=line.intercept, deep_offsets=list(line.offsets))
+    return entry, line, None
+
+
 def record(cell, corner, found, cpu, balance=None):
-    """The tau figures of one flip-flop at one corner, from the points of every search.
+    """The tau figures of one cell at one corner, from the points of every search.
 
     A method whose points hold no deep region is kept with its reason under
     "missing"; a loop then takes its tau from the other method, and the
-    figures that need both methods are left out (None).
+    figures that need both methods are left out (None). The loops of later
+    stages, measured by divergence alone, are kept apart from stage 1's and
+    take no part in its figures.
     """
     where = f"{cell.name} at {corner.name}"
     loops, lines, missing = {}, {}, []
     for loop in LOOPS:
         entry = {}
         for kind in KINDS:
-            result = found[loop, kind]
-            if "error" in result:
-                entry[kind] = {"points": [], "error": result["error"]}
-                missing.append(f"{loop} loop by {kind}: {result['error']}")
-                continue
-            entry[kind] = {
-                "points": [list(point) for point in result["points"]],
-                "boundary": result["boundary"],
-                "last_bracket": result["width"],
-                "wrong_side": list(result.get("wrong_side", [])),
-            }
-            if "output_points" in result:
-                entry[kind]["output_points"] = [list(point) for point in result["output_points"]]
-            try:
-                line = fit.fit(result["points"])
-            except FitError as error:
-                entry[kind]["error"] = str(error)
-                missing.append(f"{loop} loop by {kind}: {error}")
+            entry[kind], line, reason = method(found[loop, kind])
+            if line is None:
+                missing.append(f"{loop} loop by {kind}: {reason}")
                 continue
             lines[loop, kind] = line
-            entry[kind].update(tau_ps=line.tau * 1e12, intercept_s=line.intercept, deep_offsets=list(line.offsets))
         fitted = [entry[kind]["tau_ps"] for kind in KINDS if "tau_ps" in entry[kind]]
         if not fitted:
             raise SimulationError(f"{where}: {loop} loop has no fit by either method")
@@ -85,6 +92,15 @@ def record(cell, corner, found, cpu, balance=None):
     if master_line is not None and "output_points" in found["master", "bisect"]:
         output_line = [point for point in found["master", "bisect"]["output_points"]
                        if point[0] in master_line.offsets]
+    later = {}
+    for loop in [loop for loop in bench.later_loops(cell) if (loop, "ic") in found]:
+        entry, line, reason = method(found[loop, "ic"])
+        later[loop] = {"ic": entry, "tau_ps": None if line is None else line.tau * 1e12}
+        if line is None:
+            missing.append(f"{loop} loop by ic: {reason}")
+        if balance:
+            later[loop]["balance_v"] = list(balance[loop])
+
     return {
         "cell": cell.name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -97,17 +113,21 @@ def record(cell, corner, found, cpu, balance=None):
         "tau_ps": tau,
         "per_period_tau_ps": fit.kit_tau(loops["master"]["tau_ps"], loops["slave"]["tau_ps"]),
         "window_ns": None if not output_line else window(output_line, tau * 1e-12) * 1e9,
+        "window_output": cell.output[0],
+        **({"later_loops": later} if later else {}),
         "cpu_seconds": cpu,
     }
 
 
-def measure(cell, corner, run_dir, header_file=None):
+def measure(cell, corner, run_dir, header_file=None, later=False):
     # the divergence searches start about each loop's balanced state, which the hand calculation finds
-    loops = hand.hand_tau(cell, corner, Path(run_dir) / "balance", header_file)
-    balance = {loop: loops[loop]["balance_v"] for loop in LOOPS}
-    deck = "\n".join(bench.tau_deck(cell, corner, header_file, balance=balance))
+    searches = bench.searches_of(cell, later)
+    measured = list(dict.fromkeys(loop for _, loop in searches))
+    loops = hand.hand_tau(cell, corner, Path(run_dir) / "balance", header_file, measured)
+    balance = {loop: loops[loop]["balance_v"] for loop in measured}
+    deck = "\n".join(bench.tau_deck(cell, corner, header_file, searches=searches, balance=balance))
     values, cpu = spice.run(deck, run_dir, "tau", may_fail=("tout",))
-    found = bench.read(values, cell, f"{run_dir}/tau.sp")
+    found = bench.read(values, cell, f"{run_dir}/tau.sp", searches)
     return record(cell, corner, found, cpu + loops["cpu_seconds"], balance)
 
 
@@ -143,8 +163,22 @@ def bench_figures(result, kit_tau):
         for kind in KINDS:
             figures[f"tau_{loop}_{kind}_ps"] = result["loops"][loop][kind].get("tau_ps")
         figures[f"agree_{loop}_pct"] = result["loops"][loop]["agree_pct"]
+    later = result.get("later_loops", {})
+    for loop, entry in later.items():
+        figures[f"tau_{loop}_ic_ps"] = entry["tau_ps"]
+    if later:
+        figures["later_over_stage1"] = later_ratio(result)
     figures["cpu_seconds"] = result["cpu_seconds"]
     return {name: value for name, value in figures.items() if value is not None}
+
+
+def later_ratio(result):
+    """Worst divergence tau of the later stages over that of stage 1, or None where a loop has no fit."""
+    stage1 = [result["loops"][loop]["ic"].get("tau_ps") for loop in LOOPS]
+    later = [entry["tau_ps"] for entry in result.get("later_loops", {}).values()]
+    if not later or None in stage1 or None in later:
+        return None
+    return max(later) / max(stage1)
 
 
 def bench_environment():
@@ -161,7 +195,7 @@ def bench_environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.tau",
-                                     description="Resolution time constants of a flip-flop's loops, two ways.")
+                                     description="Resolution time constants of a cell's loops, two ways.")
     parser.add_argument("cell")
     parser.add_argument("--corner", help="corner of the specification (not with --bench)")
     parser.add_argument("--netlist", help="extracted netlist (not with --bench)")
@@ -169,6 +203,8 @@ def main(argv=None):
     parser.add_argument("--out", help="JSON record to write")
     parser.add_argument("--bench", action="store_true", help="run as a signoff bench from its environment")
     parser.add_argument("--kit-dir", help="folder of the kit flip-flop's records, kit_CORNER.json (with --bench)")
+    parser.add_argument("--later-stages", action="store_true",
+                        help="also the loops of later stages, by divergence (past the CPU budget of rr_sync2_1)")
     args = parser.parse_args(argv)
 
     try:
@@ -186,7 +222,9 @@ def main(argv=None):
         if not netlist.is_file():
             raise SimulationError(f"netlist {netlist} not found")
         cell = bench.flop(args.cell, netlist.resolve())
-        result = measure(cell, corner, run_dir, header_file)
+        if args.later_stages and not bench.later_loops(cell):
+            raise SimulationError(f"{cell.name} has no later stages")
+        result = measure(cell, corner, run_dir, header_file, args.later_stages)
     except (SimulationError, OSError) as error:
         print(f"tau: {error}", file=sys.stderr)
         return 1
@@ -204,6 +242,9 @@ def main(argv=None):
         agreement = "not measured" if result["agree_pct"] is None else f"{result['agree_pct']:.1f} %"
         print(f"tau {args.cell} {corner.name}: {result['tau_ps']:.1f} ps ({result['worse_loop']} loop), "
               f"methods agree {agreement}, {result['cpu_seconds']:.1f} CPU s")
+        for loop, entry in result.get("later_loops", {}).items():
+            figure = "no fit" if entry["tau_ps"] is None else f"{entry['tau_ps']:.1f} ps"
+            print(f"  {loop} loop by divergence: {figure}")
     return 0
 
 

@@ -7,10 +7,23 @@ from resolve_row.char.spice import SimulationError
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 
-# loop nodes of each flip-flop: the latch node after the gate, then its inverse
+# loop nodes of each cell: the latch node after the gate, then its inverse. The loops are listed
+# in the order in which data passes them, and master and slave are those of stage 1, which the
+# bisection searches and the record's figures take; a later stage's loops are measured by divergence
 LOOPS = {
     "rr_dfxtp_tg_1": {"master": ("m", "mb"), "slave": ("s", "sb")},
     "sky130_fd_sc_hd__dfxtp_1": {"master": ("a_466_413", "a_634_159"), "slave": ("a_891_413", "a_1059_315")},
+    "rr_sync2_1": {"master": ("m1", "mb1"), "slave": ("s1", "stage1_q"),
+                   "stage2_master": ("m2", "mb2"), "stage2_slave": ("s2", "sb2")},
+}
+STAGE_LOOPS = ("master", "slave")
+
+# node that the master's clock-to-output points are timed on, and its edge when stage 1 captures
+# D high; Q of a synchroniser moves only a cycle later
+OUTPUTS = {
+    "rr_dfxtp_tg_1": ("Q", "rise"),
+    "sky130_fd_sc_hd__dfxtp_1": ("Q", "rise"),
+    "rr_sync2_1": ("stage1_q", "fall"),
 }
 
 # The sign-off's abstol of 1.8 nA moves a 5 fF node by microvolts each step, which is where
@@ -39,6 +52,12 @@ OUTPUT_LOAD = 2e-15
 # at tt did not, and 250 ps (tt) and 500 ps (ss) left the master about 75 percent of the supply
 # apart at the falling edge and no three decades that agree.
 SLAVE_HIGH = {"tt": 0.18e-9, "ss": 0.36e-9}
+
+# The one clock buffer of rr_sync2_1 drives eight clock gates of each phase, and its internal
+# clocks swing about half as fast as the flip-flop's. With CLK high for 180 ps at tt its slave gate
+# never opened far enough to capture, so the slave's bracket held no boundary; 200 ps was the
+# shortest tried that held one, and at ss 300 ps did not where 360 ps did.
+CELL_SLAVE_HIGH = {"rr_sync2_1": {"tt": 0.2e-9, "ss": 0.36e-9}}
 
 # time after the edge or the release in which the deepest search trial must
 # settle; longer than two decades past the deepest point at each corner
@@ -89,12 +108,62 @@ class Flop:
     name: str
     netlist: Path
     loops: dict = field(default_factory=dict)
+    output: tuple = ("Q", "rise")
+
+
+def check_loops(name, loops):
+    """Refuses a loop table whose stage 1 loops are missing or out of place, or whose nodes repeat."""
+    names = list(loops)
+    if names[:2] != list(STAGE_LOOPS):
+        raise SimulationError(f"loops of {name} begin {' '.join(names[:2]) or 'with nothing'}, not master slave")
+    expected = list(STAGE_LOOPS)
+    for stage in range(2, len(names) // 2 + 1):
+        expected += [f"stage{stage}_master", f"stage{stage}_slave"]
+    if names != expected:
+        raise SimulationError(f"loops of {name} are {' '.join(names)}, not {' '.join(expected)}")
+    if any(len(pair) != 2 or not all(isinstance(node, str) and node for node in pair) for pair in loops.values()):
+        raise SimulationError(f"a loop of {name} does not name two nodes")
+    nodes = [node for pair in loops.values() for node in pair]
+    repeated = sorted({node for node in nodes if nodes.count(node) > 1})
+    if repeated:
+        raise SimulationError(f"loops of {name} share the node {' '.join(repeated)}")
 
 
 def flop(name, netlist):
     if name not in LOOPS:
         raise SimulationError(f"no loop nodes are known for {name}")
-    return Flop(name, Path(netlist), LOOPS[name])
+    if name not in OUTPUTS:
+        raise SimulationError(f"no output node is known for {name}")
+    check_loops(name, LOOPS[name])
+    node, edge = OUTPUTS[name]
+    if node != "Q" and not any(node in pair for pair in LOOPS[name].values()):
+        raise SimulationError(f"output {node} of {name} is neither Q nor a loop node")
+    if edge not in ("rise", "fall"):
+        raise SimulationError(f"output edge {edge} of {name} is neither rise nor fall")
+    return Flop(name, Path(netlist), LOOPS[name], (node, edge))
+
+
+def role(loop):
+    """master for a loop that CLK high closes, slave for one that CLK low closes."""
+    return loop.rsplit("_", 1)[-1]
+
+
+def later_loops(cell):
+    return [loop for loop in cell.loops if loop not in STAGE_LOOPS]
+
+
+def searches_of(cell, later=False):
+    """Both methods on stage 1's loops, and with later the divergence of every later loop."""
+    return SEARCHES + (tuple(("ic", loop) for loop in later_loops(cell)) if later else ())
+
+
+def output_probe(cell):
+    node, _ = cell.output
+    return "v(q)" if node == "Q" else f"v(xdut.{node})"
+
+
+def slave_high(cell, corner):
+    return process(corner, CELL_SLAVE_HIGH.get(cell.name, SLAVE_HIGH), "slave phase")
 
 
 def process(corner, table, what):
@@ -155,7 +224,7 @@ def header(corner, header_file=None, options=None):
 
 
 def loop_nodes(cell):
-    return [node for loop in ("master", "slave") for node in cell.loops[loop]]
+    return [node for pair in cell.loops.values() for node in pair]
 
 
 def pieces(cell):
@@ -218,15 +287,15 @@ def netlist(cell, corner, header_file=None, options=None):
     return lines
 
 
-def clock_wave(corner, kind, loop, stop):
+def clock_wave(corner, kind, loop, stop, high=None):
     vdd = corner.vdd
     half = EDGE_SLEW / 0.6 / 2
     if kind == "ic":
-        level = vdd if loop == "master" else 0
+        level = vdd if role(loop) == "master" else 0
         return f"alter @vclk[pwl] = [ 0 {level:g} 1 {level:g} ]"
     points = [(0, 0), (EDGE - half, 0), (EDGE + half, vdd)]
     if loop == "slave":
-        fall = EDGE + process(corner, SLAVE_HIGH, "slave phase")
+        fall = EDGE + (process(corner, SLAVE_HIGH, "slave phase") if high is None else high)
         points += [(fall - half, vdd), (fall + half, 0)]
     points.append((stop + 1e-9, points[-1][1]))
     return "alter @vclk[pwl] = [ " + " ".join(f"{number(time)} {value:g}" for time, value in points) + " ]"
@@ -239,15 +308,22 @@ def states(cell, corner, kind, loop, balance=None):
     balanced state, and x moves the latch node up and the other node down.
     """
     vdd = corner.vdd
-    m, mb, s, sb = loop_nodes(cell)
-    levels = {m: vdd, mb: 0.0, s: 0.0, sb: vdd}
+    levels = {}
+    for name, (latch, other) in cell.loops.items():
+        levels[latch], levels[other] = (vdd, 0.0) if role(name) == "master" else (0.0, vdd)
     sense = {}
     if kind == "ic":
-        latch, other = balance
-        # with CLK high the slave gate joins mb to s, so the slave starts with the master
-        sides = ({m: 1, sb: 1, mb: -1, s: -1} if loop == "master" else {s: 1, sb: -1})
+        latch, other = cell.loops[loop]
+        sides = {latch: 1, other: -1}
+        # the gate into the next loop is open while this one is closed (the slave gate behind a
+        # master, the next stage's master gate behind a slave), so the next loop starts with this one
+        names = list(cell.loops)
+        following = names.index(loop) + 1
+        if following < len(names):
+            next_latch, next_other = cell.loops[names[following]]
+            sides.update({next_latch: -1, next_other: 1})
         for node, side in sides.items():
-            levels[node] = latch if side > 0 else other
+            levels[node] = balance[0] if side > 0 else balance[1]
             sense[node] = side
     lines = []
     for node in loop_nodes(cell):
@@ -310,13 +386,15 @@ def point_run(transient, loop, settled, margin, vdd):
     ]
 
 
-def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, balance=None):
-    """Every search and fit point of both methods and both loops, in one ngspice process.
+def tau_deck(cell, corner, header_file=None, options=None, searches=None, balance=None):
+    """Every search and fit point of the given searches (stage 1's by default), in one ngspice process.
 
     balance gives the two node voltages of each loop at its balanced state,
     which the divergence searches start from.
     """
+    searches = searches_of(cell) if searches is None else searches
     vdd = corner.vdd
+    output, edge = output_probe(cell), cell.output[1]
     window = process(corner, WINDOW, "tau window")
     data_low, data_high = process(corner, DATA_BRACKET, "data bracket")
     saved = ["v(q)", "v(now)"] + [f"v(xdut.{node})" for node in loop_nodes(cell)]
@@ -333,16 +411,16 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
             stop = EDGE + window
             settled = EDGE + process(corner, SETTLED_AFTER, "settling time")
             if loop == "slave":
-                settled += process(corner, SLAVE_HIGH, "slave phase")
+                settled += slave_high(cell, corner)
             timed += [
                 f"meas tran tq when spread={RESOLVED * vdd:g} rise=last td={number(EDGE)}",
                 f"let time_ = tq - {number(EDGE)}",
             ]
             if loop == "master":
-                # a point on the wrong side has no rising Q, which read() finds by its side
+                # a point on the wrong side has no output edge, which read() finds by its side
                 timed += [
                     "let tout = -1",
-                    f"meas tran tout when v(q)={vdd / 2:g} rise=last td={number(EDGE)}",
+                    f"meas tran tout when {output}={vdd / 2:g} {edge}=last td={number(EDGE)}",
                     f"let {name}_q = (tout gt 0) * (tout - {number(EDGE)}) - (tout le 0)",
                 ]
         else:
@@ -358,7 +436,7 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
         transient = f"tran {FIRST_STEP:.0e} {number(stop + 0.01e-9)} 0 {number(largest)}"
 
         # reset undoes alter, so the clock is set again after every reset
-        clock = clock_wave(corner, kind, loop, stop)
+        clock = clock_wave(corner, kind, loop, stop, slave_high(cell, corner))
         control += states(cell, corner, kind, loop, balance.get(loop) if kind == "ic" else None)
         if kind == "ic":
             # data stays low for the whole window
@@ -388,8 +466,9 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=SEARCHES, ba
     return netlist(cell, corner, header_file, options) + [".control", *control, "quit", ".endc", ".end"]
 
 
-def read(values, cell, where, searches=SEARCHES):
+def read(values, cell, where, searches=None):
     """Boundary and fit points of every search, from the values the deck printed."""
+    searches = searches_of(cell) if searches is None else searches
     found = {}
     for kind, loop in searches:
         name = f"{kind}_{loop}"
@@ -416,7 +495,7 @@ def read(values, cell, where, searches=SEARCHES):
             if name == "bisect_master":
                 output = spice.require(values, [f"{name}_q{index}"], where)[f"{name}_q{index}"]
                 if output <= 0:
-                    raise SimulationError(f"{where}: Q of point {offset:g} did not follow its master loop")
+                    raise SimulationError(f"{where}: {cell.output[0]} of point {offset:g} did not follow its master loop")
                 outputs.append((offset, output))
         found[loop, kind] = {"boundary": figures[name], "width": figures[f"{name}_width"], "points": points,
                              "wrong_side": wrong}
@@ -426,13 +505,15 @@ def read(values, cell, where, searches=SEARCHES):
 
 
 def window_deck(cell, corner, offsets, late_after, header_file=None):
-    """Q of the master configuration at offsets from the capture boundary, on either side of it.
+    """The output of the master configuration at offsets from the capture boundary, on either side of it.
 
     Each trial runs to late_after (seconds after the clock edge) and a margin,
-    and prints late = 1 where Q last crossed half the supply after late_after
-    or the master loop had still not reached the rails at the end, else 0.
+    and prints late = 1 where the output (Q, or stage 1's output of a
+    synchroniser) last crossed half the supply after late_after or the master
+    loop had still not reached the rails at the end, else 0.
     """
     vdd = corner.vdd
+    output = output_probe(cell)
     window = process(corner, WINDOW, "tau window")
     low, high = process(corner, DATA_BRACKET, "data bracket")
     stop = EDGE + window
@@ -456,8 +537,8 @@ def window_deck(cell, corner, offsets, late_after, header_file=None):
             f"tran {FIRST_STEP:.0e} {number(end)} 0 {number(largest)}",
             "let rising = -1",
             "let falling = -1",
-            f"meas tran rising when v(q)={vdd / 2:g} rise=last td={number(EDGE)}",
-            f"meas tran falling when v(q)={vdd / 2:g} fall=last td={number(EDGE)}",
+            f"meas tran rising when {output}={vdd / 2:g} rise=last td={number(EDGE)}",
+            f"meas tran falling when {output}={vdd / 2:g} fall=last td={number(EDGE)}",
             "let last_ = max(rising, falling)",
             f"let spread = abs(v(xdut.{a}) - v(xdut.{b}))",
             f"let hanging = spread[length(time) - 1] lt {RESOLVED * vdd:g}",

@@ -43,7 +43,7 @@ def loop_tau(c0, c1, g_fwd, g_fb):
 
 
 def loop_netlist(flop):
-    """The cell's subcircuit with its four loop nodes added as ports, master then slave."""
+    """The cell's subcircuit with its loop nodes added as ports, in the order of its loop table."""
     path = flop.netlist
     if not path.is_file():
         raise SimulationError(f"netlist {path} not found")
@@ -85,7 +85,7 @@ def loop_control(flop, corner, loop):
     n0, n1 = flop.loops[loop]
     low, high = (share * vdd for share in SWEEP)
 
-    lines = [f"alter vclk dc = {CLOSING_CLOCK[loop] * vdd:g}"]
+    lines = [f"alter vclk dc = {CLOSING_CLOCK[bench.role(loop)] * vdd:g}"]
     for node in bench.loop_nodes(flop):
         lines += [f"alter rhold_{node} = {FREE:g}", f"alter vhold_{node} dc = 0", f"alter vhold_{node} acmag = 0"]
 
@@ -141,7 +141,7 @@ def loop_control(flop, corner, loop):
     return lines + ["end"]
 
 
-def deck(flop, corner, copy, header_file=None):
+def deck(flop, corner, copy, header_file=None, loops=None):
     vdd = corner.vdd
     nodes = {"CLK": "clk", "D": "0", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q"}
     loop_nodes = bench.loop_nodes(flop)
@@ -156,7 +156,7 @@ def deck(flop, corner, copy, header_file=None):
     ]
     for node in loop_nodes:
         lines += [f"vhold_{node} hold_{node} 0 0", f"rhold_{node} hold_{node} {node} {FREE:g}"]
-    control = [line for loop in ("master", "slave") for line in loop_control(flop, corner, loop)]
+    control = [line for loop in (loops or flop.loops) for line in loop_control(flop, corner, loop)]
     return lines + [".control", *control, "quit", ".endc", ".end"]
 
 
@@ -197,18 +197,18 @@ def read_loop(values, loop, corner):
     }
 
 
-def hand_tau(flop, corner, run_dir, header_file=None):
-    """Hand tau of the master and slave loops of a flip-flop, from one ngspice run."""
+def hand_tau(flop, corner, run_dir, header_file=None, loops=None):
+    """Hand tau of the named loops of a cell, or of every loop, from one ngspice run."""
+    loops = list(loops or flop.loops)
+    unknown = [loop for loop in loops if loop not in flop.loops]
+    if unknown:
+        raise SimulationError(f"{flop.name} has no loop {' '.join(unknown)}")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / f"{flop.name}.loops.spice"
     copy.write_text(loop_netlist(flop))
-    values, cpu = spice.run("\n".join(deck(flop, corner, copy, header_file)), run_dir, "hand")
-    return {
-        "master": read_loop(values, "master", corner),
-        "slave": read_loop(values, "slave", corner),
-        "cpu_seconds": cpu,
-    }
+    values, cpu = spice.run("\n".join(deck(flop, corner, copy, header_file, loops)), run_dir, "hand")
+    return {**{loop: read_loop(values, loop, corner) for loop in loops}, "cpu_seconds": cpu}
 
 
 def describe(loop, parts):
@@ -248,7 +248,7 @@ def main(argv=None):
         return 1
 
     print(f"hand tau {flop.name} {corner.name}: {result['cpu_seconds']:.1f} CPU s")
-    for loop in ("master", "slave"):
+    for loop in flop.loops:
         print(f"  {describe(loop, result[loop])}")
     return 0
 
