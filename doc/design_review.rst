@@ -3,7 +3,7 @@ Design review
 
 The architecture of Resolve-Row was examined before design work began, and twelve faults were found, each with a failing case. A later review of the layer plan added R13 to R15. Every fault changed the architecture. The table below keeps, for each one, the case that fails without the fix, the fix adopted, and what covers it on the current tree. A key such as ``resolve_row:spec:...`` or ``project:...`` is a row of ``signoff/pending``, which stands until the test or run that covers the fault exists and passes.
 
-rr_dfxtp_tg_1 is drawn by the stick compiler in the layer plan of the kit's dfxtp_1 and characterised at tt_025C_1v80 and ss_100C_1v60. It passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff run signoff/resolve_row.toml`` (``make check``), and the faults check catches the planted wrong-edge characterisation.
+rr_dfxtp_tg_1 and rr_sync2_1 are drawn by the stick compiler in the layer plan of the kit's dfxtp_1 and characterised at tt_025C_1v80 and ss_100C_1v60. Both pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff run signoff/resolve_row.toml`` (``make check``), and the faults check catches the planted wrong-edge characterisation and the removed stage contact of rr_sync2_1.
 
 Architecture faults
 -------------------
@@ -66,7 +66,7 @@ Architecture faults
      - high
      - stage1_q reached stage 2's transmission gate through two diffusion contacts. With only the pfet's contact removed, the same structure simulated on the kit's dfxtp_1 still captured every bit at tt and ss (the nfet passed 1.09 V and 0.77 V), so the fault failed LVS and no simulation.
      - stage1_q reaches stage 2 through exactly one contact, which serves both devices of stage 2's transmission gate, and the fault patch removes that contact.
-     - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
+     - The [[fault]] entries sync2_drop_stage_contact_lvs and sync2_drop_stage_contact_logic (tests/faults/sync2_drop_stage_contact.patch, which drops the one mcon of the met1 link on stage 2's input island) in signoff faults (``make check``). On a copy the patched cell failed lvs with the island as a net of its own, and in ngspice Q stayed at 0 for 10 of 17 cycles that needed a 1 (review row S1).
    * - R11
      - medium
      - A fault build that runs ``signoff extract`` stops on a layout that no longer matches its schematic, and a failed build catches nothing. A wrong-edge patch whose bisection bracket follows the edge never straddles the boundary and stops the run. A fault without a build leaves the old views in the copy.
@@ -176,7 +176,7 @@ This section reviews the first drawing of rr_dfxtp_tg_1, which the layer plan be
      - none
      - clkn drives XMNTM (0.36 um), XMPMB2 (0.42), XMPTS (0.42), XMNSB2 (0.36) and the buffer's second stage (XMNCK2 0.36, XMPCK2 0.64), 2.56 um of gate in all. clkp drives XMPTM (0.42), XMNMB2 (0.36), XMNTS (0.42) and XMPSB2 (0.42), 1.62 um. Each further stage adds 1.56 and 1.62 um, so the CDL's reason "drives four clock gates of each phase" holds only for rr_dfxtp_tg_1. In the assembled netlist at ss the clkn rise (10 to 90 percent) is 243, 391 and 567 ps for one, two and three stages, and the clkp rise 169, 297 and 445 ps (the extracted dfxtp_1 has 311 and 179 ps). The hold margin stays positive. Stage 2's clocks can arrive 506 ps late (two stages) and stage 3's 553 ps late (three stages) before that stage takes the value of the same edge, and a slave gate can close 447 ps (one stage) and 581 to 591 ps (three stages) late before the master's next value passes. XMNCK2 at 0.36 um slows the clkp fall from 111 to 118 ps with one stage and from 300 to 324 ps with three.
      - None for hold, because the margins exceed the slews at ss. The CDL reason should name the synchroniser loads when those cells are drawn, and XMNCK2 returns to 0.42 um with L6.
-     - the simulation of the stage-to-stage hold margin on each synchroniser's extracted netlist at every corner
+     - the bench hold_sync2 on the extracted rr_sync2_1 at every corner (spec rows hold_sync2 and hold_race_sync2 of signoff/resolve_row.toml); rr_sync3_1 is not drawn
 
 The findings above were worked on the 20-site cell of commit 318a0f9. The cell was then compacted in the same scheme to 7.82 um (17 sites, 0.559 um per drawn column), so the site counts of L1 move down by about 15 percent. At that pitch rr_sync2_1 (24 columns) fits 30 sites against 32, while rr_sync2_c2_1 (27 columns, 33 sites) still fails, and L2 and L3 are unchanged.
 
@@ -191,8 +191,8 @@ The findings above were worked on the 20-site cell of commit 318a0f9. The cell w
      - Fixed in the drawing. rr_dfxtp_tg_1 carries the clocks on met1 and joins nodes on li1, and a latch takes its four columns. rr_sync2_1 and rr_sync3_1 place in 28 and 39 sites without wires. The synchronisers are not drawn yet.
      - ``make place``, tests/test_layout.py, ``project:stick_style``, the sites rows in signoff/pending
    * - L2
-     - Fixed in the layer plan. Every internal node is one li1 island, and a later stage starts its own strip at an island that a met1 link reaches through one mcon (P6). Open until rr_sync2_1 is drawn with its fault patch.
-     - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
+     - Fixed. Every internal node is one li1 island, and in the drawn rr_sync2_1 stage 2 starts its own strip at an island that a met1 link on the row at 1.53 um reaches through one mcon (P6, S1).
+     - the [[fault]] entries sync2_drop_stage_contact_lvs and sync2_drop_stage_contact_logic
    * - L3
      - Open. With clkn and clkp on the rows at 1.19 and 1.87 um the rows at 0.51, 0.85, 1.53 and 2.21 um stay free of met1 (P7), but the latches' li1 runs leave RESET_B no landing (D1), and a track across the whole cell works on the row at 0.51 um only (D5).
      - ``project:reset_release_bench``, ``project:reset_landing``
@@ -338,8 +338,8 @@ The drawn rr_dfxtp_tg_1 of commit 9f7e601, the tau bench's new starts and the pu
    * - D4
      - low
      - The island that starts stage 2 stands 0.34 um from stage 2's first column, so an mcon pad for the stage1_q link clears that column's clock pads only on the row at 0.51 um.
-     - Open until rr_sync2_1 is drawn. Its fault patch must remove that mcon.
-     - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
+     - Closed differently. On the row at 0.51 um the link's mcon half covered the island's n diffusion contact, which the compiler refuses. The drawn cell moves the island 0.095 um toward stage 1 and runs the link on the row at 1.53 um, where its pads clear the clock drops. The link leaves stage 1 from the middle of the slave feedback run, because an mcon on the stage1_q island would stand 0.17 um from the one on stage 2's island. The fault patch removes the mcon on stage 2's island.
+     - the [[fault]] entries sync2_drop_stage_contact_lvs and sync2_drop_stage_contact_logic
    * - D5
      - low
      - A RESET_B track across the whole cell works on the row at 0.51 um only, because the vertical drop pads at the end islands stand 0.125 um from a track on the other free rows.
@@ -549,3 +549,82 @@ The reviewer found sound the time of a fit point at 90 percent spread, the stop 
    * - T9
      - Open with T1.
      - ``project:tau_hand_calculation_ss``
+
+
+Review of the drawn rr_sync2_1
+------------------------------
+
+The drawn rr_sync2_1 of commits 9fca706 and 2c78255 was examined by working concrete cases, without any part in the work. The runs were made on a copy of commit 2c78255 (``git archive`` into /tmp/rr_review), where ``make build/gds/rr_sync2_1.gds`` gave the same .mag and LEF as build/, and on a second copy with tests/faults/sync2_drop_stage_contact.patch applied. The review ran:
+
+* ``signoff run build/scratch_review/resolve_row.toml --only drc,lvs,abutment,lef,original,pex -v`` on the first copy (all six passed, as in build/scratch_layout/run1.txt) and ``--only lvs`` with rr_sync2_1 alone on the patched copy (failed);
+* a Magic extraction with resistance of the patched GDS, in the form of signoff's own script;
+* ngspice, one thread and one folder a run, on the RC netlist written by signoff pex and on the patched extraction, at tt_025C_1v80 and ss_100C_1v60: a 20-cycle data pattern with 17 checked outputs, CLK slews up to 6 ns, the internal clock edges, a late copy of stage 2's clocks, and the moves of m2 and stage1_q at each clock edge, with 5 fF on Q and the chain of two dfxtp_1 from build/extracted beside it;
+* OpenROAD with the LEFs and tracks of the sky130hd platform: pin access, global and detailed routing of 13 abutted instances in two rows;
+* a reading of resolve_row/layout/stages.py, the cell's CDL and LEF, the fault patch, resolve_row/sites.py with its bench, and the lines of resolve_row/hold.py (commit 7d7159a) that define its margin.
+
+pytest, characterisation, Liberty, the logic, arcs, spec and faults checks of signoff (the reviewed commits have no Liberty for the cell), the tau bench, the hand calculation, minimum pulse widths and every corner other than tt and ss were not run. Commits 7d7159a (XMPCK2 widened to 0.86 um) and abc1b49 landed during the review, and every figure below is for the cell of 2c78255, with XMPCK2 at 0.64 um. The scripts and logs are in build/scratch_review/scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 27 20
+
+   * - id
+     - severity
+     - failing case
+     - state
+     - covered by
+   * - S1
+     - none
+     - No li1, poly or diffusion path survives the fault patch. In the patched extraction the input island is a net of its own, which holds the source and drain of XMNTM2 and XMPTM2 and 0.46 fF to the substrate, with no coupling capacitance to stage1_q. signoff lvs on the patched copy reports that net at (6.185, 0.235) um with 1 nfet and 1 pfet source/drain. In ngspice on the patched netlist Q stayed at 0 for all 17 checked cycles at tt (4 ns period) and at ss (6 ns), 10 of them wrong, while the unpatched cell gave all 17 right at both corners.
+     - Held. The contact is the one mcon of the link on the input island, and it serves both devices of stage 2's gate through the island.
+     - ``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``
+   * - S2
+     - low
+     - The committed sign-off does not cover the drawn cell. At 2c78255 (and still at abc1b49) signoff/resolve_row.toml and the Makefile list rr_dfxtp_tg_1 alone, so ``make check`` neither builds nor signs off rr_sync2_1, and the pass rests on build/scratch_layout/resolve_row.toml. The two [[fault]] entries of the stage-contact patch exist only as uncommitted edits, and signoff/pending still says that the contact and its patch come with rr_sync2_1 (``project:stage_contact``, ``project:fault_sync2_drop_stage_contact``) and that rr_sync2_1 is not drawn (``project:cells``).
+     - Fixed. rr_sync2_1 is in the cells of the Makefile and of signoff/resolve_row.toml, with the [[fault]] entries sync2_drop_stage_contact_lvs and sync2_drop_stage_contact_logic, and the three pending rows are gone or reworded. D4 is closed, because the drawn cell reaches the island on the row at 1.53 um with the island moved 0.095 um toward stage 1.
+     - signoff faults (lvs and logic entries), signoff/pending
+   * - S3
+     - low
+     - The link takes the row at 1.53 um from x 5.35 to 6.38 um, between the stages. Over the span of both stages the rows at 0.51, 0.85, 1.53 and 2.21 um had been free of met1, and 0.51, 0.85 and 2.21 um remain. A track across the whole cell still works on 0.51 um only, because the clkn drop at x 0.07 to 0.30 um and the clkp drop at x 12.21 to 12.44 um stand 0.125 um from a track on the other rows (D5). D1 is unchanged in both stages. The drawn row leaves 0.51 um to RESET_B, which the row at 0.51 um named by D4 would have taken. A RESET_B track on 0.51 um would leave Q three rows (0.85, 1.53 and 2.21 um).
+     - Open with D1 and D5. Keep the link on 1.53 um in rr_sync2r_1 and rr_sync3_1, and plan RESET_B on 0.51 um across the cell, or on 0.85 or 2.21 um over the stages, when the landing of D1 is found.
+     - ``project:reset_landing``, ``project:reset_release_bench``
+   * - S4
+     - none
+     - Pin access holds. CLK and D have the rows at 0.85, 1.53 and 1.87 um and Q the rows at 0.51, 0.85, 1.53 and 2.21 um, none of them touched by the link. OpenROAD placed 7 rr_sync2_1 (N, FN, S and FS) abutted with 4 dfxtp_1, one inv_1 and one buf_2 in two rows, completed pin access with no DRT-0073, and routed all 15 nets with no violations after detailed routing. At every instance CLK and D took different rows (0.85 and 1.87 um), and Q took 0.51 or 2.21 um.
+     - Held. D6 still stands for the compiler's rule.
+     - ``project:pin_access``
+   * - S5
+     - low
+     - The clkn drop on the end island stands 0.07 um from the cell's left side (met1 x 0.07 to 0.30 um, y 1.045 to 1.335 um), where the kit's dfxtp_1 keeps its met1 0.57 um or more from either side. To the right of a dfxtp_1, that cell's Q (li1 at x 7.105 to 7.275 um, y 0.865 to 1.445 um) cannot take an mcon on the row at 1.19 um, because the mcon's met1 pad comes 0.095 to 0.125 um from the drop. Two cells whose drops face each other (FN beside N) stand exactly 0.14 um apart. Q of that dfxtp_1 was still reached on another row in the OpenROAD run, and rr_dfxtp_tg_1 has the same drop.
+     - Open. Keep met1 at least 0.21 um inside each side, for example by joining the end clkn island to the track on li1 from the next clock column. Otherwise record the edge in the cell description.
+     - the OpenROAD run of ``project:pin_access``
+   * - S6
+     - low
+     - The clock buffer is that of rr_dfxtp_tg_1 (XMNCK1 0.42, XMPCK1 0.64, XMNCK2 0.36 and XMPCK2 0.64 um), while the CDL gives "wider: drives eight clock gates of each phase" for three of those devices. At ss with a 50 ps CLK edge, clkn falls in 170 ps and rises in 444 ps and clkp rises in 334 ps and falls in 248 ps (10 to 90 percent), against 111, 277, 177 and 143 ps in rr_dfxtp_tg_1 and 103, 275, 157 and 120 ps in dfxtp_1. clkp crosses half the supply 363 ps after CLK rises and 460 ps after it falls (227 and 296 ps in the flip-flop). CLK to Q is 657 ps rising and 737 ps falling, against 607 and 585 ps for rr_dfxtp_tg_1 and 515 and 530 ps for dfxtp_1. The tracks add little: clkn is 12.06 um and clkp 10.91 um of met1 (7.07 and 5.92 um in the flip-flop), with 5.01 and 4.46 fF of wiring, and the farthest clock gate lags the buffer output by at most 7 ps at ss. No case failed (S7).
+     - Partly fixed. XMPCK2 is 0.86 um (for the stage-to-stage hold, S7) and XMNCK2 0.42 um (nfet_01v8, for the clkp fall), each with its own reason in the CDL. XMNCK1 and XMPCK1 keep the flip-flop's 0.42 and 0.64 um, because at 0.52 and 0.86 um the first column's diffusion came within licon.14 and poly.4 of the CLK and D pads (signoff drc on a copy), so a wider first inverter needs those pads moved (``project:sync2_clock_buffer``).
+     - the Liberty characterisation of rr_sync2_1 (clock-to-Q and pulse widths), the bench hold_sync2
+   * - S7
+     - none
+     - The stage-to-stage hold margin is positive with room to spare. With both stages on the same clocks, m2 moved at most 132 mV (tt) and 107 mV (ss) when stage1_q fell after a rising edge and 31 mV when it rose, at CLK edges of 10 and 500 ps. The data pattern gave Q exactly two edges after D at CLK slews of 0.5, 1.5, 3 and 6 ns at ss and 0.5 and 1.5 ns at tt, as did the chain of two dfxtp_1 at ss. With the eight clocked devices of stage 2 driven by an ideal late copy of clkn and clkp (their gates kept on the nets as 0.8 fF each), stage 2 took the value of the same edge only at a delay of 400 ps at tt (300 ps held) and 600 ps at ss (500 ps held). The margin of 7d7159a (-1.8 ps at tt with XMPCK2 at 0.64 um) takes the time at which stage1_q has moved 10 percent less the time at which the master gate's current falls below 100 nA a square, so it marks no failure.
+     - Held. The bench hold_sync2 keeps the stricter margin of 7d7159a as a spec row of the project's own (hold_sync2, at least 0 ps), because it needs no late copy of the clocks, and prints the margin of the device that passes the new level fully beside it. With XMPCK2 at 0.86 um the stricter margin is positive at both corners. Its second measure is the data pattern of the same bench (hold_race_sync2, no Q one edge early).
+     - the bench hold_sync2, tests/test_hold.py
+   * - S8
+     - none
+     - When stage 2's master gate opens on new data at the falling edge, m2 still holds the last cycle's level and pulls stage1_q by up to 230 mV at ss and 391 mV at tt, while s1 and s2 move by 84 mV at most and Q by 20 mV. No bit flipped at CLK slews of 10 ps, 0.5 and 1.5 ns. Stage 1's slave loop therefore resolves with m2 on its node and a kick of that size toward the old level at every falling edge after a change, which shifts its capture boundary but not its tau.
+     - Held. The tau bench of rr_sync2_1 must read the slave loop on the whole extracted cell, with stage 2 attached, as it is planned.
+     - ``resolve_row:spec:tau_agree_sync2``, ``resolve_row:spec:tau_vs_kit_sync2``
+   * - S9
+     - none
+     - The antenna figures of build/lef/rr_sync2_1.lef hold. CLK has 0.159 um2, the gates of XMNCK1 and XMPCK1 ((0.42 + 0.64) x 0.15), D has 0.126 um2 ((0.42 + 0.42) x 0.15), and Q 0.43035 um2 of diffusion, the drains of XMNQ (0.18525) and XMPQ (0.2451) in the extraction. dfxtp_1 gives 0.159, 0.126 and 0.429 um2, so CLK loads a router with half the gate area of the kit chain. Every internal net on met1 (clkn, clkp and stage1_q) reaches a drain through li1 before met1 is patterned, and signoff runs no antenna rules.
+     - Held.
+     - signoff lef
+   * - S10
+     - none
+     - The cell abuts itself, rr_dfxtp_tg_1 and the kit's cells in every flip. signoff abutment, which places every pair of row cells in every flip with three kit cells, passed on 34 junctions in 10 rows, and in its array (abutment/placed.gds) rr_sync2_1 stands in all four orientations, found from the end of its clkn track. The OpenROAD run of S4 abutted it with dfxtp_1, inv_1 and buf_2 in all four.
+     - Held.
+     - signoff abutment
+   * - S11
+     - low
+     - The cell is 28 sites against 32 for two dfxtp_1, so sites_sync2 passes with 4 saved, but the ratio is 0.875 against the stretch goal of 0.8, which needs 25 sites (11.50 um, 0.575 um a column). The sites bench of 2c78255 prints 28, 32, 4 and 0.875 from the LEFs.
+     - Open. Three sites need the compiler to place the p and n rows apart (``project:stick_style``), because P5 gives at most 0.055 um a node.
+     - sites_ratio_sync2_stretch, ``project:stick_style``

@@ -39,11 +39,13 @@ Every cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that
 | max_transition, max_capacitance | | 0.5 ns on CLK and D, where the constraint tables end, and 1.5 ns on Q with the load at which its slower edge reaches it |
 | pin capacitance | | charge over swing at 50 ps slew |
 | internal energy | clock slew (and load for Q) | supply energy less leakage and the load's C V^2, and for Q less the energy of the same clock edge with Q still |
-| leakage | 8 states of CLK, D and Q | power from all sources at an operating point, gmin 1e-15 |
+| leakage | 8 states of CLK, D and Q, and both levels of each stage node | power from all sources at an operating point, gmin 1e-15 |
+
+A synchroniser is characterised by the same command. Its stage count is read from its schematic, which names the slave latch node of every stage before the last (stage1_q, stage2_q). Its Liberty cell has one ff group per stage, IQ1 from D and IQ2 from IQ1, and Q reads the last. In the delay runs D takes the other level after every rising edge, so every stage toggles on the measured edge and the output energy holds every stage's share, and the fixed clock phases are 0.2 ns longer for each stage after the first. Setup and hold are searched at stage1_q with the same push-out, because Q moves a cycle later, and the pulse widths are searched at the node of every stage, the widest kept. Because a `when` names pins only, each leakage state of CLK, D and Q is written as the mean over the levels of the stage nodes. signoff's logic check walks such a cell through the `vectors` of its [[cell]] entry, and its arcs check then notes the cell's setup, hold and pulse widths as not simulated.
 
 Each search runs in one ngspice process with a bracket fixed around the rising edge of CLK, which must hold the boundary or the run fails, and stops after a fixed count of steps. The Verilog model in build/verilog takes its function from the Liberty ff groups and its specify delays and timing checks from the typical Liberty file.
 
-The cells and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores: under `make -j8`, with both corners and the kit's reference runs at once, the same work has read up to twice what it reads alone. `.ci/run` therefore characterises with `make -j2 lib docs` before the rest of the build, and each characterisation runs its decks one after another.
+rr_dfxtp_tg_1 and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores: under `make -j8`, with both corners and the kit's reference runs at once, the same work has read up to twice what it reads alone. `.ci/run` therefore characterises with `make -j2 lib docs` before the rest of the build, and each characterisation runs its decks one after another.
 
 ## Metastability
 
@@ -52,12 +54,18 @@ The resolution time constant tau of each loop is measured on the extracted netli
 | method | loop | search | fit points |
 |---|---|---|---|
 | bisection slope | master | data-to-clock offset against the rising edge of CLK, which then stays high for the whole window | offset t* + delta, delta 10 ps to 1 fs |
-| bisection slope | slave | the same with CLK high for 180 ps (tt) or 360 ps (ss), the slave's outcome after the falling edge | as above |
+| bisection slope | slave | the same with CLK high for 180 ps (tt, 200 ps for rr_sync2_1) or 360 ps (ss), the slave's outcome after the falling edge | as above |
 | divergence from a balanced state | master, slave | the loop started by .ic at its balanced state, which the hand calculation finds, moved across its separatrix by x (latch node up, the other node down), with CLK holding the loop closed; x bisected within 40 mV | .ic offset 1 mV to 1 nV |
 
 Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by three parameters of full precision, so that no breakpoint of the simulator moves with it and no node carries it (a node did, and gave KLU matrix entries near 1e-19 that stopped one trial of the layer-plan cell). The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and a thirtieth at tt and an eighth at ss in the bisection runs (2.5 and 30 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
 
 The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of .ci/run on a clean clone of commit 9f7e601 the bench printed 47.8 CPU seconds at tt and 52.8 at ss, the hand calculation that finds the balanced states included, within the budget of 3 CPU minutes a cell and corner. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
+
+A synchroniser is measured on stage 1, whose slave loop is s1 and stage1_q, with stage 2 attached as in the cell. Its clock-to-output points, and so its metastability_window, are timed on stage1_q, because Q moves only a cycle later, and the record names that node as window_output. The loops of later stages are measured by divergence alone with `--later-stages`, which prints tau_stage2_master_ic_ps, tau_stage2_slave_ic_ps and later_over_stage1; the bench tau_sync2 leaves them out, because they take about 110 CPU seconds a corner beyond the budget.
+
+## Stage-to-stage hold
+
+At the rising edge of CLK stage 1's slave gate opens as clkn falls, and stage 2's master gate must be shut before stage1_q moves, or stage 2 takes the value of the same edge. The bench hold_sync2 (`python3 -m resolve_row.hold`) runs the extracted cell at CLK slews of 0.01 and 0.5 ns and prints margin_ps, the least time from the instant both devices of stage 2's master gate are off to the instant stage1_q has moved 10 percent of the supply. A device counts as off below 100 nA a square with the full supply across it, a gate level that a DC sweep of the model finds at each corner. The same run changes D every cycle and counts the edges after which Q differs from D of two edges before (q_misses). The spec rows hold_sync2 (at least 0 ps) and hold_race_sync2 (no miss) are the project's own, in signoff/resolve_row.toml.
 
 ## Building
 
@@ -80,7 +88,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | path | contents |
 |---|---|
 | cells/CELL/ | schematic (CDL) and stick description |
-| resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers |
+| resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers, the sites bench (sites.py) and the stage-to-stage hold bench (hold.py) |
 | resolve_row/char/ | ngspice runner, searches, Liberty characterisation, reference bench and datasheet tables |
 | resolve_row/tau/ | tau by both methods, the fits and the hand calculation |
 | magic/views.tcl | GDS and LEF from the .mag |
