@@ -7,9 +7,23 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
 | rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 12 | 0.652 um | drawn in the kit's layer plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.07 (tt) and 1.35 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
+| rr_sync2_1 | two-stage synchroniser | 12.88 um | 28 | 20 | 0.644 um | drawn in the same plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, sites_sync2 and the project's hold rows; tau_agree_sync2 and tau_vs_kit_sync2 are open (signoff/pending) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
+| 2 x sky130_fd_sc_hd__dfxtp_1 (kit) | the chain that rr_sync2_1 replaces, each flop with its own clock buffer | 14.72 um | 32 | 24 | 0.613 um | reference |
 
 The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figures rr_dfxtp_tg_1.area_um2 = 21.27 um2 and rr_sync2_1.area_um2 = 35.034 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The sites bench (`python3 -m resolve_row.sites`) reads every synchroniser's width and its kit chain's from the LEFs, and prints rr_sync2_1_sites = 28, rr_sync2_1_chain_sites = 32, rr_sync2_1_saved = 4 and rr_sync2_1_ratio = 0.875. The synchronisers that follow (rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematic of rr_sync3_1 exists, and `make place` places its columns in the same plan without wires, in 39 sites against 47 for the kit's chain less one site.
+
+rr_sync2_1 against the kit's flip-flop, from the `signoff run signoff/resolve_row.toml` of commit 128e5e7 and the views it checks (clock-to-Q from the Liberty tables at a CLK slew of 0.04 ns and 8 fF, the kit's from its own Liberty, which comes from a different extraction, see `project:extraction_parity`; tau from the benches tau_sync2 and tau_dfxtp_tg):
+
+| figure | corner | rr_sync2_1 | rr_dfxtp_tg_1 | sky130_fd_sc_hd__dfxtp_1 |
+|---|---|---|---|---|
+| sites | | 28 | 17 | 16 (32 for two) |
+| CLK to Q rise / fall | tt | 432 / 445 ps | 407 / 387 ps | 332 / 311 ps |
+| CLK to Q rise / fall | ss | 703 / 705 ps | 652 / 610 ps | 667 / 599 ps |
+| tau of the worse loop of stage 1 | tt | 75.9 ps | 73.8 ps | 69.2 ps (per period) |
+| tau of the worse loop of stage 1 | ss | 220.6 ps | 242.4 ps | 180.1 ps (per period) |
+| ratio_to_kit | tt, ss | 1.10, 1.22 | 1.07, 1.35 | |
+| stage-to-stage hold margin (hold_sync2) | tt, ss | 27.1, 104.7 ps | | |
 
 Ports follow the kit's names and order.
 
