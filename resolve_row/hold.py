@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,9 +58,6 @@ LEVEL_BAND = 0.1
 
 # an ideal delay for the late copy of the later stages' clocks, a matched lossless line
 LINE_IMPEDANCE = 50
-
-BENCH_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 @dataclass(frozen=True)
@@ -567,21 +563,6 @@ def figures(record):
     return summary
 
 
-def bench_environment():
-    missing = [name for name in BENCH_ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"not run by signoff: {' '.join(missing)} not set")
-    try:
-        corner = spice.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except ValueError as error:
-        raise SimulationError(f"unreadable corner settings ({error})") from None
-    header_file = Path(os.environ["SIGNOFF_HEADER"])
-    if not header_file.is_file():
-        raise SimulationError(f"model header {header_file} not found")
-    return corner, header_file, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.hold",
                                      description="Stage-to-stage hold margin of a synchroniser.")
@@ -596,7 +577,7 @@ def main(argv=None):
 
     try:
         if args.bench:
-            corner, header_file, netlist, run_dir = bench_environment()
+            corner, header_file, netlist, run_dir = spice.bench_environment()
         else:
             missing = [flag for flag, value in (("--corner", args.corner), ("--netlist", args.netlist),
                                                 ("--run-dir", args.run_dir)) if not value]

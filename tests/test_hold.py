@@ -178,7 +178,7 @@ def test_unknown_cell_fails(tmp_path, capsys):
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
-    for name in hold.BENCH_ENVIRONMENT:
+    for name in spice.BENCH_ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert hold.main(["rr_sync2_1", "--bench"]) == 1
     assert "not run by signoff" in capsys.readouterr().err

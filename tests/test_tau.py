@@ -417,7 +417,7 @@ def test_kit_figure_missing_or_garbled_fails(tmp_path):
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
-    for name in tau_main.BENCH_ENVIRONMENT:
+    for name in spice.BENCH_ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert tau_main.main(["rr_dfxtp_tg_1", "--bench", "--kit-dir", "build/tau"]) == 1
     assert "not run by signoff" in capsys.readouterr().err

@@ -76,6 +76,27 @@ def corner(name, limits=LIMITS):
     raise SimulationError(f"corner {name} is not in {limits}")
 
 
+# settings a sign-off bench finds in its environment
+BENCH_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def bench_environment():
+    """Corner, model header, netlist and run folder of a run by signoff."""
+    missing = [name for name in BENCH_ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {' '.join(missing)} not set")
+    try:
+        found = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except ValueError as error:
+        raise SimulationError(f"unreadable corner settings ({error})") from None
+    header_file = Path(os.environ["SIGNOFF_HEADER"])
+    if not header_file.is_file():
+        raise SimulationError(f"model header {header_file} not found")
+    return found, header_file, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
 def header(corner, options=OPTIONS):
     """Model, temperature and supply lines of a deck at one corner."""
     if not MODEL_LIBRARY.is_file():

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,10 +11,6 @@ from resolve_row.tau.fit import FitError
 
 LOOPS = ("master", "slave")
 KINDS = ("bisect", "ic")
-
-# settings a sign-off bench finds in its environment
-BENCH_ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 def window(points, tau):
@@ -181,18 +176,6 @@ def later_ratio(result):
     return max(later) / max(stage1)
 
 
-def bench_environment():
-    missing = [name for name in BENCH_ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"not run by signoff: {' '.join(missing)} not set")
-    try:
-        corner = spice.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                              float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except ValueError as error:
-        raise SimulationError(f"unreadable corner settings ({error})") from None
-    return corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m resolve_row.tau",
                                      description="Resolution time constants of a cell's loops, two ways.")
@@ -211,7 +194,7 @@ def main(argv=None):
         if args.bench:
             if not args.kit_dir:
                 raise SimulationError("--bench needs --kit-dir")
-            corner, header_file, netlist, run_dir = bench_environment()
+            corner, header_file, netlist, run_dir = spice.bench_environment()
             kit_tau = kit_figure(Path(args.kit_dir) / f"kit_{corner.name}.json", corner)
         else:
             missing = [flag for flag, value in (("--corner", args.corner), ("--netlist", args.netlist),
