@@ -562,7 +562,7 @@ The drawn rr_sync2_1 of commits 9fca706 and 2c78255 was examined by working conc
 * OpenROAD with the LEFs and tracks of the sky130hd platform: pin access, global and detailed routing of 13 abutted instances in two rows;
 * a reading of resolve_row/layout/stages.py, the cell's CDL and LEF, the fault patch, resolve_row/sites.py with its bench, and the lines of resolve_row/hold.py (commit 7d7159a) that define its margin.
 
-pytest, characterisation, Liberty, the logic, arcs, spec and faults checks of signoff (the reviewed commits have no Liberty for the cell), the tau bench, the hand calculation, minimum pulse widths and every corner other than tt and ss were not run. Commits 7d7159a (XMPCK2 widened to 0.86 um) and abc1b49 landed during the review, and every figure below is for the cell of 2c78255, with XMPCK2 at 0.64 um. The scripts and logs are in build/scratch_review/scripts.
+pytest, characterisation, Liberty, the logic, arcs, spec and faults checks of signoff (the commits under review had no Liberty for the cell), the tau bench, the hand calculation, minimum pulse widths and every corner other than tt and ss were not run. Commits 7d7159a (XMPCK2 widened to 0.86 um) and abc1b49 landed during the review, and every figure below is for the cell of 2c78255, with XMPCK2 at 0.64 um. The scripts and logs are in build/scratch_review/scripts.
 
 .. list-table::
    :header-rows: 1
