@@ -75,7 +75,7 @@ Every search runs in one ngspice process, all four in one deck, with a fixed cou
 
 The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of .ci/run on a clean clone of commit 9f7e601 the bench printed 47.8 CPU seconds at tt and 52.8 at ss, the hand calculation that finds the balanced states included, within the budget of 3 CPU minutes a cell and corner. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
 
-A synchroniser is measured on stage 1, whose slave loop is s1 and stage1_q, with stage 2 attached as in the cell. Its clock-to-output points, and so its metastability_window, are timed on stage1_q, because Q moves only a cycle later, and the record names that node as window_output. The loops of later stages are measured by divergence alone with `--later-stages`, which prints tau_stage2_master_ic_ps, tau_stage2_slave_ic_ps and later_over_stage1; the bench tau_sync2 leaves them out, because they take about 110 CPU seconds a corner beyond the budget.
+A synchroniser is measured on stage 1, whose slave loop is s1 and stage1_q, with stage 2 attached as in the cell. Its clock-to-output points, and so its metastability_window, are timed on stage1_q, because Q moves only a cycle later, and the record names that node as window_output. The loops of later stages are measured by divergence alone with `--later-stages`, which prints tau_stage2_master_ic_ps, tau_stage2_slave_ic_ps and later_over_stage1; the bench tau_sync2 leaves them out, because they take about 110 CPU seconds a corner beyond the budget. In the `signoff run` of .ci/run on a clean clone of commit a17e68b, tau_sync2 printed 172.2 CPU seconds at tt and 185.5 at ss, and tau_dfxtp_tg 86.8 and 90.3.
 
 ## Stage-to-stage hold
 
