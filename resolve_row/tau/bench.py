@@ -53,10 +53,10 @@ OUTPUT_LOAD = 2e-15
 # apart at the falling edge and no three decades that agree.
 SLAVE_HIGH = {"tt": 0.18e-9, "ss": 0.36e-9}
 
-# The one clock buffer of rr_sync2_1 drives eight clock gates of each phase, and its internal
-# clocks swing about half as fast as the flip-flop's. With CLK high for 180 ps at tt its slave gate
-# never opened far enough to capture, so the slave's bracket held no boundary; 200 ps was the
-# shortest tried that held one, and at ss 300 ps did not where 360 ps did.
+# The one clock buffer of rr_sync2_1 drives the clock gates of both stages. With CLK high for 180 ps
+# at tt clkp reached 1.04 V with XMPCK2 at 0.64 um and 1.25 V at 0.86 um, its slave gate never opened
+# far enough to capture, and the slave's bracket held no boundary; 200 ps was the shortest tried
+# that held one, and at ss 300 ps did not where 360 ps did.
 CELL_SLAVE_HIGH = {"rr_sync2_1": {"tt": 0.2e-9, "ss": 0.36e-9}}
 
 # time after the edge or the release in which the deepest search trial must
