@@ -167,9 +167,11 @@ from resolve_row.char import search  # noqa: E402
 from resolve_row.char.spice import SimulationError  # noqa: E402
 from resolve_row.tau import __main__ as tau_main  # noqa: E402
 from resolve_row.tau import bench  # noqa: E402
+from resolve_row.tau import hand  # noqa: E402
 
 BOUNDARY = 1.2345678912345e-10
 BOUNDARY_STEPS = 30
+WIDEST_X = 0.99 * bench.BALANCE_BRACKET * 2 ** bench.BALANCE_DOUBLINGS + 1.23456789e-12
 
 
 def control_deck(lines):
@@ -190,6 +192,11 @@ def searched(tmp_path_factory):
     lines += ["let x = 1.234567891234e-10", *[line for line in bench.split("t", first, second)
                                                 if not line.startswith("alterparam")],
               "print ta_ tb_ tc_"]
+    # the divergence splits x for its first bracket, also when the bracket has been doubled
+    first, second = bench.quanta(-bench.BALANCE_BRACKET, bench.BALANCE_BRACKET)
+    lines += [f"let x = {-WIDEST_X!r}", *[line for line in bench.split("w", first, second)
+                                          if not line.startswith("alterparam")],
+              "print wa_ wb_ wc_"]
     values, _ = spice.run(control_deck(lines), tmp_path_factory.mktemp("boundary"), "boundary")
     return values
 
@@ -214,6 +221,13 @@ def test_split_keeps_every_digit(searched):
     parts = [searched[f"t{part}_"][-1] for part in "abc"]
     assert sum(parts) == pytest.approx(1.234567891234e-10, abs=1e-24)
     # each part survives the six digits of a substituted vector
+    for part in parts[:2]:
+        assert float(f"{part:.5e}") == pytest.approx(part, rel=1e-12, abs=1e-30)
+
+
+def test_split_of_the_widest_divergence_keeps_every_digit(searched):
+    parts = [searched[f"w{part}_"][-1] for part in "abc"]
+    assert sum(parts) == pytest.approx(-WIDEST_X, abs=1e-16)
     for part in parts[:2]:
         assert float(f"{part:.5e}") == pytest.approx(part, rel=1e-12, abs=1e-30)
 
@@ -263,6 +277,8 @@ def printed_values(drop=None, straddle=1.0, first_time=None):
         values[name] = [1e-10 if kind == "bisect" else 0.6]
         values[f"{name}_width"] = [1e-17]
         values[f"{name}_high_side"] = [1.0]
+        if kind == "ic":
+            values[f"{name}_bracket"] = [bench.BALANCE_BRACKET]
         for index, offset in enumerate(bench.OFFSETS[kind]):
             values[f"{name}_{index}"] = [1e-9 - TAU * math.log(offset / bench.OFFSETS[kind][-1])]
             values[f"{name}_side{index}"] = [1.0]
@@ -280,10 +296,12 @@ def test_read_gives_every_search():
     assert sorted(found) == sorted((loop, kind) for kind, loop in bench.SEARCHES)
     assert len(found["master", "bisect"]["output_points"]) == len(bench.OFFSETS["bisect"])
     assert "output_points" not in found["slave", "bisect"]
+    assert found["master", "ic"]["bracket"] == bench.BALANCE_BRACKET
+    assert "bracket" not in found["master", "bisect"]
 
 
 @pytest.mark.parametrize("drop", ["ic_slave_straddle", "bisect_master_3", "bisect_master_q2", "ic_master_width",
-                                  "bisect_slave_high_side", "ic_master_side2"])
+                                  "bisect_slave_high_side", "ic_master_side2", "ic_slave_bracket"])
 def test_read_missing_value_fails(drop):
     with pytest.raises(SimulationError):
         bench.read(printed_values(drop=drop), FLOP, "test")
@@ -494,6 +512,35 @@ def test_divergence_bracket_is_centred_on_the_balance(tmp_path):
     assert (low, high) == pytest.approx((-bench.BALANCE_BRACKET, bench.BALANCE_BRACKET), abs=1e-12)
 
 
+@pytest.mark.parametrize("boundary, straddle, bracket", [
+    (0.03, 1.0, 0.04),
+    (-0.06, 1.0, 0.08),
+    (0.1, 1.0, 0.16),
+    (-0.3, 1.0, 0.32),
+    (0.5, 0.0, 0.32),
+])
+def test_divergence_bracket_doubles_until_it_straddles(tmp_path, boundary, straddle, bracket):
+    trial = [f"let sidev = x gt {boundary!r}", 'set side = "$&sidev"']
+    values, _ = spice.run(control_deck(bench.widening_boundary("wide", trial)), tmp_path, "wide")
+    # the figures are printed once, for the last bracket tried
+    assert values["wide_straddle"] == [straddle]
+    assert values["wide_bracket"] == [pytest.approx(bracket)]
+    if straddle:
+        assert values["wide_width"][-1] <= bench.SEARCH_RESOLUTION["ic"]
+        assert values["wide"][-1] == pytest.approx(boundary, abs=2 * bench.SEARCH_RESOLUTION["ic"])
+
+
+def test_divergence_deck_tries_each_bracket_in_turn(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* nothing\n")
+    deck = bench.tau_deck(bench.flop("rr_dfxtp_tg_1", netlist), CORNER, searches=(("ic", "master"),),
+                          balance={"master": (0.79, 0.76)})
+    assert [line for line in deck if line.startswith("let lo_ic_master = -")] == [
+        f"let lo_ic_master = {-bench.BALANCE_BRACKET * 2 ** doubling:.9e}" for doubling in range(bench.BALANCE_DOUBLINGS + 1)
+    ]
+    assert deck.count("print ic_master_straddle") == 1
+
+
 # the two-stage synchroniser
 
 from resolve_row import cdl  # noqa: E402
@@ -672,6 +719,7 @@ def sync2_values(drop=None):
         values[name] = [0.6]
         values[f"{name}_width"] = [1e-11]
         values[f"{name}_high_side"] = [1.0]
+        values[f"{name}_bracket"] = [bench.BALANCE_BRACKET]
         for index, offset in enumerate(bench.OFFSETS[kind]):
             values[f"{name}_{index}"] = [1e-9 - TAU * math.log(offset / bench.OFFSETS[kind][-1])]
             values[f"{name}_side{index}"] = [1.0]
@@ -687,7 +735,8 @@ def test_read_of_sync2_gives_stage_2_by_divergence():
     assert len(found["master", "bisect"]["output_points"]) == len(bench.OFFSETS["bisect"])
 
 
-@pytest.mark.parametrize("drop", ["ic_stage2_master_straddle", "ic_stage2_slave_4", "ic_stage2_slave_high_side"])
+@pytest.mark.parametrize("drop", ["ic_stage2_master_straddle", "ic_stage2_slave_4", "ic_stage2_slave_high_side",
+                                  "ic_stage2_master_bracket"])
 def test_read_of_sync2_missing_a_stage_2_value_fails(drop):
     with pytest.raises(SimulationError):
         bench.read(sync2_values(drop=drop), SYNC2_FLOP, "test", bench.SEARCHES + LATER_SEARCHES)
@@ -798,3 +847,71 @@ def test_sync2_slave_bracket_holds_a_capture(tmp_path, monkeypatch):
     assert bench.clock_wave(CORNER, "bisect", "slave", stop, bench.slave_high(cell, CORNER)) in deck
     values, _ = spice.run("\n".join(deck), tmp_path, "bracket")
     assert values["bisect_slave_straddle"][-1] == 1
+
+
+# widths in um of stage 1 of rr_sync2_1, those of commit 85f281d with every feedback device widened,
+# each device found by its gate and channel nets
+WIDE_FEEDBACK = [
+    ("m1", {"mb1", "VGND"}, 0.52), ("m1", {"mb1", "VPWR"}, 0.55),
+    ("mb1", {"mfb1_p", "VPWR"}, 0.55), ("clkn", {"m1", "mfb1_p"}, 0.55),
+    ("clkp", {"m1", "mfb1_n"}, 0.52), ("mb1", {"mfb1_n", "VGND"}, 0.52),
+    ("clkp", {"mb1", "s1"}, 0.42), ("clkn", {"mb1", "s1"}, 0.42),
+    ("s1", {"stage1_q", "VGND"}, 0.52), ("s1", {"stage1_q", "VPWR"}, 0.64),
+    ("stage1_q", {"sfb1_p", "VPWR"}, 0.55), ("clkp", {"s1", "sfb1_p"}, 0.55),
+    ("clkn", {"s1", "sfb1_n"}, 0.52), ("stage1_q", {"sfb1_n", "VGND"}, 0.52),
+]
+
+
+def resized(text, widths):
+    """The extracted netlist with each listed device at its width, areas and perimeters scaled to match."""
+    lines = text.splitlines()
+    done = set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("X") or not fields[5].startswith("sky130_fd_pr__"):
+            continue
+        gate, channel = fields[2].split("__")[0], {field.split("__")[0] for field in (fields[1], fields[3])}
+        for number, (wanted, nets, width) in enumerate(widths):
+            if (gate, channel) != (wanted, nets):
+                continue
+            params = dict(field.split("=") for field in fields[6:])
+            old = float(params["w"])
+            params["w"] = f"{width:g}"
+            for area in ("ad", "as"):
+                params[area] = f"{float(params[area]) * width / old:.5g}"
+            for perimeter in ("pd", "ps"):
+                params[perimeter] = f"{float(params[perimeter]) + 2 * (width - old):.5g}"
+            model = fields[5]
+            if "nfet" in model:
+                # the narrow nfet model covers widths below 0.42 um
+                model = "sky130_fd_pr__special_nfet_01v8" if width < 0.42 else "sky130_fd_pr__nfet_01v8"
+            lines[index] = " ".join(fields[:5] + [model] + [f"{name}={value}" for name, value in params.items()])
+            done.add(number)
+    missing = [widths[number] for number in range(len(widths)) if number not in done]
+    if missing:
+        pytest.fail(f"no device of the extracted netlist for {missing}")
+    return "\n".join(lines) + "\n"
+
+
+def test_divergence_of_a_master_whose_hand_balance_lies_on_a_fold(tmp_path, monkeypatch):
+    # With the stage 1 feedback devices widened, the hand calculation read the master's balance across
+    # a fold and put mb1 90 mV low at tt on the netlist of commit 85f281d, where the 40 mV bracket held
+    # no boundary. Later drawings fold less, so mb1 is moved down by that much again. A coarse search
+    # and one fit point keep the run short.
+    netlist = ROOT / "build" / "extracted" / f"{SYNC2}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; make extract builds it")
+    copy = tmp_path / f"{SYNC2}.spice"
+    copy.write_text(resized(netlist.read_text(), WIDE_FEEDBACK))
+    monkeypatch.setitem(bench.SEARCH_RESOLUTION, "ic", 1e-3)
+    monkeypatch.setitem(bench.OFFSETS, "ic", [1e-3])
+    cell = bench.flop(SYNC2, copy)
+    latch, other = hand.hand_tau(cell, CORNER, tmp_path / "balance", loops=["master"])["master"]["balance_v"]
+    searches = (("ic", "master"),)
+    deck = bench.tau_deck(cell, CORNER, searches=searches, balance={"master": (latch, other - 0.09)})
+    values, _ = spice.run("\n".join(deck), tmp_path, "fold")
+    found = bench.read(values, cell, "fold", searches)["master", "ic"]
+    assert "error" not in found, found["error"]
+    assert found["bracket"] > bench.BALANCE_BRACKET
+    assert abs(found["boundary"]) > bench.BALANCE_BRACKET
+    assert len(found["points"]) == 1

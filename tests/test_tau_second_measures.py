@@ -25,6 +25,9 @@ HAND_MISSES = {
     (KIT, "ss_100C_1v60", "slave"),
 }
 
+# the agreement of the two methods that the sign-off asks of a cell's worse loop, in percent
+METHOD_AGREEMENT = 10.0
+
 # offsets spread evenly over four windows centred on the boundary, so that a quarter of them,
 # all on the capture side, should be late
 WINDOW_TRIALS = 40
@@ -58,6 +61,16 @@ def test_hand_calculation_within_a_factor_of_one_and_a_half(cell, corner, loop):
     hand = record(f"build/tau/hand/{cell}_{corner}.json")[loop]["tau_ps"]
     measured = simulated(cell, corner)["loops"][loop]["tau_ps"]
     assert 1 / HAND_FACTOR <= measured / hand <= HAND_FACTOR, f"simulated {measured:.1f} ps, hand {hand:.1f} ps"
+
+
+def test_kit_master_at_ss_by_both_methods():
+    # with the bisection's largest step at 30 ps this loop had no three decades that agree
+    loop = simulated(KIT, "ss_100C_1v60")["loops"]["master"]
+    for kind in ("bisect", "ic"):
+        assert "tau_ps" in loop[kind], f"no fit by {kind}: {loop[kind].get('error')}"
+    assert loop["agree_pct"] <= METHOD_AGREEMENT, (
+        f"bisection {loop['bisect']['tau_ps']:.1f} ps, divergence {loop['ic']['tau_ps']:.1f} ps"
+    )
 
 
 @pytest.mark.parametrize("cell", [CELL, SYNC2])

@@ -40,6 +40,8 @@ def method(result):
         "last_bracket": result["width"],
         "wrong_side": list(result.get("wrong_side", [])),
     }
+    if "bracket" in result:
+        entry["bracket_v"] = result["bracket"]
     if "output_points" in result:
         entry["output_points"] = [list(point) for point in result["output_points"]]
     try:

@@ -70,6 +70,15 @@ DATA_BRACKET = {"tt": (-0.1e-9, 0.3e-9), "ss": (-0.2e-9, 0.6e-9)}
 # moved 10 to 13 mV for each mV of error in the balance and left a 40 mV bracket after 4 mV;
 # across it the boundary lay 1 mV from the balance and moved 0.5 mV a mV.
 BALANCE_BRACKET = 0.04
+
+# A bracket that holds no boundary is doubled, at most this many times. The hand calculation holds
+# one piece of the latch net, and where the feedback current through that net's wiring moves a
+# forward gate, the held node's transfer folds and the balance is read across the jump. With the
+# stage 1 feedback devices of rr_sync2_1 widened in place (netlist of commit 85f281d), mb1 balanced
+# at 0.694 V by the hand calculation and at 0.784 V by an operating point of the free loop, and the
+# master's boundary lay 50 mV out at tt.
+BALANCE_DOUBLINGS = 3
+
 EDGE = 0.4e-9
 
 # time after the clock edge, the falling edge or the release by which every gate of the loop
@@ -81,19 +90,21 @@ TANH_SLEW = 2 * math.atanh(0.6)
 
 # ngspice sets its time step from the error of the node voltages, not of their small distance
 # from the balanced state, so a long step integrates the growth itself wrongly and differently
-# from one trial to the next. The divergence runs need a hundredth of tau: with a fiftieth, their
-# deepest decades stopped growing on copies of the deck (rr_dfxtp_tg_1 master at ss, decade by
-# decade in ps a unit of ln(offset), 5 ps read 237, 229, 192 and 39, 2 ps read 238, 237, 242 and
-# 249). The bisection runs take a thirtieth of tau at tt: its master read 48.9, 79.0 and 92.8
-# with 10 ps, 48.8, 78.9 and 85.6 with 5 ps, and 49.1, 77.7, 77.9 and 77.8 with 2.5 ps, where the
-# flip-flop drawn in the layer plan also found its three decades (77.9, 73.7, 74.3 against 77.3
-# and 63.7 with 5 ps). At ss they keep 30 ps, about an eighth: with 10 ps the master's deepest
-# two points fell on the other side of the boundary and its bisection had no fit. The steps at
-# ss were written as 25 and 2.5 ps until the deck printed them in full; the deck had rounded
-# them to 30 and 2 ps, which are the steps the figures were run with, and so the ones kept here.
+# from one trial to the next. Slopes below are decade by decade, in ps a unit of ln(offset). The
+# divergence runs take a hundredth of tau: with a fiftieth the deepest decades of the
+# rr_dfxtp_tg_1 master at ss stopped growing (5 ps read 237, 229, 192 and 39, 2 ps read 238, 237,
+# 242 and 249). The bisection runs take 1 ps at both corners. In runs of the bench's bisection
+# deck on the extracted netlists of commit 85f281d the kit's master at ss read 130.7, 179.0, 114.7
+# and 183.2 with 30 ps and 133.0, 164.9, 187.7 and 157.6 with 10 ps, neither with three decades
+# that agree. With 2.5 ps it read 160.1 ps, with 1 ps 131.2, 166.8, 170.7 and 165.4 (167.9 ps in
+# 28 CPU s) and with 0.5 ps 166.7 ps in 42 CPU s, against 167.7 ps by divergence. At 1 ps the
+# kit's slave at ss read 184.5 ps against 185.2 ps by divergence. At tt the kit's master read 72.8
+# ps against 71.9 ps, and the master and slave of rr_sync2_1 71.7 and 72.6 ps against 74.1 and
+# 75.9 ps, where the slave had no fit with 2.5 ps. The whole bench on the kit at ss then read
+# 167.9 and 167.7 ps for the master, in 90 to 102 CPU s a run.
 FIRST_STEP = 1e-12
 LARGEST_STEP = {
-    "bisect": {"tt": 2.5e-12, "ss": 30e-12},
+    "bisect": {"tt": 1e-12, "ss": 1e-12},
     "ic": {"tt": 1e-12, "ss": 2e-12},
 }
 
@@ -386,6 +397,22 @@ def point_run(transient, loop, settled, margin, vdd):
     ]
 
 
+def widening_boundary(name, trial):
+    """Boundary search of a divergence, its bracket about the balance doubled until it straddles.
+
+    The search prints its figures once, for the last bracket tried, and
+    NAME_bracket, that bracket's half width.
+    """
+    lines = []
+    for doubling in range(BALANCE_DOUBLINGS + 1):
+        half = BALANCE_BRACKET * 2 ** doubling
+        steps = steps_for(-half, half, SEARCH_RESOLUTION["ic"])
+        attempt = [f"let {name}_bracket = {half:g}",
+                   *[line for line in search.boundary(name, trial, -half, half, steps) if not line.startswith("print ")]]
+        lines += ["setplot const", *(attempt if doubling == 0 else [f"if {name}_straddle eq 0", *attempt, "end"])]
+    return lines + ["setplot const", f"print {name}_straddle", f"print {name} {name}_width {name}_bracket"]
+
+
 def tau_deck(cell, corner, header_file=None, options=None, searches=None, balance=None):
     """Every search and fit point of the given searches (stage 1's by default), in one ngspice process.
 
@@ -426,6 +453,9 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=None, balanc
         else:
             if not balance or loop not in balance:
                 raise SimulationError(f"the divergence of the {loop} loop needs its balanced state")
+            # x is split for the first bracket, which keeps six digits in each part up to 1 V. A split
+            # for the widest bracket moved the deep points of runs that straddle at once, which lie at
+            # the noise floor (rr_dfxtp_tg_1 master at tt, 72.5 to 71.0 ps).
             low, high, prefix = -BALANCE_BRACKET, BALANCE_BRACKET, "v"
             stop = window
             settled = process(corner, SETTLED_AFTER, "settling time")
@@ -447,7 +477,10 @@ def tau_deck(cell, corner, header_file=None, options=None, searches=None, balanc
             setup = [*split(prefix, first, second), "reset", clock]
 
         trial = search_trial(setup, (a, b), settled, transient, vdd)
-        control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
+        if kind == "ic":
+            control += widening_boundary(name, trial)
+        else:
+            control += search.boundary(name, trial, low, high, steps_for(low, high, SEARCH_RESOLUTION[kind]))
         control += [f"let {name}_high_side = side_hi_{name}", f"print {name}_high_side", f"if {name}_straddle"]
         for index, offset in enumerate(OFFSETS[kind]):
             control += [
@@ -478,7 +511,7 @@ def read(values, cell, where, searches=None):
         if straddle[-1] != 1:
             found[loop, kind] = {"error": "the bracket does not straddle the boundary", "points": []}
             continue
-        figures = spice.require(values, [name, f"{name}_width"], where)
+        figures = spice.require(values, [name, f"{name}_width", *([f"{name}_bracket"] if kind == "ic" else [])], where)
         high_side = spice.require(values, [f"{name}_high_side"], where)[f"{name}_high_side"]
         points, outputs, wrong = [], [], []
         for index, offset in enumerate(OFFSETS[kind]):
@@ -499,6 +532,8 @@ def read(values, cell, where, searches=None):
                 outputs.append((offset, output))
         found[loop, kind] = {"boundary": figures[name], "width": figures[f"{name}_width"], "points": points,
                              "wrong_side": wrong}
+        if kind == "ic":
+            found[loop, kind]["bracket"] = figures[f"{name}_bracket"]
         if outputs:
             found[loop, kind]["output_points"] = outputs
     return found

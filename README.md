@@ -69,9 +69,9 @@ The resolution time constant tau of each loop is measured on the extracted netli
 |---|---|---|---|
 | bisection slope | master | data-to-clock offset against the rising edge of CLK, which then stays high for the whole window | offset t* + delta, delta 10 ps to 1 fs |
 | bisection slope | slave | the same with CLK high for 180 ps (tt, 200 ps for rr_sync2_1) or 360 ps (ss), the slave's outcome after the falling edge | as above |
-| divergence from a balanced state | master, slave | the loop started by .ic at its balanced state, which the hand calculation finds, moved across its separatrix by x (latch node up, the other node down), with CLK holding the loop closed; x bisected within 40 mV | .ic offset 1 mV to 1 nV |
+| divergence from a balanced state | master, slave | the loop started by .ic at its balanced state, which the hand calculation finds, moved across its separatrix by x (latch node up, the other node down), with CLK holding the loop closed; x bisected within 40 mV, widened by doubling to at most 320 mV where that bracket holds no boundary | .ic offset 1 mV to 1 nV |
 
-Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by three parameters of full precision, so that no breakpoint of the simulator moves with it and no node carries it (a node did, and gave KLU matrix entries near 1e-19 that stopped one trial of the layer-plan cell). The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and a thirtieth at tt and an eighth at ss in the bisection runs (2.5 and 30 ps), and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
+Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by three parameters of full precision, so that no breakpoint of the simulator moves with it and no node carries it (a node did, and gave KLU matrix entries near 1e-19 that stopped one trial of the layer-plan cell). The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and 1 ps at both corners in the bisection runs, where 30 ps left the kit's master at ss without three decades that agree, and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
 
 The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of .ci/run on a clean clone of commit 9f7e601 the bench printed 47.8 CPU seconds at tt and 52.8 at ss, the hand calculation that finds the balanced states included, within the budget of 3 CPU minutes a cell and corner. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
 
