@@ -288,3 +288,70 @@ def test_empty_box_fails():
         return [Box("Q", "li", 1.0, 1.0, 1.0, 1.2)]
     with pytest.raises(LayoutError, match="an empty li box of Q"):
         compile_stick(inverter(routes=routes))
+
+
+# a diffusion step beside a narrower gate's pad
+
+def stepped(tmp_path, width, wide_first=False):
+    schematic = tmp_path / "step.cdl"
+    schematic.write_text("\n".join([
+        ".subckt rr_test_step A B C VGND VNB VPB VPWR",
+        "XMP1 A B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "XMN1 A B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        f"XMP2 A C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={width} l=0.15",
+        "XMN2 A C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".ends",
+    ]) + "\n")
+    narrow, wide = gate("XMP1", "XMN1", ("pn", 1.74)), gate("XMP2", "XMN2", ("pn", 1.03))
+    stick = Stick("rr_test_step")
+    stick.strip(node("VPWR"), *((wide, node("A"), narrow) if wide_first else (narrow, node("A"), wide)), node("VPWR"))
+    placement = Compiler(stick, schematic).place().placement
+    return round(abs(placement.col("XMP2") - placement.col("XMP1")), 6)
+
+
+@pytest.mark.parametrize("wide_first", [False, True])
+@pytest.mark.parametrize("width, pitch", [
+    # equal widths: contact and its two gate spaces
+    (0.42, 0.43),
+    # a step: diff_past_poly and poly.4 beside the narrower gate
+    (0.43, 0.475),
+    # licon.9 of the pad at 1.74 um begins to hold at 0.435 um (gap 0.225 um, so 0.07 um across)
+    (0.435, 0.48),
+    # 0.11 um below the licon, so 0.21 um across
+    (0.55, 0.62),
+])
+def test_a_diffusion_step_keeps_clear_of_the_narrower_gate_pad(tmp_path, width, pitch, wide_first):
+    assert stepped(tmp_path, width, wide_first) == pytest.approx(pitch, abs=1e-9)
+
+
+def offset_pad(tmp_path, dx, pad_first=True):
+    schematic = tmp_path / "pad.cdl"
+    schematic.write_text("\n".join([
+        ".subckt rr_test_pad A B C VGND VNB VPB VPWR",
+        "XMP1 A B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "XMN1 A B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "XMP2 A C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "XMN2 A C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".ends",
+    ]) + "\n")
+    stick = Stick("rr_test_pad")
+    if pad_first:
+        stick.strip(node("A"), gate("XMP1", "XMN1", ("pn", 1.51, dx)), node("VPWR"), gate("XMP2", "XMN2", ("pn", 1.03)),
+                    node("A", name="a"))
+    else:
+        stick.strip(node("A"), gate("XMP2", "XMN2", ("pn", 1.03)), node("VPWR"), gate("XMP1", "XMN1", ("pn", 1.51, -dx)),
+                    node("A", name="a"))
+    placement = Compiler(stick, schematic).place().placement
+    return round(abs(placement.col("XMP2") - placement.col("XMP1")), 6)
+
+
+@pytest.mark.parametrize("pad_first", [True, False])
+@pytest.mark.parametrize("dx, pitch", [
+    # the contact and its gate spaces hold the centred pad
+    (0.0, 0.43),
+    # pad half 0.135 and poly.2 from the next gate, past the contact's 0.28 um
+    (0.015, 0.435),
+    (0.055, 0.475),
+])
+def test_a_pad_moved_toward_a_node_keeps_poly_spacing_to_the_next_gate(tmp_path, dx, pitch, pad_first):
+    assert offset_pad(tmp_path, dx, pad_first) == pytest.approx(pitch, abs=1e-9)

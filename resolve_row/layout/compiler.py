@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -183,7 +184,8 @@ class Compiler:
                           if getattr(strip[i], row)}
                 if len(widths) == 2:
                     span = max(span, self.rule("diff_past_poly") + self.rule("poly_diff_spacing"))
-        return max(span, self.strap_span(strip, index), self.pad_span(strip, index)) + self.units(node.extra)
+        return max(span, self.strap_span(strip, index), self.pad_span(strip, index),
+                   self.offset_pad_span(strip, index), self.step_span(strip, index)) + self.units(node.extra)
 
     def pad_span(self, strip, index):
         """Least span of an uncontacted node beside a split gate, whose pads keep clear of the next gate.
@@ -200,6 +202,61 @@ class Compiler:
         pad = self.rule("licon_size") // 2 + self.rule("poly_licon_enclosure")
         lengths = [self.units(self.devices[gate.p or gate.n]["l"]) for gate in (left, right)]
         return pad + self.rule("poly_spacing") - min(lengths) // 2
+
+    def offset_pad_span(self, strip, index):
+        """Least span of a node that keeps a gate's poly pad, moved toward it, poly.2 from the gate across it."""
+        if index in (0, len(strip) - 1):
+            return 0
+        size = self.rule("licon_size")
+        span = 0
+        for gate, toward in ((strip[index - 1], 1), (strip[index + 1], -1)):
+            half_gate = self.units(self.devices[gate.p or gate.n]["l"]) // 2
+            for contact in gate.contacts:
+                if contact.pad == "stub":
+                    continue
+                enclosure = "poly_licon_enclosure" if contact.pad == "tall" else "poly_licon_enclosure_end"
+                reach = toward * self.units(contact.dx) + size // 2 + self.rule(enclosure)
+                span = max(span, reach + self.rule("poly_spacing") - half_gate)
+        return span
+
+    def step_span(self, strip, index):
+        """Least span of a node between gates of unequal width, whose step keeps clear of the narrower gate's pads.
+
+        The wider device's diffusion runs at its full width for diff_past_poly
+        into the node, so that step can come within licon.14 (licon.9 in the p
+        row) or poly.4 of a poly contact that the narrower gate takes beside it.
+        """
+        if index in (0, len(strip) - 1):
+            return 0
+        left, right = strip[index - 1], strip[index + 1]
+        reach = self.rule("diff_past_poly")
+        size = self.rule("licon_size")
+        spacing = {"n": self.rule("polycont_diff_spacing"), "p": self.rule("polycont_pdiff_spacing")}
+        span = 0
+        for row in ("p", "n"):
+            if not (getattr(left, row) and getattr(right, row)):
+                continue
+            low, high = self.width_of(getattr(left, row)), self.width_of(getattr(right, row))
+            if low == high:
+                continue
+            narrow, toward = (left, 1) if low < high else (right, -1)
+            y0, y1 = self.row_geometry(row, max(low, high))
+            half_gate = self.units(self.devices[narrow.p or narrow.n]["l"]) // 2
+            for contact in narrow.contacts:
+                if contact.pad == "stub":
+                    continue
+                cx, cy = toward * self.units(contact.dx), self.units(contact.y)
+                tall = contact.pad == "tall"
+                poly_x = size // 2 + self.rule("poly_licon_enclosure" if tall else "poly_licon_enclosure_end")
+                poly_y = size // 2 + self.rule("poly_licon_enclosure_end" if tall else "poly_licon_enclosure")
+                for half_x, half_y, rule in ((size // 2, size // 2, spacing[row]),
+                                             (poly_x, poly_y, self.rule("poly_diff_spacing"))):
+                    gap_y = max(y0 - (cy + half_y), (cy - half_y) - y1, 0)
+                    if gap_y >= rule:
+                        continue
+                    gap_x = math.ceil(math.sqrt(rule * rule - gap_y * gap_y))
+                    span = max(span, cx + half_x + gap_x + reach - half_gate)
+        return span
 
     def split(self, gate):
         """A column whose p and n gates are driven by different nets."""

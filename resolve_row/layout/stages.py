@@ -25,8 +25,7 @@ def clock_and_input():
     return [
         node("clkn"),
         gate("XMPCK1", "XMNCK1", pad("pn", 0.93, 0.08, li=PIN)),
-        # room between the CLK and D pads
-        node("VPWR", extra=0.025),
+        node("VPWR"),
         gate("XMPIN", "XMNIN", pad("pn", 1.46, -0.08, li=PIN)),
         node("dn"),
     ]
