@@ -20,7 +20,7 @@ HAND_RECORDS = $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS) $(KIT_FLOP),b
 
 export PDK_ROOT
 
-.PHONY: all rules mag views extract char tau lib verilog docs cost place update recharacterise check clean
+.PHONY: all rules mag views extract char tau lib verilog docs cost place update recharacterise study check clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -136,6 +136,47 @@ recharacterise:
 		--out build/char/$(CORNER)/$(CELL).json --workers 1
 	$(PYTHON) -m resolve_row.liberty --corner $(CORNER) --out build/lib/resolve_row__$(CORNER).lib \
 		$(CELLS:%=build/char/$(CORNER)/%.json) --tau $(CELLS:%=build/tau/%_$(CORNER).json)
+
+# loop sizing study: every variant of cells/rr_sync2_1/sizing.toml drawn, judged, extracted and measured
+# in its own folder; not part of check, since each variant takes about 10 CPU minutes
+
+STUDY = $(shell $(PYTHON) -m resolve_row.study names)
+STUDY_RECORDS = $(foreach variant,$(STUDY),build/study/$(variant)/signoff/report.json \
+	$(foreach corner,$(CORNERS),build/study/$(variant)/tau_$(corner).json build/study/$(variant)/hand_$(corner).json))
+
+study: doc/loop_sizing_table.rst
+
+build/study/%/rr_sync2_1/rr_sync2_1.cdl: cells/rr_sync2_1/sizing.toml cells/rr_sync2_1/rr_sync2_1.cdl resolve_row/study.py
+	$(PYTHON) -m resolve_row.study schematic $* --out $@
+
+build/study/%/study.toml: cells/rr_sync2_1/sizing.toml resolve_row/study.py
+	$(PYTHON) -m resolve_row.study config $* --out $@
+
+build/study/%/mag/rr_sync2_1.mag: build/study/%/rr_sync2_1/rr_sync2_1.cdl cells/rr_sync2_1/layout.py $(GENERATOR)
+	$(PYTHON) -m resolve_row.layout rr_sync2_1 --cells build/study/$* --stick cells/rr_sync2_1/layout.py --out $@
+
+build/study/%/rr_sync2_1.lef: build/study/%/mag/rr_sync2_1.mag magic/views.tcl
+	CELL=rr_sync2_1 MAG=$(CURDIR)/build/study/$*/mag GDS=$(CURDIR)/build/study/$*/rr_sync2_1.gds LEF=$(CURDIR)/$@ \
+		$(MAGIC) magic/views.tcl > build/study/$*/magic.log 2>&1 || (cat build/study/$*/magic.log; exit 1)
+
+build/study/%/signoff/report.json: build/study/%/rr_sync2_1.lef build/study/%/study.toml
+	signoff run build/study/$*/study.toml --only drc,lvs --out build/study/$*/signoff
+
+build/study/%/extracted/rr_sync2_1.spice: build/study/%/signoff/report.json
+	signoff extract build/study/$*/study.toml rr_sync2_1 --to build/study/$*/extracted --out build/study/$*/extract
+
+define study_rules
+build/study/%/tau_$(1).json: build/study/%/extracted/rr_sync2_1.spice $(TAU_CODE)
+	$(PYTHON) -m resolve_row.tau rr_sync2_1 --corner $(1) --netlist $$< --run-dir build/study/$$*/tau_$(1) \
+		--out $$@ --later-stages
+
+build/study/%/hand_$(1).json: build/study/%/extracted/rr_sync2_1.spice $(TAU_CODE)
+	$(PYTHON) -m resolve_row.tau.hand rr_sync2_1 --corner $(1) --netlist $$< --run-dir build/study/$$*/hand_$(1) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call study_rules,$(corner))))
+
+doc/loop_sizing_table.rst: $(STUDY_RECORDS) $(foreach corner,$(CORNERS),build/tau/kit_$(corner).json) resolve_row/study.py
+	$(PYTHON) -m resolve_row.study table --out $@
 
 check: all
 	$(PYTHON) -m pytest -q tests
