@@ -128,7 +128,7 @@ rr_sync2_1 and rr_sync3_1
 
 rr_sync2_1 has two stages and rr_sync3_1 has three. rr_sync2_1 saves a site on its chain with 20 columns at a pitch of 0.71 um or less, and rr_sync3_1 with 28 columns at 0.77 um or less. The read pointer of the proof block crosses through rr_sync3_1.
 
-rr_sync2_1 is drawn by the stick compiler in the flip-flop's layer plan, 12.88 um wide (28 sites against 32 for two dfxtp_1). It has three diffusion strips. The first holds the first clock inverter, the input inverter and stage 1, and ends at the stage1_q island. The second starts at stage 2's input island and holds stage 2. The third holds the output inverter and the second clock inverter, as in rr_dfxtp_tg_1. The clkn and clkp tracks on met1 (rows at 1.19 and 1.87 um) run through both stages. stage1_q leaves stage 1 by an mcon in the middle of its slave feedback run and crosses to stage 2's input island on the met1 row at 1.53 um, where a single mcon joins it to the island that carries the diffusion contacts of both devices of stage 2's master gate. Removing that mcon (tests/faults/sync2_drop_stage_contact.patch) leaves both devices without a source. The mcon cannot stand on the stage1_q island itself, because the two islands are 0.34 um apart and two mcons would come closer than 0.19 um.
+rr_sync2_1 is drawn by the stick compiler in the flip-flop's layer plan, 14.26 um wide (31 sites against 32 for two dfxtp_1). Its stages keep the flip-flop's devices except in the loops, which are sized for resolution as the loop sizing study describes: the feedback data devices are 0.52 um (nfet) and 0.65 um (pfet), the forward pfets 0.75 um (master) and 0.85 um (slave), and the slave gate's nfet 0.36 um. The flip-flop's own sizing, 28 sites, left tau above the kit's at both corners. It has three diffusion strips. The first holds the first clock inverter, the input inverter and stage 1, and ends at the stage1_q island. The second starts at stage 2's input island and holds stage 2. The third holds the output inverter and the second clock inverter, as in rr_dfxtp_tg_1. The clkn and clkp tracks on met1 (rows at 1.19 and 1.87 um) run through both stages. stage1_q leaves stage 1 by an mcon in the middle of its slave feedback run and crosses to stage 2's input island on the met1 row at 1.53 um, where a single mcon joins it to the island that carries the diffusion contacts of both devices of stage 2's master gate. Removing that mcon (tests/faults/sync2_drop_stage_contact.patch) leaves both devices without a source. The mcon cannot stand on the stage1_q island itself, because the two islands are 0.34 um apart and two mcons would come closer than 0.19 um.
 
 rr_sync2r_1, rr_sync3r_1 and rr_sync2r_2
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

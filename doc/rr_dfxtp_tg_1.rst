@@ -309,50 +309,48 @@ The figures come from ``make tau``, which runs resolve_row.tau on the extracted 
      - area (um^2)
    * - tt_025C_1v80
      - rr_dfxtp_tg_1
-     - 75.1
+     - 74.4
      - 72.5
-     - 66.2
+     - 68.5
      - 70.7
-     - 73.8 (master)
-     - 71.0
-     - 1.03
-     - 1.07
+     - 73.4 (master)
+     - 71.5
+     - 1.01
+     - 1.04
      - 21.27
    * - tt_025C_1v80
      - sky130_fd_sc_hd__dfxtp_1
-     - 73.2
+     - 72.8
      - 71.9
-     - 64.0
+     - 70.0
      - 68.2
-     - 72.5 (master)
-     - 69.2
+     - 72.4 (master)
+     - 70.7
      - 1.00
-     - 1.05
+     - 1.02
      - 20.02
    * - ss_100C_1v60
      - rr_dfxtp_tg_1
-     - 214.3
+     - 217.1
      - 218.7
-     - 246.4
+     - 237.8
      - 238.4
-     - 242.4 (slave)
-     - 228.7
-     - 1.27
+     - 238.1 (slave)
+     - 227.6
+     - 1.29
      - 1.35
      - 21.27
    * - ss_100C_1v60
      - sky130_fd_sc_hd__dfxtp_1
-     - no fit
+     - 167.9
      - 167.7
-     - 203.7
+     - 184.5
      - 185.2
-     - 194.4 (slave)
-     - 180.1
+     - 184.8 (slave)
+     - 175.9
      - 1.00
-     - 1.08
+     - 1.05
      - 20.02
-
-The master loop of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 has no fit by bisection slope, and its record gives the reason "2 points in the deep region, fewer than 3 (decade slopes 130.7, 179.0, 114.7, 183.2 ps)".
 
 The plot gives clock-to-Q in the bisection runs of the master loop against the offset of D from the boundary, with 2 fF on Q.
 

@@ -20,7 +20,6 @@ HAND_FACTOR = 1.5
 # simulated over hand-calculated tau past the factor, listed in signoff/pending as project:tau_hand_calculation_ss
 HAND_MISSES = {
     (CELL, "ss_100C_1v60", "master"),
-    (SYNC2, "ss_100C_1v60", "master"),
     (KIT, "ss_100C_1v60", "master"),
     (KIT, "ss_100C_1v60", "slave"),
 }

@@ -67,11 +67,11 @@ module rr_sync2_1 (
 
     // specify values at the table points nearest clock slew 0.1 ns, load 0.005 pF and data slew 0.1 ns: clock slew 0.01 or 0.15 ns, load 0.002 pF, data slew 0.15 ns
     specify
-        (posedge CLK => (Q +: D)) = (0.414472, 0.458409);
-        $setuphold(posedge CLK, posedge D, 0.07165843458, -0.029296875, notifier);
-        $setuphold(posedge CLK, negedge D, 0.08969073367, -0.01397741993, notifier);
-        $width(posedge CLK, 0.1963103955, 0, clock_notifier);
-        $width(negedge CLK, 0.3293958334, 0, clock_notifier);
+        (posedge CLK => (Q +: D)) = (0.415333, 0.448781);
+        $setuphold(posedge CLK, posedge D, 0.06464899321, -0.03232421875, notifier);
+        $setuphold(posedge CLK, negedge D, 0.0988862345, -0.01379838259, notifier);
+        $width(posedge CLK, 0.1969592813, 0, clock_notifier);
+        $width(negedge CLK, 0.3439578373, 0, clock_notifier);
     endspecify
 
 endmodule

@@ -94,6 +94,7 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 | `make extract` | writes build/extracted/CELL.spice with `signoff extract`, kit cells too |
 | `make place` | places the columns of rr_dfxtp_tg_1, rr_sync2_1 and rr_sync3_1 in the kit's layer plan, without wires, and prints their widths in sites |
 | `make tau` | measures tau of every cell and of the kit's flip-flop, and the hand calculation of each loop |
+| `make study` | draws, judges, extracts and measures every loop sizing variant of rr_sync2_1 (cells/rr_sync2_1/sizing.toml) in build/study/, and writes doc/loop_sizing_table.rst; about 10 CPU minutes a variant, not part of `make check` |
 
 `signoff` is the library's sign-off. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason, and no release is cut while that list holds a row. `make` does not write views/, so the rebuilt check of `signoff` compares the committed views with the ones just built. `.ci/run` installs what it uses, runs the characterisation, `make` and `make check`, and prints the time of each step.
 
@@ -101,12 +102,12 @@ The build needs Python 3.11 with the `klayout` and `liberty-parser` modules, Mag
 
 | path | contents |
 |---|---|
-| cells/CELL/ | schematic (CDL) and stick description |
-| resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers, the sites bench (sites.py) and the stage-to-stage hold bench (hold.py) |
+| cells/CELL/ | schematic (CDL) and stick description; cells/rr_sync2_1/sizing.toml holds the loop sizing variants |
+| resolve_row/ | rule table and its generator, CDL reader, stick compiler, Liberty and Verilog writers, the sites bench (sites.py), the stage-to-stage hold bench (hold.py) and the loop sizing study (study.py) |
 | resolve_row/char/ | ngspice runner, searches, Liberty characterisation, reference bench and datasheet tables |
 | resolve_row/tau/ | tau by both methods, the fits and the hand calculation |
 | magic/views.tcl | GDS and LEF from the .mag |
 | views/ | committed views (mag, lef, lib, verilog), equal to the ones just built |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, cell descriptions and the datasheet of rr_dfxtp_tg_1 |
+| doc/ | design review table, cell descriptions, the loop sizing study of rr_sync2_1 and the datasheet of rr_dfxtp_tg_1 |
 | tests/ | pytest tests; their own inputs are in tests/cases, planted faults in tests/faults |
