@@ -167,6 +167,7 @@ build/study/%/extracted/rr_sync2_1.spice: build/study/%/signoff/report.json
 
 define study_rules
 build/study/%/tau_$(1).json: build/study/%/extracted/rr_sync2_1.spice $(TAU_CODE)
+	git describe --always --dirty > build/study/$$*/tau_$(1).revision
 	$(PYTHON) -m resolve_row.tau rr_sync2_1 --corner $(1) --netlist $$< --run-dir build/study/$$*/tau_$(1) \
 		--out $$@ --later-stages
 

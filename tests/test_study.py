@@ -140,6 +140,7 @@ def variant_folder(tmp_path, lef_width, taus):
         {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}))
     for corner in study.CORNERS:
         (folder / f"tau_{corner}.json").write_text(json.dumps(taus[corner]))
+        (folder / f"tau_{corner}.revision").write_text("abc1234\n")
         hand = {loop: {"c1_ff": 5.0, "tau_ps": 50.0} for loop in study.LOOPS}
         (folder / f"hand_{corner}.json").write_text(json.dumps(hand))
     return folder
@@ -149,7 +150,7 @@ def test_a_row_reads_sites_and_the_worse_later_stage(tmp_path):
     taus = {"tt_025C_1v80": tau_record(60.0, 70.0, (66.0, 64.0)),
             "ss_100C_1v60": tau_record(150.0, 140.0, (140.0, 155.0))}
     folder = variant_folder(tmp_path, "13.340", taus)
-    row = study.row("a", folder, FLIP_FLOP, "run")
+    row = study.row("a", folder, FLIP_FLOP, "abc1234")
     assert row["sites"] == 29
     assert row["corners"]["tt_025C_1v80"]["later_ps"] == 66.0
     assert row["corners"]["ss_100C_1v60"]["later_ps"] == 155.0
@@ -157,12 +158,13 @@ def test_a_row_reads_sites_and_the_worse_later_stage(tmp_path):
     # ratio to the kit: 70 / 70 and 150 / 180 by hand
     text = study.table([row], {"tt_025C_1v80": 70.0, "ss_100C_1v60": 180.0})
     assert "- 1.00" in text and "- 0.83" in text
+    assert text.count("- 5.00/5.00") == 2
 
 
 def test_a_width_off_the_site_grid_fails(tmp_path):
     taus = {corner: tau_record(60.0, 70.0) for corner in study.CORNERS}
     with pytest.raises(study.StudyError, match="not whole sites"):
-        study.row("a", variant_folder(tmp_path, "13.500", taus), FLIP_FLOP, "run")
+        study.row("a", variant_folder(tmp_path, "13.500", taus), FLIP_FLOP, "abc1234")
 
 
 def test_a_missing_tau_record_fails(tmp_path):
@@ -170,4 +172,20 @@ def test_a_missing_tau_record_fails(tmp_path):
     folder = variant_folder(tmp_path, "13.340", taus)
     (folder / "tau_ss_100C_1v60.json").unlink()
     with pytest.raises(study.StudyError, match="not found"):
-        study.row("a", folder, FLIP_FLOP, "run")
+        study.row("a", folder, FLIP_FLOP, "abc1234")
+
+
+def test_a_record_of_another_revision_fails(tmp_path):
+    taus = {corner: tau_record(60.0, 70.0) for corner in study.CORNERS}
+    folder = variant_folder(tmp_path, "13.340", taus)
+    (folder / "tau_ss_100C_1v60.revision").write_text("abc1234-dirty\n")
+    with pytest.raises(study.StudyError, match="measured on abc1234-dirty"):
+        study.row("a", folder, FLIP_FLOP, "abc1234")
+
+
+def test_a_record_without_its_revision_fails(tmp_path):
+    taus = {corner: tau_record(60.0, 70.0) for corner in study.CORNERS}
+    folder = variant_folder(tmp_path, "13.340", taus)
+    (folder / "tau_tt_025C_1v80.revision").unlink()
+    with pytest.raises(study.StudyError, match="revision not found"):
+        study.row("a", folder, FLIP_FLOP, "abc1234")
