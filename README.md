@@ -6,24 +6,24 @@ Resolve-Row is a library of synchroniser cells for SKY130 that sit in sky130_fd_
 
 | cell | function | width | sites | gate columns | pitch per column | state |
 |---|---|---|---|---|---|---|
-| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 12 | 0.652 um | drawn in the kit's layer plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; its tau is 1.07 (tt) and 1.35 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
-| rr_sync2_1 | two-stage synchroniser | 12.88 um | 28 | 20 | 0.644 um | drawn in the same plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, sites_sync2 and the project's hold rows; tau_agree_sync2 and tau_vs_kit_sync2 are open (signoff/pending) |
+| rr_dfxtp_tg_1 | rising-edge D flip-flop | 7.82 um | 17 | 12 | 0.652 um | drawn in the kit's layer plan and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and tau_agree_dfxtp_tg; it keeps the sizing of the reference, and its tau is 1.04 (tt) and 1.35 (ss) times the kit's per-period tau (ratio_to_kit of the bench tau_dfxtp_tg in `signoff run signoff/resolve_row.toml`) |
+| rr_sync2_1 | two-stage synchroniser | 14.26 um | 31 | 20 | 0.713 um | drawn in the same plan with its loops sized for resolution (the loop sizing study in doc/) and characterised at tt and ss, passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, sites_sync2, tau_agree_sync2, tau_vs_kit_sync2 and the project's hold rows; its constraint bench is not built (signoff/pending) |
 | sky130_fd_sc_hd__dfxtp_1 (kit) | rising-edge D flip-flop | 7.36 um | 16 | 12 | 0.613 um | reference |
 | 2 x sky130_fd_sc_hd__dfxtp_1 (kit) | the chain that rr_sync2_1 replaces, each flop with its own clock buffer | 14.72 um | 32 | 24 | 0.613 um | reference |
 
-The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figures rr_dfxtp_tg_1.area_um2 = 21.27 um2 and rr_sync2_1.area_um2 = 35.034 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The sites bench (`python3 -m resolve_row.sites`) reads every synchroniser's width and its kit chain's from the LEFs, and prints rr_sync2_1_sites = 28, rr_sync2_1_chain_sites = 32, rr_sync2_1_saved = 4 and rr_sync2_1_ratio = 0.875. The synchronisers that follow (rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematic of rr_sync3_1 exists, and `make place` places its columns in the same plan without wires, in 39 sites against 47 for the kit's chain less one site.
+The widths come from `make` (the layout generator prints each cell's width and sites) and agree with the figures rr_dfxtp_tg_1.area_um2 = 21.27 um2 and rr_sync2_1.area_um2 = 38.787 um2 of `signoff run signoff/resolve_row.toml`. The kit's width is read from its GDS by `resolve_row/template.py` (kit_dfxtp_1_width in resolve_row/rules.toml). rr_dfxtp_tg_1 is one site wider than the kit's flip-flop. The sites bench (`python3 -m resolve_row.sites`) reads every synchroniser's width and its kit chain's from the LEFs, and prints rr_sync2_1_sites = 31, rr_sync2_1_chain_sites = 32, rr_sync2_1_saved = 1 and rr_sync2_1_ratio = 0.969. The synchronisers that follow (rr_sync2r_1, rr_sync3_1, rr_sync2_c2_1, then rr_sync2s_1, rr_sync3r_1 and rr_sync2r_2) are not drawn yet. The schematic of rr_sync3_1 exists, and `make place` places its columns in the same plan without wires, in 39 sites against 47 for the kit's chain less one site.
 
-rr_sync2_1 against the kit's flip-flop, from the `signoff run signoff/resolve_row.toml` of commit 128e5e7 and the views it checks (clock-to-Q from the Liberty tables at a CLK slew of 0.04 ns and 8 fF, the kit's from its own Liberty, which comes from a different extraction, see `project:extraction_parity`; tau from the benches tau_sync2 and tau_dfxtp_tg):
+rr_sync2_1 against the kit's flip-flop, from the `signoff run signoff/resolve_row.toml` of commit fbbc631 and the views it checks (clock-to-Q from the Liberty tables at a CLK slew of 0.04 ns and 8 fF, the kit's from its own Liberty, which comes from a different extraction, see `project:extraction_parity`; tau from the benches tau_sync2 and tau_dfxtp_tg):
 
 | figure | corner | rr_sync2_1 | rr_dfxtp_tg_1 | sky130_fd_sc_hd__dfxtp_1 |
 |---|---|---|---|---|
-| sites | | 28 | 17 | 16 (32 for two) |
-| CLK to Q rise / fall | tt | 432 / 445 ps | 407 / 387 ps | 332 / 311 ps |
-| CLK to Q rise / fall | ss | 703 / 705 ps | 652 / 610 ps | 667 / 599 ps |
-| tau of the worse loop of stage 1 | tt | 75.9 ps | 73.8 ps | 69.2 ps (per period) |
-| tau of the worse loop of stage 1 | ss | 220.6 ps | 242.4 ps | 180.1 ps (per period) |
-| ratio_to_kit | tt, ss | 1.10, 1.22 | 1.07, 1.35 | |
-| stage-to-stage hold margin (hold_sync2) | tt, ss | 27.1, 104.7 ps | | |
+| sites | | 31 | 17 | 16 (32 for two) |
+| CLK to Q rise / fall | tt | 432 / 434 ps | 407 / 387 ps | 332 / 311 ps |
+| CLK to Q rise / fall | ss | 701 / 709 ps | 652 / 610 ps | 667 / 599 ps |
+| tau of the worse loop of stage 1 | tt | 67.6 ps | 73.4 ps | 70.7 ps (per period) |
+| tau of the worse loop of stage 1 | ss | 128.7 ps | 238.1 ps | 175.9 ps (per period) |
+| ratio_to_kit | tt, ss | 0.96, 0.73 | 1.04, 1.35 | |
+| stage-to-stage hold margin (hold_sync2) | tt, ss | 24.7, 98.6 ps | | |
 
 Ports follow the kit's names and order.
 
@@ -73,9 +73,9 @@ The resolution time constant tau of each loop is measured on the extracted netli
 
 Every search runs in one ngspice process, all four in one deck, with a fixed count of steps and a bracket that must hold the boundary. Every trial starts from a reset and ends once its loop stands at the rails either way. A fit point halts at the rails in the same way and then runs on for the settling time (0.15 ns at tt, 0.3 ns at ss), so that Q follows its master; a fit point that resolves to the other side of the boundary is dropped with every deeper one. The time of a fit point is the time at which the loop's two nodes stand 90 percent of the supply apart, because a balanced state need not lie at equal node voltages and Q can stand past its threshold while the loop still hangs. Tau is minus the slope of that time against ln(offset) over the deep region, the longest run of decades whose slopes lie within 10 percent of the run's largest, cut at the first decade whose slope is less than half of a wider one (the simulator's noise floor), and a fit with fewer than three points fails. The data edge is a smooth tanh edge of 40 ps (20 to 80 percent) whose position is set by three parameters of full precision, so that no breakpoint of the simulator moves with it and no node carries it (a node did, and gave KLU matrix entries near 1e-19 that stopped one trial of the layer-plan cell). The largest time step is about a hundredth of tau in the divergence runs (1 ps at tt, 2 ps at ss) and 1 ps at both corners in the bisection runs, where 30 ps left the kit's master at ss without three decades that agree, and abstol is ngspice's own 1 pA, because the sign-off's 1.8 nA moves a loop node near balance by microvolts in each step. With a fiftieth of tau (5 ps at ss) the deepest decades of the divergence stopped growing.
 
-The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of .ci/run on a clean clone of commit 9f7e601 the bench printed 47.8 CPU seconds at tt and 52.8 at ss, the hand calculation that finds the balanced states included, within the budget of 3 CPU minutes a cell and corner. The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
+The signoff bench tau_dfxtp_tg runs the same deck on the netlist and models that signoff supplies and prints tau_bisect_ps, tau_ic_ps, agree_pct, tau_ps, kit_tau_ps and ratio_to_kit, with the loop figures and its CPU seconds. A figure that a method could not measure is left out, so the row that reads it fails. In the `signoff run` of commit fbbc631 the bench printed 129.3 CPU seconds at tt and 195.6 at ss, the hand calculation that finds the balanced states included, against the budget of 3 CPU minutes a cell and corner (`project:tau_budget_sync2`). The Liberty files carry synchronizer_stages, metastability_tau (the worse loop), metastability_window (T0, from the clock-to-Q points of the master's bisection slope, on the capture side of the boundary only, because a count of late outputs at ss found none with D after it) and resolution_time (the larger setup of D at the sharpest slews), declared with define().
 
-A synchroniser is measured on stage 1, whose slave loop is s1 and stage1_q, with stage 2 attached as in the cell. Its clock-to-output points, and so its metastability_window, are timed on stage1_q, because Q moves only a cycle later, and the record names that node as window_output. The loops of later stages are measured by divergence alone with `--later-stages`, which prints tau_stage2_master_ic_ps, tau_stage2_slave_ic_ps and later_over_stage1; the bench tau_sync2 leaves them out, because they take about 110 CPU seconds a corner beyond the budget. In the `signoff run` of .ci/run on a clean clone of commit a17e68b, tau_sync2 printed 172.2 CPU seconds at tt and 185.5 at ss, and tau_dfxtp_tg 86.8 and 90.3.
+A synchroniser is measured on stage 1, whose slave loop is s1 and stage1_q, with stage 2 attached as in the cell. Its clock-to-output points, and so its metastability_window, are timed on stage1_q, because Q moves only a cycle later, and the record names that node as window_output. The loops of later stages are measured by divergence alone with `--later-stages`, which prints tau_stage2_master_ic_ps, tau_stage2_slave_ic_ps and later_over_stage1; the bench tau_sync2 leaves them out, because they take about 110 CPU seconds a corner beyond the budget. In the `signoff run` of commit fbbc631, tau_sync2 printed 261.2 CPU seconds at tt and 302.2 at ss.
 
 ## Stage-to-stage hold
 
