@@ -31,14 +31,17 @@ class StudyError(Exception):
     pass
 
 
-def taken(path=SIZING):
-    """Name of the variant that the cell's schematic takes."""
+def sizing_table(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"{path}: {error}") from None
-    name = table.get("taken")
+
+
+def taken(path=SIZING):
+    """Name of the variant that the cell's schematic takes."""
+    name = sizing_table(path).get("taken")
     if name not in variants(path):
         raise StudyError(f"{path}: the taken variant {name} is not in the table")
     return name
@@ -46,11 +49,7 @@ def taken(path=SIZING):
 
 def variants(path=SIZING):
     """Variants of the sizing table by name, each with its widths for every stage device it sizes."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: {error}") from None
+    table = sizing_table(path)
     found = {}
     for entry in table.get("variant", []):
         name = entry.get("name")

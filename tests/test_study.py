@@ -155,7 +155,7 @@ def test_a_row_reads_sites_and_the_worse_later_stage(tmp_path):
     assert row["corners"]["tt_025C_1v80"]["later_ps"] == 66.0
     assert row["corners"]["ss_100C_1v60"]["later_ps"] == 155.0
 
-    # ratio to the kit: 70 / 70 and 150 / 180 by hand
+    # ratios to the kit, 70 / 70 and 150 / 180
     text = study.table([row], {"tt_025C_1v80": 70.0, "ss_100C_1v60": 180.0})
     assert "- 1.00" in text and "- 0.83" in text
     assert text.count("- 5.00/5.00") == 2
