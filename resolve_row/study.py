@@ -73,11 +73,8 @@ def variants(path=SIZING):
 
 def schematic(source, widths, cell=CELL):
     """The cell's CDL with every stage's devices at the variant's widths."""
-    circuit = cdl.read(source)[cell]
-    stages = {name[len(base):] for name in (d["name"] for d in circuit["devices"])
-              for base in widths if name.startswith(base) and name[len(base):].isdigit()}
-    if widths and not stages:
-        raise StudyError(f"{source}: no stage device of {cell} matches the variant")
+    if cell not in cdl.read(source):
+        raise StudyError(f"{source} has no subcircuit {cell}")
     lines = Path(source).read_text().splitlines()
     sized = set()
     for index, line in enumerate(lines):

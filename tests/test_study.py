@@ -189,3 +189,10 @@ def test_a_record_without_its_revision_fails(tmp_path):
     (folder / "tau_tt_025C_1v80.revision").unlink()
     with pytest.raises(study.StudyError, match="revision not found"):
         study.row("a", folder, FLIP_FLOP, "abc1234")
+
+
+def test_a_schematic_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.cdl"
+    path.write_text(SOURCE.read_text().replace("rr_sync2_1", "rr_other"))
+    with pytest.raises(study.StudyError, match="no subcircuit rr_sync2_1"):
+        study.schematic(path, FLIP_FLOP)
