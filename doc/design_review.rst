@@ -451,6 +451,9 @@ The findings were then taken up as follows. Figures are those of ``make`` and ``
    * - C7
      - Found later, when the flip-flop drawn in the layer plan failed signoff's arcs on the low pulse of CLK at ss (368.1 ps in its table, a failure at 386.5 ps in ngspice from CLK=1 D=0 Q=1). The pulse searches moved Q from 0 to 1 only. They now run for D rising and for D falling and keep the wider pulse. The first drawing's low pulse rose from 383.8 to 448.8 ps at ss and from 235.4 to 245.2 ps at tt, and the layer-plan drawing's from 368.1 to 432.8 ps at ss, in runs of ``make``.
      - tests/test_char.py, signoff arcs
+   * - C8
+     - Found later: setup and hold trials began about 0.4 ns (tt) after D's first move, before the master had settled, which put entries up to 58 ps off. Trials and their reference delays now start from a settled cell.
+     - tests/test_settled_constraints.py, tests/test_char.py
 
 
 Review of the tau measurement

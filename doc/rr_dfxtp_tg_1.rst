@@ -257,17 +257,17 @@ The Liberty files views/lib/resolve_row__CORNER.lib hold rr_dfxtp_tg_1 character
      - 63.5
      - 93.0
    * - setup, D rising (ps), CLK and D slews 10 ps
-     - 99.3
-     - 175.0
+     - 98.2
+     - 176.9
    * - setup, D falling (ps), same slews
-     - 116.9
+     - 117.3
      - 224.2
    * - hold, D rising (ps), same slews
-     - -24.7
-     - -51.4
+     - -35.9
+     - -74.6
    * - hold, D falling (ps), same slews
-     - -34.1
-     - -47.0
+     - -35.2
+     - -47.9
    * - CLK high pulse (ps), CLK slew 10 ps
      - 178.9
      - 312.2

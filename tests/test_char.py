@@ -286,6 +286,20 @@ PUSH_OUTS = {
 }
 
 
+# a reference run far above the bracket: the delay there is nearer the asymptote than at HIGH, so the
+# boundary lies above PUSHED_OUT; the high ends put the boundary just inside and just outside the bracket.
+# The control variable dly carries six digits, so FAR is set where the reference delay, 1.0001e-10 s,
+# needs no more
+FAR = 0.3e-9 + 2e-21 / 1e-14
+FAR_REFERENCE = 1e-10 + 2e-21 / (FAR - 0.3e-9)
+FAR_PUSHED_OUT = 0.3e-9 + 2e-21 / (search.PUSH_OUT * FAR_REFERENCE - 1e-10)
+REFERENCED = {
+    "qwide": HIGH,
+    "qnear": FAR_PUSHED_OUT * (1 + HAIR),
+    "qpast": FAR_PUSHED_OUT * (1 - HAIR),
+}
+
+
 @pytest.fixture(scope="module")
 def searched(tmp_path_factory):
     lines = []
@@ -293,6 +307,8 @@ def searched(tmp_path_factory):
         lines += search.bisection(name, passes_above(THRESHOLD), low, high, BISECTION_STEPS)
     for name, low in PUSH_OUTS.items():
         lines += search.push_out(name, hyperbolic_trial(name), low, HIGH, PUSH_OUT_STEPS)
+    for name, high in REFERENCED.items():
+        lines += search.push_out(name, hyperbolic_trial(name), 0.31e-9, high, PUSH_OUT_STEPS, reference=FAR)
     values, _ = spice.run(control_deck(lines), tmp_path_factory.mktemp("searches"), "searches")
     return values
 
@@ -324,6 +340,31 @@ def test_push_out_low_end_inside_the_limit_fails(searched):
     assert searched["pass_lo_ppast"] == [1.0]
     with pytest.raises(SimulationError, match="the bracket of ppast does not straddle"):
         search.result(searched, "ppast", "push-out")
+
+
+@pytest.mark.parametrize("name", ["qwide", "qnear"])
+def test_push_out_against_a_reference_run(searched, name):
+    assert searched[f"d0_{name}"] == [pytest.approx(FAR_REFERENCE, rel=1e-6)]
+    assert FAR_PUSHED_OUT > PUSHED_OUT * (1 + 1e-3)
+    assert search.result(searched, name, "push-out") == pytest.approx(FAR_PUSHED_OUT, abs=PUSH_OUT_TOLERANCE)
+
+
+def test_push_out_high_end_past_the_reference_limit_fails(searched):
+    # pushed out against the far reference, though within 10 percent of its own delay
+    assert searched["qpast_straddle"] == [0.0]
+    with pytest.raises(SimulationError, match="the bracket of qpast does not straddle"):
+        search.result(searched, "qpast", "push-out")
+
+
+@pytest.mark.parametrize("reference", [HIGH, HIGH * 0.9, math.nan, math.inf], ids=["at high", "below", "nan", "infinite"])
+def test_reference_inside_or_unusable_fails(reference):
+    with pytest.raises(ValueError, match="reference offset"):
+        search.push_out("sr00", ["set dly = 1", "set score = 1"], 0.31e-9, HIGH, 8, reference=reference)
+
+
+def test_reference_just_above_the_bracket_is_taken():
+    lines = search.push_out("sr00", ["set dly = 1", "set score = 1"], 0.31e-9, HIGH, 8, reference=HIGH * (1 + 1e-6))
+    assert lines[4] == f"let x = {HIGH * (1 + 1e-6):.9e}"
 
 
 # an RC on 1 pF whose resistance falls as x grows, scored by the characteriser's own trial
@@ -404,6 +445,43 @@ def test_brackets_are_not_empty(scale):
     for slew in timing.PULSE_SLEWS:
         low, high = timing.pulse_bracket(slew, scale)
         assert timing.ramp(slew) < low < high
+
+
+@pytest.mark.parametrize("scale", sorted(timing.PHASE_SCALE.values()))
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_trials_start_from_a_settled_cell(kind, scale):
+    settle = timing.SETTLE * scale
+    fast = timing.ramp(timing.FAST) / 2
+    for clock_slew, data_slew in product(timing.CONSTRAINT_CLOCK_SLEWS, timing.CONSTRAINT_DATA_SLEWS):
+        plan = timing.constraint_plan(kind, clock_slew, data_slew, scale)
+        half = timing.ramp(data_slew) / 2
+        edge, low, high, reference = plan["edge"], plan["low"], plan["high"], plan["reference"]
+        assert reference > high
+        if kind == "setup":
+            # every trial's D edge, and the reference's, starts after the preset pulse has ended
+            assert edge - high - half >= plan["clock_fall"] + fast + settle
+            assert edge - reference - half > plan["clock_fall"] + fast
+            # the reference's D stands at the level to capture for SETTLE longer than any trial's
+            assert reference - high == pytest.approx(settle, abs=1e-12)
+        else:
+            assert plan["early"] - half > plan["clock_fall"] + fast
+            # D stands SETTLE after its first move before the earliest trial moves it back
+            assert edge + low - half == pytest.approx(plan["early"] + half + settle, abs=1e-12)
+            # the reference's D edge back comes after the run has ended (stop + 0.01 ns)
+            assert edge + reference - half > plan["stop"] + 0.01
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_searches_take_the_reference_from_the_plan(cell, corner, kind):
+    deck, searches = timing.constraint_deck(cell, corner, kind)
+    starts = [line for line in deck.control if re.match(r"let lo_\w+ = -?\d", line)]
+    firsts = [deck.control[deck.control.index(line) + 3] for line in starts]
+    assert len(firsts) == len(searches)
+    for line, (name, _, _, i, j) in zip(firsts, searches):
+        plan = timing.constraint_plan(
+            kind, timing.CONSTRAINT_CLOCK_SLEWS[i], timing.CONSTRAINT_DATA_SLEWS[j], timing.PHASE_SCALE[corner.process]
+        )
+        assert line == f"let x = {plan['reference'] * 1e-9:.9e}", name
 
 
 def test_timeline_places_edges_at_their_midpoints():
@@ -621,8 +699,8 @@ def test_read_constraints(constraint_searches):
     tables = timing.read_constraints(listed(constraint_values(constraint_searches)), constraint_searches, "constraints")
 
     assert sorted(tables) == ["hold_fall", "hold_rise", "setup_fall", "setup_rise"]
-    for name, kind, direction, i, j, shift in constraint_searches:
-        assert tables[f"{kind}_{direction}"][i][j] == pytest.approx(constraint_offset(name) + shift)
+    for name, kind, direction, i, j in constraint_searches:
+        assert tables[f"{kind}_{direction}"][i][j] == pytest.approx(constraint_offset(name))
 
 
 @pytest.mark.parametrize("reference, fails", [(0.0, True), (1e-15, False)], ids=["zero", "positive"])
@@ -980,9 +1058,9 @@ def test_main_writes_the_record(tmp_path, capsys, corner, answered, pin_windows,
     constraints = {entry["timing_type"]: entry for entry in record["constraints"]}
     assert constraints["min_pulse_width"]["rise_constraint"] == pytest.approx(WIDTHS["high"])
     assert constraints["min_pulse_width"]["fall_constraint"] == pytest.approx(WIDTHS["low"])
-    for name, kind, direction, i, j, shift in constraint_searches:
+    for name, kind, direction, i, j in constraint_searches:
         table = constraints[f"{kind}_rising"][f"{direction}_constraint"]
-        assert table[i][j] == pytest.approx(constraint_offset(name) + shift)
+        assert table[i][j] == pytest.approx(constraint_offset(name))
 
     leakage_deck = (tmp_path / "run" / "leakage" / "leakage.sp").read_text()
     assert ".nodeset v(xs0.m1)=1.79" in leakage_deck
@@ -1188,7 +1266,7 @@ def test_constraints_probe_stage_one_inverted(sync2, cell, corner, kind):
         assert {found for found, _ in measures} == {node}
         assert len(searches) == 2 * len(timing.CONSTRAINT_CLOCK_SLEWS) * len(timing.CONSTRAINT_DATA_SLEWS)
 
-        # the first trial of each search, at the high end, is the one with D rising
+        # the first trial of each search, the reference run, is the one with D rising
         captured = {"setup": "rise", "hold": "fall"}[kind]
         expected = {"rise": "fall", "fall": "rise"}[captured] if flipped else captured
         assert measures[0][1] == expected

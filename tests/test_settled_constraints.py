@@ -12,6 +12,7 @@ run. A search bisects the offset with the simulator's strict charge
 tolerance and a 20 ps largest step.
 """
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -184,13 +185,26 @@ def tolerance(value):
     return max(TOLERANCE_PS, TOLERANCE_PCT / 100 * abs(value))
 
 
-# listed in signoff/pending as project:settled_constraints
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending")
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
-def test_flop_hold_with_d_rising_at_sharpest_slews(tmp_path, corner_name):
-    """The entry that moved most when the cell was left to settle (hold, D rising, CLK and D 0.01 ns)."""
-    value, d0 = settled("rr_dfxtp_tg_1", corner_name, "hold", "rise", tmp_path)
-    entry = shipped("rr_dfxtp_tg_1", corner_name, "hold", "rise")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+# the flip-flop's hold with D rising moved most when the cell was left to settle, and rr_sync2_1's
+# hold with D falling was the entry that moved to the optimistic side
+CASES = [(cell, corner, "hold", direction) for cell, direction in (("rr_dfxtp_tg_1", "rise"), ("rr_sync2_1", "fall"))
+         for corner in CORNERS]
+
+
+@pytest.fixture(scope="module")
+def settled_values(tmp_path_factory):
+    """Every case's search, two ngspice processes at a time, each in a folder of its own."""
+    folder = tmp_path_factory.mktemp("settled")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {case: pool.submit(settled, *case, folder / "_".join(case)) for case in CASES}
+        return {case: future.result() for case, future in futures.items()}
+
+
+@pytest.mark.parametrize("case", CASES, ids=["-".join(case) for case in CASES])
+def test_liberty_matches_a_settled_cell_at_sharpest_slews(settled_values, case):
+    value, d0 = settled_values[case]
+    entry = shipped(*case)
     assert math.isfinite(value)
     assert abs(entry - value) <= tolerance(entry), (
         f"Liberty {entry:.1f} ps, settled {value:.1f} ps (reference delay {d0:.1f} ps)"

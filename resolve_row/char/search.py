@@ -76,33 +76,50 @@ MISSED = 1.0
 PUSH_OUT = 1.10
 
 
-def push_out(name, body, low, high, steps):
+def push_out(name, body, low, high, steps, reference=None):
     """Control lines that find the offset x at which the output is pushed out.
 
     body is the list of control lines of one trial. It reads the vectors x and
     d0_NAME and must end by setting the control variables dly (the delay in
     seconds, or below zero where the output did not move) and score, negative
-    where the cell passes and positive where it fails. The first trial, at the
-    high end and with d0_NAME still below zero, gives the reference delay
-    d0_NAME. The boundary is then found by false position with the Illinois
-    weighting, and by bisection while the low end scores a miss. It prints
-    d0_NAME, NAME_straddle and NAME, the least passing x found after a fixed
-    count of steps.
+    where the cell passes and positive where it fails. The first trial, with
+    d0_NAME still below zero, gives the reference delay d0_NAME: at x =
+    reference where one is given, which lies above the bracket, and else at
+    the high end. The boundary is then found by false position with the
+    Illinois weighting, and by bisection while the low end scores a miss. It
+    prints d0_NAME, NAME_straddle and NAME, the least passing x found after a
+    fixed count of steps.
     """
     check_bracket(name, low, high, steps)
+    if reference is not None and not (math.isfinite(reference) and reference > high):
+        raise ValueError(f"{name}: reference offset {reference} does not lie above the bracket's {high}")
 
-    return [
+    lines = [
         "setplot const",
         f"let lo_{name} = {low:.9e}",
         f"let hi_{name} = {high:.9e}",
         f"let d0_{name} = -1",
-        f"let x = hi_{name}",
+        f"let x = {high if reference is None else reference:.9e}",
         *body,
         "setplot const",
         f"let d0_{name} = $dly",
         f"print d0_{name}",
-        f"let pass_hi_{name} = ($score lt 0) and (d0_{name} gt 0)",
-        f"let fhi_{name} = {1 - PUSH_OUT:.6g} * d0_{name}",
+    ]
+    if reference is None:
+        # the high end's delay is the reference, so its score is the push-out's margin
+        lines += [
+            f"let pass_hi_{name} = ($score lt 0) and (d0_{name} gt 0)",
+            f"let fhi_{name} = {1 - PUSH_OUT:.6g} * d0_{name}",
+        ]
+    else:
+        lines += [
+            f"let x = hi_{name}",
+            *body,
+            "setplot const",
+            f"let pass_hi_{name} = ($score lt 0) and (d0_{name} gt 0)",
+            f"let fhi_{name} = $score",
+        ]
+    return lines + [
         f"let x = lo_{name}",
         *body,
         "setplot const",

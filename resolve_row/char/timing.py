@@ -22,6 +22,10 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 SEARCH_STEPS = 8
 SETTLED = 0.1
 
+# ns at tt that a constraint trial leaves the cell still, after the preset pulse and after D's first
+# move, before the edges it measures, so that the master latch stands at the rail
+SETTLE = 2.0
+
 # slower corners get longer phases so that the slowest output still settles
 PHASE_SCALE = {"ff": 0.7, "tt": 1.0, "ss": 2.0, "fs": 1.3, "sf": 1.3}
 
@@ -364,6 +368,39 @@ def constraint_bracket(kind, clock_slew, data_slew, scale):
     return -(span + 0.3 * scale), span / 2 + 0.1 * scale
 
 
+def constraint_plan(kind, clock_slew, data_slew, scale, load=CONSTRAINT_LOAD):
+    """Times in ns of a setup or hold search, with the data edge offsets of its bracket and reference.
+
+    A fast CLK pulse at first sets Q to the level before the measured edge
+    and falls at clock_fall. In a setup trial D stands at that level until
+    the trial's edge, and the reference run moves it to the level to capture
+    SETTLE * scale ahead of the earliest trial's edge. In a hold trial D
+    takes the level to capture at early and stands there for SETTLE * scale
+    before the earliest trial moves it back, and the reference run leaves it
+    there to the end of the run at stop. So every trial and its reference
+    start from a cell that has settled from the preset pulse and from D's
+    first move.
+    """
+    low, high = constraint_bracket(kind, clock_slew, data_slew, scale)
+    clock_full, half = ramp(clock_slew), ramp(data_slew) / 2
+    settle = SETTLE * scale
+    first = 0.05 + ramp(FAST) / 2
+    clock_fall = first + 0.3 * scale
+    if kind == "setup":
+        early = None
+        reference = settle + high
+        edge = clock_fall + ramp(FAST) / 2 + 0.05 + half + reference
+    else:
+        early = clock_fall + ramp(FAST) / 2 + 0.05 + half
+        edge = early + 2 * half + settle - low
+    stop = edge + clock_full / 2 + scale * (0.5 + 25 * load)
+    if kind == "hold":
+        # D's edge back to the first level would start 0.05 ns after the run has ended
+        reference = stop - edge + half + 0.05
+    return {"first": first, "clock_fall": clock_fall, "early": early, "edge": edge, "stop": stop,
+            "low": low, "high": high, "reference": reference}
+
+
 def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
     """Setup or hold of the data pin against the rising clock edge, for D rising and falling.
 
@@ -377,9 +414,9 @@ def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
     searches = []
     for i, clock_slew in enumerate(CONSTRAINT_CLOCK_SLEWS):
         for j, data_slew in enumerate(CONSTRAINT_DATA_SLEWS):
-            low, high = constraint_bracket(kind, clock_slew, data_slew, deck.scale)
-            clock_full, data_full = ramp(clock_slew), ramp(data_slew)
-            half = data_full / 2
+            times = constraint_plan(kind, clock_slew, data_slew, deck.scale, load)
+            first, clock_fall, early, edge, stop = (times[key] for key in ("first", "clock_fall", "early", "edge", "stop"))
+            clock_full, half = ramp(clock_slew), ramp(data_slew) / 2
             for direction in ("rise", "fall"):
                 name = f"{kind[0]}{direction[0]}{i}{j}"
                 # a setup trial captures the data edge, a hold trial must keep the level before it
@@ -390,17 +427,6 @@ def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
 
                 # Q is first set to the initial level by a fast clock pulse, since only the
                 # measured edge needs the table's slew
-                first = 0.05 + ramp(FAST) / 2
-                clock_fall = first + 0.3 * deck.scale
-                if kind == "setup":
-                    edge = clock_fall + ramp(FAST) / 2 + 0.05 + half + high
-                    early = None
-                else:
-                    early = clock_fall + ramp(FAST) / 2 + 0.05 + half
-                    edge = early + data_full + 0.05 - low
-                reference = edge
-                stop = edge + clock_full / 2 + deck.scale * (0.5 + 25 * load)
-
                 clock_wave = Timeline(vdd, 0)
                 clock_wave.edge(first, FAST, 1).edge(clock_fall, FAST, 0).edge(edge, clock_slew, 1)
                 deck.control.append(clock_wave.alter(f"v{clock}"))
@@ -423,18 +449,20 @@ def constraint_deck(cell, corner, kind, load=CONSTRAINT_LOAD):
                 body += trial_score(
                     name, level, edge - clock_full / 2, edge, stop, probe, vdd, "rise" if level else "fall"
                 )
-                deck.control.extend(search.push_out(name, body, low * 1e-9, high * 1e-9, SEARCH_STEPS))
-                searches.append((name, kind, direction, i, j, edge - reference))
+                deck.control.extend(search.push_out(
+                    name, body, times["low"] * 1e-9, times["high"] * 1e-9, SEARCH_STEPS, times["reference"] * 1e-9
+                ))
+                searches.append((name, kind, direction, i, j))
     return deck, searches
 
 
 def read_constraints(values, searches, where):
     tables = {}
-    for name, kind, direction, i, j, shift in searches:
+    for name, kind, direction, i, j in searches:
         delay = spice.require(values, [f"d0_{name}"], where)[f"d0_{name}"]
         if delay <= 0:
             raise SimulationError(f"{where}: no reference clock-to-output delay for {name}")
-        offset = search.result(values, name, where) * 1e9 + shift
+        offset = search.result(values, name, where) * 1e9
         key = f"{kind}_{direction}"
         table = tables.setdefault(key, [[None] * len(CONSTRAINT_DATA_SLEWS) for _ in CONSTRAINT_CLOCK_SLEWS])
         table[i][j] = offset

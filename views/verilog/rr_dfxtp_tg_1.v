@@ -63,8 +63,8 @@ module rr_dfxtp_tg_1 (
     // specify values at the table points nearest clock slew 0.1 ns, load 0.005 pF and data slew 0.1 ns: clock slew 0.01 or 0.15 ns, load 0.002 pF, data slew 0.15 ns
     specify
         (posedge CLK => (Q +: D)) = (0.38373, 0.39531);
-        $setuphold(posedge CLK, posedge D, 0.09474819838, -0.0474609375, notifier);
-        $setuphold(posedge CLK, negedge D, 0.1342703465, -0.05370830013, notifier);
+        $setuphold(posedge CLK, posedge D, 0.09323510591, -0.0474609375, notifier);
+        $setuphold(posedge CLK, negedge D, 0.1336939718, -0.05493765954, notifier);
         $width(posedge CLK, 0.1789091435, 0, clock_notifier);
         $width(negedge CLK, 0.2423633408, 0, clock_notifier);
     endspecify

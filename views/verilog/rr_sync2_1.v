@@ -68,8 +68,8 @@ module rr_sync2_1 (
     // specify values at the table points nearest clock slew 0.1 ns, load 0.005 pF and data slew 0.1 ns: clock slew 0.01 or 0.15 ns, load 0.002 pF, data slew 0.15 ns
     specify
         (posedge CLK => (Q +: D)) = (0.415333, 0.448781);
-        $setuphold(posedge CLK, posedge D, 0.06464899321, -0.03232421875, notifier);
-        $setuphold(posedge CLK, negedge D, 0.0988862345, -0.01379838259, notifier);
+        $setuphold(posedge CLK, posedge D, 0.06465881917, -0.03232421875, notifier);
+        $setuphold(posedge CLK, negedge D, 0.09658701653, -0.0142611943, notifier);
         $width(posedge CLK, 0.1969592813, 0, clock_notifier);
         $width(negedge CLK, 0.3439578373, 0, clock_notifier);
     endspecify
