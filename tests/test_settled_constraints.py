@@ -4,11 +4,13 @@ The bench is written here, apart from resolve_row.char.timing, as a second
 simulation of the constraint figures. It follows the README's definition:
 the offset of D's 50 percent time from the rising edge of CLK at which
 clock-to-Q (for a synchroniser, to stage 1's slave node) is pushed out by
-10 percent. Before the measured edge the cell stands still for SETTLE ns
-(twice that at ss): a preset pulse sets the captured level's complement,
-and D then takes the level to capture SETTLE ns ahead of the edge. The
-reference delay is taken with D at that level and no further D edge in the
-run. A search bisects the offset with the simulator's strict charge
+10 percent. A preset pulse sets the complement of the level to capture,
+and the cell then stands still for SETTLE ns (twice that at ss) before the
+trial's data edge: a setup trial moves D to the level to capture at its
+offset, while a hold trial moves D to it SETTLE ns ahead of the measured
+edge and back at its offset. The reference delay is taken with D at the
+level to capture from SETTLE ns ahead of the edge and no further D edge in
+the run. A search bisects the offset with the simulator's strict charge
 tolerance and a 20 ps largest step.
 """
 import math
@@ -22,7 +24,7 @@ from resolve_row.char import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the brief's tolerance for a re-simulated Liberty value: 5 percent or 2 ps, whichever is larger
+# a re-simulated Liberty value must lie within 5 percent or 2 ps of its entry, whichever is larger
 TOLERANCE_PCT = 5.0
 TOLERANCE_PS = 2.0
 
