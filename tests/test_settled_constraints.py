@@ -7,9 +7,9 @@ clock-to-Q (for a synchroniser, to stage 1's slave node) is pushed out by
 10 percent. A preset pulse sets the complement of the level to capture,
 and the cell then stands still for SETTLE ns (twice that at ss) before the
 trial's data edge: a setup trial moves D to the level to capture at its
-offset, while a hold trial moves D to it SETTLE ns ahead of the measured
-edge and back at its offset. The reference delay is taken with D at the
-level to capture from SETTLE ns ahead of the edge and no further D edge in
+offset, while a hold trial moves D to it SETTLE ns ahead of the earliest
+offset searched and back at its offset. The reference delay is taken with
+D at the level to capture from that same time and no further D edge in
 the run. A search bisects the offset with the simulator's strict charge
 tolerance and a 20 ps largest step.
 """
@@ -31,6 +31,8 @@ TOLERANCE_PS = 2.0
 # ns at tt that D stands at a level before the measured edge; a corner's SCALE multiplies every time
 SETTLE = 3.0
 SCALE = {"tt": 1.0, "ss": 2.0}
+# the bracket of offsets searched, in ns at tt
+LOW, HIGH = -0.4, 0.6
 PUSH_OUT = 1.10
 STEPS = 14
 SLEW = 0.01
@@ -54,24 +56,25 @@ def ports(netlist, cell):
 
 
 def plan(kind, direction, scale):
-    """Times in ns of the settled trial: preset pulse, D's first move and the measured edge.
+    """Times in ns of the settled trial: preset pulse and the measured edge.
 
     captured is the level the measured edge must take. A setup trial has D
     move from the other level to it at T - x; a hold trial has D take it
-    SETTLE ahead of the edge and leave it at T + x. Either passes at large x.
+    SETTLE ahead of the earliest offset and leave it at T + x. Either passes
+    at large x.
     """
     rises = direction == "rise"
     captured = int(rises) if kind == "setup" else int(not rises)
     preset_rise = 0.1
     preset_fall = preset_rise + 0.5 * scale
-    edge = preset_fall + 0.3 * scale + SETTLE * scale
+    edge = preset_fall + (SETTLE + HIGH) * scale
     return captured, preset_rise, preset_fall, edge
 
 
 def data_wave(kind, captured, edge, scale, half, vdd, x):
     """PWL points of D for a trial at offset x (a control expression in seconds), or the reference if x is None."""
     start, moved = (1 - captured) * vdd, captured * vdd
-    first = edge - SETTLE * scale
+    first = edge + (LOW - SETTLE) * scale
     points = [f"0 {start:g}"]
     if kind == "hold" or x is None:
         points += [f"{(first - half) * 1e-9:.6e} {start:g}", f"{(first + half) * 1e-9:.6e} {moved:g}"]
@@ -157,7 +160,7 @@ def settled(cell, corner_name, kind, direction, run_dir):
     assert netlist.is_file(), f"{netlist} is missing: run make first"
     corner = spice.corner(corner_name)
     scale = SCALE[corner.process]
-    text = deck(cell, netlist, corner, kind, direction, -0.4 * scale, 0.6 * scale)
+    text = deck(cell, netlist, corner, kind, direction, LOW * scale, HIGH * scale)
     values, _ = spice.run(text, run_dir, "settled", may_fail=("tq",))
     found = spice.require(values, ["d0", "straddle", "boundary"], f"{cell} at {corner_name}")
     assert found["d0"] > 0, "no reference delay"
