@@ -350,7 +350,7 @@ def test_push_out_against_a_reference_run(searched, name):
 
 
 def test_push_out_high_end_past_the_reference_limit_fails(searched):
-    # pushed out against the far reference, though within 10 percent of its own delay
+    # at the high end the delay is just over 1.1 times the far reference's, so that end fails
     assert searched["qpast_straddle"] == [0.0]
     with pytest.raises(SimulationError, match="the bracket of qpast does not straddle"):
         search.result(searched, "qpast", "push-out")
