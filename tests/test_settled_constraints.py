@@ -20,7 +20,7 @@ from pathlib import Path
 import pytest
 
 from resolve_row import liberty
-from resolve_row.char import spice
+from resolve_row.char import reference, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -45,14 +45,6 @@ PROBES = {"rr_dfxtp_tg_1": ("q", False), "rr_sync2_1": ("xdut.stage1_q", True)}
 def ramp(slew):
     """Full time of a straight ramp whose 20 to 80 percent time is slew."""
     return slew / 0.6
-
-
-def ports(netlist, cell):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise AssertionError(f"{netlist} has no subcircuit {cell}")
 
 
 def plan(kind, direction, scale):
@@ -130,7 +122,7 @@ def deck(cell, netlist, corner, kind, direction, low, high):
         f" {(preset_fall - fast) * 1e-9:.6e} {vdd:g} {(preset_fall + fast) * 1e-9:.6e} 0"
         f" {(edge - fast) * 1e-9:.6e} 0 {(edge + fast) * 1e-9:.6e} {vdd:g} 1 {vdd:g}"
     )
-    names = ports(netlist, cell)
+    names = reference.subcircuit_ports(netlist, cell)
     supplies = {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd}
     lines = [f"* settled {kind} of {cell}, D {direction}, at {corner.name}", *spice.header(corner), f".include {netlist}"]
     lines.append(f"xdut {' '.join(name.lower() for name in names)} {cell}")
@@ -191,8 +183,8 @@ def tolerance(value):
 
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-# the flip-flop's hold with D rising moved most when the cell was left to settle, and rr_sync2_1's
-# hold with D falling was the entry that moved to the optimistic side
+# the flip-flop's hold with D rising, and rr_sync2_1's hold with D falling, whose Liberty entry lies
+# below the settled boundary (the optimistic side) at both corners
 CASES = [(cell, corner, "hold", direction) for cell, direction in (("rr_dfxtp_tg_1", "rise"), ("rr_sync2_1", "fall"))
          for corner in CORNERS]
 
