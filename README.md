@@ -57,7 +57,7 @@ Every cell is characterised at tt_025C_1v80 and ss_100C_1v60 on the netlist that
 
 A synchroniser is characterised by the same command. Its stage count is read from its schematic, which names the slave latch node of every stage before the last (stage1_q, stage2_q). Its Liberty cell has one ff group per stage, IQ1 from D and IQ2 from IQ1, and Q reads the last. In the delay runs D takes the other level after every rising edge, so every stage toggles on the measured edge and the output energy holds every stage's share, and the fixed clock phases are 0.2 ns longer for each stage after the first. Setup and hold are searched at stage1_q with the same push-out, because Q moves a cycle later, and the pulse widths are searched at the node of every stage, the widest kept. Because a `when` names pins only, each leakage state of CLK, D and Q is written as the mean over the levels of the stage nodes. signoff's logic check walks such a cell through the `vectors` of its [[cell]] entry, and its arcs check then notes the cell's setup, hold and pulse widths as not simulated.
 
-Each search runs in one ngspice process with a bracket fixed around the rising edge of CLK, which must hold the boundary or the run fails, and stops after a fixed count of steps. A setup trial first sets the cell with a fast CLK pulse and leaves it still for at least 2 ns at tt (4 ns at ss) before its data edge; a hold trial sets it the same way, moves D to the level to capture, and leaves it still as long before its data edge moves D back. The reference clock-to-Q comes from a run of its own, in which D has stood at the level to capture for that time plus the bracket (setup) or does not leave it before the run ends (hold). The Verilog model in build/verilog takes its function from the Liberty ff groups and its specify delays and timing checks from the typical Liberty file.
+Each search runs in one ngspice process with a bracket fixed around the rising edge of CLK, which must hold the boundary or the run fails, and stops after a fixed count of steps. A setup trial first sets the cell with a fast CLK pulse and leaves it still for at least 2 ns at tt (4 ns at ss) before its data edge; a hold trial sets it the same way, moves D to the level to capture, and leaves it still as long before its data edge moves D back. The reference clock-to-Q comes from a run of its own, in which D has stood at the level to capture for that time plus the upper end of the bracket (setup) or does not leave it before the run ends (hold). The Verilog model in build/verilog takes its function from the Liberty ff groups and its specify delays and timing checks from the typical Liberty file.
 
 rr_dfxtp_tg_1 and the kit's sky130_fd_sc_hd__dfxtp_1 are also run on the bench of Design of Memory Elements for High-Speed Applications, section 3c, with inverter-driven inputs, loads of 4 to 32 inverters and four data patterns. doc/rr_dfxtp_tg_1.rst holds its tables. The build prints the CPU seconds of every characterisation and bench run, and their sum for each cell and corner against the budget of 3 CPU minutes. The readings rise when other simulations share the cores: under `make -j8`, with both corners and the kit's reference runs at once, the same work has read up to twice what it reads alone. `.ci/run` therefore characterises with `make -j2 lib docs` before the rest of the build, and each characterisation runs its decks one after another.
 
